@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# Makefile                    views, tests and sign-off of grainhold
+# ------------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH      := tclsh
+CONFIG     := signoff/grainhold.toml
+
+PRIMITIVES := gh_swpair gh_mimpair gh_ringp
+LIBRARY    := layout/gh.tcl layout/build.tcl
+
+# ---- goals ---------------------------------------------------------------------
+
+.PHONY: all views layouts lef netlists update-views test unit signoff clean
+all: views signoff
+
+views: layouts lef netlists
+layouts: $(PRIMITIVES:%=build/gds/%.gds)
+lef: $(PRIMITIVES:%=build/lef/%.lef)
+netlists: $(PRIMITIVES:%=build/cells/%.spice)
+
+# ---- primitives ----------------------------------------------------------------
+
+# One Magic run draws a primitive and writes its .mag, GDS, LEF and netlist.
+build/stamp/%: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/stamp build/log
+	GH_CELL=$* GH_BUILD=build $(MAGIC) layout/build.tcl </dev/null >build/log/$*.magic 2>&1 \
+	    || { tail -n 5 build/log/$*.magic; exit 1; }
+	@touch $@
+
+build/gds/%.gds build/mag/%.mag build/lef/%.lef build/cells/%.spice: build/stamp/%
+	@test -f $@
+
+# Copy the generators' netlists and LEF into the committed views
+update-views: netlists lef
+	cp $(PRIMITIVES:%=build/cells/%.spice) cells/
+	cp $(PRIMITIVES:%=build/lef/%.lef) lef/
+
+# ---- tests and sign-off --------------------------------------------------------
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: views
+	signoff run $(CONFIG)
+
+test: views unit signoff
+
+clean:
+	rm -rf build spec
