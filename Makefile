@@ -4,8 +4,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+MAGIC      := magic -dnull -noconsole -norcfile
 TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 

@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# helpers.tcl                 shared procedures of the tcltest files
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $::root build tests]
+configure -tmpdir [file join $::root build tests]
+
+# Run one generator into a fresh folder; returns {exit-code output folder}
+proc generate {cell {parameters {}} {kit ""}} {
+    set folder [makeDirectory gen_[clock microseconds]]
+    set settings [dict create GH_CELL $cell GH_BUILD $folder GH_PARAMS $parameters]
+    if {$kit ne ""} {
+        dict set settings PDK_ROOT $kit
+    }
+    set saved [array get ::env PDK_ROOT]
+    dict for {key value} $settings {
+        set ::env($key) $value
+    }
+    set code [catch {
+        exec magic -dnull -noconsole -norcfile [file join $::root layout build.tcl] </dev/null 2>@1
+    } output]
+    foreach key {GH_CELL GH_BUILD GH_PARAMS} {
+        unset ::env($key)
+    }
+    array set ::env $saved
+    return [list $code $output $folder]
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Instances of a subcircuit body as {name nets model {key value ...}}
+proc instances {path} {
+    set found {}
+    set body 0
+    foreach line [split [read_file $path] \n] {
+        if {[string match -nocase .subckt* $line]} {
+            set body 1
+            continue
+        }
+        if {[string match -nocase .ends* $line]} {
+            set body 0
+        }
+        if {!$body || ![string match -nocase x* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set nets {}
+        set values {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        lappend found [list [lindex $words 0] [lrange $nets 0 end-1] [lindex $nets end] $values]
+    }
+    return $found
+}
+
+proc subckt_ports {path cell} {
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    error "no .subckt $cell in $path"
+}
+
+# Files a generator left in its build folder
+proc outputs {folder} {
+    return [lsort [glob -nocomplain -directory $folder -tails */*]]
+}
