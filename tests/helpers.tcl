@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $::root build tests]
-configure -tmpdir [file join $::root build tests]
+configure -tmpdir [file join $::root build tests] {*}$::argv
 
 # Run one generator into a fresh folder; returns {exit-code output folder}
 proc generate {cell {parameters {}} {kit ""}} {
