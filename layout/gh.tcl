@@ -81,7 +81,7 @@ proc gh::number {cell parameters key minimum {integer 0}} {
         fail "$cell: parameter '$key' = '$value' must be a whole number"
     }
     if {$value < $minimum} {
-        fail "$cell: parameter '$key' = $value is below the kit minimum of $minimum"
+        fail "$cell: parameter '$key' = $value is below $minimum, the least that can be drawn"
     }
     variable grid
     if {!$integer && abs($value / $grid - round($value / $grid)) > 1e-6} {

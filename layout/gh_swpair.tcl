@@ -1,0 +1,310 @@
+# ------------------------------------------------------------------------------
+# gh_swpair.tcl               interdigitated nMOS switch pair with dummies
+# ------------------------------------------------------------------------------
+
+namespace eval gh::swpair {
+    # finger geometry, um
+    variable diff_extension 0.29
+    variable diff_space     0.27
+    variable contact_gap    0.145
+    variable strap_width    0.26
+    variable line_width     0.23
+    variable line_offset    0.185
+    variable line_margin    0.14
+    variable contact_clear  0.21
+    variable tap_width      0.41
+    variable tap_space      0.27
+
+    # heights above the row axis, um; the lower half is the mirror image
+    variable gate_contact   0.46
+    variable dummy_contact  0.80
+    variable hold_bus       1.20
+    variable input_bus      1.80
+    variable bus_width      0.30
+    variable rail           2.40
+    variable rail_width     0.30
+}
+
+proc gh::swpair::defaults {} {
+    return {finger_w 0.5 finger_l 0.15 fingers 2}
+}
+
+proc gh::swpair::check {parameters} {
+    gh::number gh_swpair $parameters finger_w 0.42
+    gh::number gh_swpair $parameters finger_l 0.15
+    set fingers [gh::number gh_swpair $parameters fingers 2 1]
+    if {$fingers % 2} {
+        gh::fail "gh_swpair: fingers = $fingers per side must be even, so that the half-size dummy has whole fingers"
+    }
+}
+
+proc gh::swpair::ports {parameters} {
+    return {inp inn outp outn gate gate_dummy vss}
+}
+
+# ---- placement -----------------------------------------------------------------
+
+# Contact centre from the gate centre, and finger pitch, both set by the length
+proc gh::swpair::strap_offset {parameters} {
+    variable contact_gap
+    return [expr {[dict get $parameters finger_l] / 2.0 + $contact_gap}]
+}
+
+proc gh::swpair::pitch {parameters} {
+    variable diff_extension
+    variable diff_space
+    return [expr {[dict get $parameters finger_l] + 2 * $diff_extension + $diff_space}]
+}
+
+# Fingers from left to right as {name kind x left-net right-net gate-net}.
+# The left half reads A B B A ... from the outside in, the right half is its
+# mirror, so both switches share one centroid on the symmetry axis (x = 0).
+proc gh::swpair::fingers {parameters} {
+    variable line_offset
+    variable line_width
+    variable line_margin
+    variable strap_width
+    set pitch [pitch $parameters]
+    set strap_offset [strap_offset $parameters]
+    set count [dict get $parameters fingers]
+    set inner [expr {$line_offset + $line_width / 2.0 + $line_margin + $strap_offset + $strap_width / 2.0}]
+
+    set half {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend half [expr {($index % 4 == 0 || $index % 4 == 3) ? "A" : "B"}]
+    }
+    set outer_count [expr {$count + $count / 2 + 1}]
+
+    set left {}
+    set numbers {A 0 B 0}
+    foreach kind $half {
+        dict incr numbers $kind
+        lappend left [list $kind [dict get $numbers $kind]]
+    }
+
+    set placed {}
+    set position [expr {-$inner - ($outer_count - 1) * $pitch}]
+    lappend placed [list XE1 end $position vss vss vss]
+    set position [expr {$position + $pitch}]
+    for {set index 1} {$index <= $count / 2} {incr index} {
+        lappend placed [list XDP$index dummy $position outp outp gate_dummy]
+        set position [expr {$position + $pitch}]
+    }
+    foreach entry $left {
+        lassign $entry kind number
+        set side [expr {$kind eq "A" ? "p" : "n"}]
+        lappend placed [list X$kind$number switch $position out$side in$side gate]
+        set position [expr {$position + $pitch}]
+    }
+
+    # mirror image, numbering continued
+    set mirrored {}
+    foreach entry [lreverse $left] {
+        lassign $entry kind number
+        set side [expr {$kind eq "A" ? "p" : "n"}]
+        dict incr numbers $kind
+        lappend mirrored [list X$kind[dict get $numbers $kind] switch in$side out$side gate]
+    }
+    set position $inner
+    foreach entry $mirrored {
+        lappend placed [linsert $entry 2 $position]
+        set position [expr {$position + $pitch}]
+    }
+    for {set index 1} {$index <= $count / 2} {incr index} {
+        lappend placed [list XDN$index dummy $position outn outn gate_dummy]
+        set position [expr {$position + $pitch}]
+    }
+    lappend placed [list XE2 end $position vss vss vss]
+    return $placed
+}
+
+# ---- drawing -------------------------------------------------------------------
+
+proc gh::swpair::draw {parameters} {
+    variable diff_extension
+    variable strap_width
+    variable line_width
+    variable line_offset
+    variable contact_clear
+    variable tap_width
+    variable tap_space
+    variable gate_contact
+    variable dummy_contact
+    variable hold_bus
+    variable input_bus
+    variable bus_width
+    variable rail
+    variable rail_width
+    set width  [dict get $parameters finger_w]
+    set length [dict get $parameters finger_l]
+    set placed [fingers $parameters]
+    set strap_offset [strap_offset $parameters]
+    set pad [expr {max($length / 2.0, 0.165)}]
+    set half_w [expr {$width / 2.0}]
+    set half_l [expr {$length / 2.0}]
+    set half_island [expr {$half_l + $diff_extension}]
+
+    # vertical levels shift with the finger width
+    set lift [expr {$half_w - 0.25}]
+    set gate_y  [expr {$gate_contact + $lift}]
+    set dummy_y [expr {$dummy_contact + $lift}]
+    set hold_y  [expr {$hold_bus + $lift}]
+    set input_y [expr {$input_bus + $lift}]
+    set rail_y  [expr {$rail + $lift}]
+    set top     [expr {$rail_y + $rail_width}]
+
+    set first [lindex $placed 0 2]
+    set last  [lindex $placed end 2]
+    set tap_inner [expr {$first - $half_island - $tap_space}]
+    set tap_outer [expr {$tap_inner - $tap_width}]
+    set right_inner [expr {$last + $half_island + $tap_space}]
+    set right_outer [expr {$right_inner + $tap_width}]
+
+    set contact_top [expr {$half_w - 0.06}]
+    set pad_top [expr {$contact_top + 0.08}]
+
+    foreach finger $placed {
+        lassign $finger name kind x left_net right_net gate_net
+
+        # island, gate and source/drain contacts
+        gh::rect ndiff [expr {$x - $half_island}] -$half_w [expr {$x + $half_island}] $half_w
+        set contact_y [expr {$kind eq "dummy" ? $dummy_y : $gate_y}]
+        set poly_reach [expr {$contact_y + 0.17 + 0.05}]
+        gh::rect poly [expr {$x - $half_l}] -$poly_reach [expr {$x + $half_l}] $poly_reach
+        foreach sign {1 -1} {
+            set low [expr {$sign * $contact_y}]
+            set high [expr {$sign * ($contact_y + 0.17)}]
+            gh::rect poly [expr {$x - $pad}] [expr {$low - $sign * 0.05}] [expr {$x + $pad}] [expr {$high + $sign * 0.05}]
+            gh::rect pc [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
+            gh::rect li [expr {$x - $pad}] $low [expr {$x + $pad}] $high
+        }
+        foreach sign {-1 1} net [list $left_net $right_net] {
+            set centre [expr {$x + $sign * $strap_offset}]
+            gh::rect ndc [expr {$centre - 0.085}] -$contact_top [expr {$centre + 0.085}] $contact_top
+            gh::rect li [expr {$centre - 0.085}] -$pad_top [expr {$centre + 0.085}] $pad_top
+            if {$kind eq "end"} {
+                continue
+            }
+            gh::rect mcon [expr {$centre - 0.085}] -$contact_top [expr {$centre + 0.085}] $contact_top
+            strap $net $centre $contact_top $hold_y $input_y
+        }
+        if {$kind eq "end"} {
+            end_ties $x $strap_offset $pad_top $gate_y $tap_inner $tap_outer $right_inner $right_outer
+        }
+    }
+
+    # gate straps on local interconnect, joined by the poly of every finger;
+    # each strap runs past the outer straps of its group, so that every hold-node
+    # strap of side p crosses the upper one exactly as side n crosses the lower
+    set switches [lsearch -all -inline -index 1 $placed switch]
+    set dummies  [lsearch -all -inline -index 1 $placed dummy]
+    set overhang [expr {$strap_offset + $strap_width / 2.0 + 0.05}]
+    foreach sign {1 -1} {
+        foreach {group level} [list $switches $gate_y $dummies $dummy_y] {
+            set low [expr {$sign * $level}]
+            set high [expr {$sign * ($level + 0.17)}]
+            gh::rect li [expr {[lindex $group 0 2] - $overhang}] $low [expr {[lindex $group end 2] + $overhang}] $high
+        }
+    }
+
+    # gate lines on the symmetry axis, metal 1
+    set gate_x  [expr {-$line_offset}]
+    set dummy_x $line_offset
+    set half_line [expr {$line_width / 2.0}]
+    foreach {x level} [list $gate_x $gate_y $dummy_x $dummy_y] {
+        set reach [expr {$level + 0.17 + 0.06}]
+        gh::rect metal1 [expr {$x - $half_line}] -$reach [expr {$x + $half_line}] $reach
+        foreach sign {1 -1} {
+            gh::rect mcon [expr {$x - 0.085}] [expr {$sign * $level}] [expr {$x + 0.085}] [expr {$sign * ($level + 0.17)}]
+        }
+    }
+
+    # hold and input buses, metal 2, side p above and side n below; each pair
+    # spans the straps of both sides, so the two buses are mirror images
+    set reaches {}
+    foreach finger $placed {
+        lassign $finger name kind x left_net right_net
+        foreach net [list $left_net $right_net] sign {-1 1} {
+            set kind [string range $net 0 end-1]
+            set far [expr {abs($x + $sign * $strap_offset) + 0.16}]
+            if {![dict exists $reaches $kind] || [dict get $reaches $kind] < $far} {
+                dict set reaches $kind $far
+            }
+        }
+    }
+    foreach side {p n} sign {1 -1} {
+        foreach {net level} [list out$side $hold_y in$side $input_y] {
+            set reach [dict get $reaches [string range $net 0 end-1]]
+            set low [expr {$sign * $level}]
+            set high [expr {$sign * ($level + $bus_width)}]
+            gh::pin $net metal2 -$reach $low $reach $high
+        }
+    }
+
+    # taps at both ends, joined by metal-1 rails above and below
+    foreach {outer inner} [list $tap_outer $tap_inner $right_inner $right_outer] {
+        gh::rect psd $outer -$top $inner $top
+        gh::rect li $outer -$top $inner $top
+        set middle [expr {($outer + $inner) / 2.0}]
+        gh::rect psc [expr {$middle - 0.085}] [expr {0.12 - $top}] [expr {$middle + 0.085}] [expr {$top - 0.12}]
+        gh::rect mcon [expr {$middle - 0.085}] [expr {0.12 - $top}] [expr {$middle + 0.085}] [expr {$top - 0.12}]
+        gh::rect metal1 $outer -$top $inner $top
+    }
+    gh::rect metal1 $tap_outer -$top $right_outer [expr {$rail_width - $top}]
+    gh::pin vss metal1 $tap_outer $rail_y $right_outer $top ground
+
+    # labels on the gate lines
+    set reach [expr {$gate_y + 0.17 + 0.06}]
+    gh::pin gate metal1 [expr {$gate_x - $half_line}] -$reach [expr {$gate_x + $half_line}] $reach
+    set reach [expr {$dummy_y + 0.17 + 0.06}]
+    gh::pin gate_dummy metal1 [expr {$dummy_x - $half_line}] -$reach [expr {$dummy_x + $half_line}] $reach
+}
+
+# Metal-1 strap from a contact to its bus, with via 1 at the bus
+proc gh::swpair::strap {net centre contact_top hold_y input_y} {
+    variable strap_width
+    set half [expr {$strap_width / 2.0}]
+    set sign [expr {[string index $net end] eq "p" ? 1 : -1}]
+    set level [expr {[string match out* $net] ? $hold_y : $input_y}]
+    set via_low  [expr {$level + 0.02}]
+    set via_high [expr {$level + 0.28}]
+    set reach [expr {$via_high + 0.03}]
+    set start [expr {$contact_top + 0.06}]
+    gh::rect metal1 [expr {$centre - $half}] [expr {-$sign * $start}] [expr {$centre + $half}] [expr {$sign * $reach}]
+    gh::rect via1 [expr {$centre - 0.13}] [expr {$sign * $via_low}] [expr {$centre + 0.13}] [expr {$sign * $via_high}]
+}
+
+# Local interconnect tying an end dummy's gate, source and drain to its tap
+proc gh::swpair::end_ties {x strap_offset pad_top gate_y tap_inner tap_outer right_inner right_outer} {
+    set towards_tap [expr {$x < 0 ? -1 : 1}]
+    set tap_edge [expr {$x < 0 ? $tap_inner : $right_inner}]
+    set near [expr {$x + $towards_tap * $strap_offset}]
+    set far  [expr {$x - $towards_tap * $strap_offset}]
+    gh::rect li $tap_edge -$pad_top [expr {$near - $towards_tap * 0.085}] $pad_top
+    foreach sign {1 -1} {
+        gh::rect li [expr {$far - 0.085}] [expr {$sign * $pad_top}] [expr {$far + 0.085}] [expr {$sign * ($gate_y + 0.17)}]
+        gh::rect li $tap_edge [expr {$sign * $gate_y}] [expr {$far + $towards_tap * -0.085}] [expr {$sign * ($gate_y + 0.17)}]
+    }
+}
+
+# ---- netlist -------------------------------------------------------------------
+
+proc gh::swpair::netlist {parameters} {
+    variable diff_extension
+    set width  [dict get $parameters finger_w]
+    set length [dict get $parameters finger_l]
+    set area [format %.4g [expr {$width * $diff_extension}]]
+    set perimeter [format %.4g [expr {2 * ($width + $diff_extension)}]]
+    set lines {}
+    foreach finger [fingers $parameters] {
+        lassign $finger name kind x left_net right_net gate_net
+        set drain $left_net
+        set source $right_net
+        if {$kind eq "switch" && [string match in* $left_net]} {
+            lassign [list $right_net $left_net] drain source
+        }
+        lappend lines [format "%-5s %-5s %-10s %-5s vss sky130_fd_pr__nfet_01v8 W=%s L=%s ad=%s as=%s pd=%s ps=%s" \
+            $name $drain $gate_net $source $width $length $area $area $perimeter $perimeter]
+    }
+    return $lines
+}
