@@ -80,3 +80,31 @@ proc subckt_ports {path cell} {
 proc outputs {folder} {
     return [lsort [glob -nocomplain -directory $folder -tails */*]]
 }
+
+# Magic extraction of a built cell; returns the folder holding CELL.ext and CELL.spice
+proc extract {magdir cell} {
+    set folder [makeDirectory extract_[clock microseconds]]
+    file copy [file join $magdir $cell.mag] $folder
+    set script [makeFile [join [list \
+        "load $cell" "extract do local" "extract all" "ext2spice lvs" \
+        "ext2spice -o $cell.spice" "quit -noprompt"] \n] extract_[clock microseconds].tcl $folder]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' '$script' </dev/null" 2>@1
+    foreach suffix {ext spice} {
+        if {![file exists [file join $folder $cell.$suffix]]} {
+            error "Magic wrote no $cell.$suffix in $folder"
+        }
+    }
+    return $folder
+}
+
+# Nets of an extraction: the substrate record and every node record
+proc extracted_nets {ext} {
+    set nets {}
+    foreach line [split [read_file $ext] \n] {
+        if {[regexp {^(?:node|substrate) "([^"]+)"} $line -> name]} {
+            lappend nets $name
+        }
+    }
+    return $nets
+}
