@@ -13,7 +13,7 @@ LIBRARY    := layout/gh.tcl layout/build.tcl
 
 # ---- goals ---------------------------------------------------------------------
 
-.PHONY: all views layouts lef netlists update-views test unit signoff clean
+.PHONY: all views layouts lef netlists update-views test unit signoff study-sampling clean
 all: views signoff
 
 views: layouts lef netlists
@@ -47,6 +47,13 @@ signoff: views
 	signoff run $(CONFIG)
 
 test: views unit signoff
+
+# ---- studies -------------------------------------------------------------------
+
+# Sampling-time distortion of an ideal switch, second review case 1
+study-sampling:
+	$(TCLSH) studies/sampling_instant.tcl -amp 0.2 -edge 4e-6 -fin_bin 61 -spice
+	$(TCLSH) studies/sampling_instant.tcl -amp 0.2 -edge 1e-6 -fin_bin 61 -spice
 
 clean:
 	rm -rf build spec
