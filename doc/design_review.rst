@@ -11,8 +11,12 @@ the plan takes, and the test or run that covers it. A finding is closed only
 when its test exists and passes.
 
 At this stage the library core, the three central primitives (gh_swpair,
-gh_mimpair and gh_ringp) and the sign-off configuration are being built, and
-the sampling-instant study of Section 3 exists. The model, the testbenches,
+gh_mimpair and gh_ringp) and the sign-off configuration are built, and the
+sampling-instant study of Section 3 exists. In the signoff run of make test,
+all three primitives pass drc, pex and lef, and gh_swpair and gh_mimpair pass
+lvs. signoff's lvs refuses the guard ring, whose schematic holds no device, so
+its row stays open as a tool item and a Magic extraction in the ring's tests
+stands in. The model, the testbenches,
 the coupling check and the other studies are later parts of the work, so every
 finding whose test belongs to one of them stays open until that test exists.
 

@@ -19,3 +19,18 @@ signoff/pending.
 `make` builds every view and runs the sign-off.
 
 `make test` runs the tests, the own checks and the whole sign-off.
+
+## Contents
+
+| Folder | What it holds |
+|---|---|
+| layout/ | gh.tcl, the library core, and one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies), gh_mimpair (common-centroid pair of 1 pF MiM capacitors) and gh_ringp (p+ substrate guard ring) |
+| cells/ | each primitive's SPICE subcircuit, written by its generator |
+| lef/ | each primitive's LEF view, written by its generator |
+| signoff/ | the sign-off configuration, the locked limits and the open list |
+| tests/ | tcltest cases of the generators and studies, run by tests/all.tcl |
+| studies/ | the sampling-instant study of the design review, run by `make study-sampling` |
+| doc/ | the design review |
+
+`make update-views` copies freshly built netlists and LEF into cells/ and
+lef/; the sign-off's rebuilt check fails while the two differ.
