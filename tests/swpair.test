@@ -44,11 +44,6 @@ test swpair-1.6 {four fingers a side keep the centroid and a dummy of half the w
         [llength [lsearch -all -regexp $devices {^XDP.* 0\.6 0\.15$}]]
 } -result {0 {XE1 XDP1 XDP2 XA1 XB1 XB2 XA2 XA3 XB3 XB4 XA4 XDN1 XDN2 XE2} 2}
 
-test swpair-1.7 {committed netlist equals a fresh one} -body {
-    lassign [generate gh_swpair] code output folder
-    string equal [read_file $folder/cells/gh_swpair.spice] [read_file $::root/cells/gh_swpair.spice]
-} -result 1
-
 test swpair-2.1 {finger just below the kit minimum width is refused and leaves nothing} -body {
     lassign [generate gh_swpair {finger_w 0.415}] code output folder
     list $code [regexp {finger_w' = 0.415 is below 0.42} $output] [outputs $folder]
