@@ -9,10 +9,11 @@ TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
 PRIMITIVES := gh_swpair gh_mimpair gh_ringp
-LIBRARY    := layout/gh.tcl layout/build.tcl
+GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------
 
+.SECONDARY:
 .PHONY: all views layouts lef netlists update-views test unit signoff study-sampling clean
 all: views signoff
 
@@ -24,7 +25,7 @@ netlists: $(PRIMITIVES:%=build/cells/%.spice)
 # ---- primitives ----------------------------------------------------------------
 
 # One Magic run draws a primitive and writes its .mag, GDS, LEF and netlist.
-build/stamp/%: layout/%.tcl $(LIBRARY)
+build/stamp/%: $(GENERATORS)
 	@mkdir -p build/stamp build/log
 	GH_CELL=$* GH_BUILD=build $(MAGIC) layout/build.tcl </dev/null >build/log/$*.magic 2>&1 \
 	    || { tail -n 5 build/log/$*.magic; exit 1; }

@@ -5,6 +5,25 @@
 namespace eval gh {
     variable grid 0.005
     variable generator ""
+    variable cells {}
+}
+
+# ---- cells ---------------------------------------------------------------------
+
+# A generator that draws more than one cell registers each name with the
+# defaults that set it apart; a cell gh_NAME not registered is drawn by the
+# generator NAME with its own defaults.
+proc gh::register {cell generator presets} {
+    variable cells
+    dict set cells $cell [list $generator $presets]
+}
+
+proc gh::generator_of {cell} {
+    variable cells
+    if {[dict exists $cells $cell]} {
+        return [dict get $cells $cell]
+    }
+    return [list [string range $cell 3 end] {}]
 }
 
 # ---- coordinates -------------------------------------------------------------
@@ -144,14 +163,15 @@ proc gh::build {cell overrides build} {
         file delete -force $path
     }
 
-    set space gh::[string range $cell 3 end]
+    lassign [generator_of $cell] name presets
+    set space gh::$name
     if {[namespace which ${space}::draw] eq ""} {
         fail "$cell: no generator of that name in layout/"
     }
     kit_file libs.tech/magic/sky130A.tech
-    set parameters [gh::merge $cell [${space}::defaults] $overrides]
+    set parameters [gh::merge $cell [dict merge [${space}::defaults] $presets] $overrides]
     ${space}::check $parameters
-    set generator $cell.tcl
+    set generator gh_$name.tcl
 
     set pins {}
     load $cell -silent
