@@ -3,35 +3,100 @@
 # ------------------------------------------------------------------------------
 
 # Each file runs in its own tclsh so that a crash in one cannot hide another.
-# A failure named in tests/misses is reported as a listed miss and does not
-# fail the run; a skipped test counts as failed, because nothing may be skipped.
+# A failing case listed in signoff/pending as test:FILE:CASE is a listed miss
+# and does not fail the run. A listed case that passes, or that no file ran,
+# fails the run until its row is removed. A skipped test counts as failed,
+# because nothing may be skipped.
 
 set here [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
+set pending [file join [file dirname $here] signoff pending]
+set folder $here
 
-set misses {}
-if {[file exists [file join $here misses]]} {
-    set channel [open [file join $here misses]]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match #* $line]} {
-            lappend misses [lindex $line 0]
-        }
-    }
-    close $channel
+proc usage {} {
+    puts stderr "usage: tclsh tests/all.tcl ?-pending FILE? ?-dir FOLDER? ?NAME ...?"
+    exit 2
 }
 
-set selected [lsort [glob -nocomplain -directory $here *.test]]
-if {[llength $argv]} {
-    set selected [lmap name $argv {file join $here $name.test}]
+# ---- options -------------------------------------------------------------------
+
+set names {}
+while {[llength $argv]} {
+    set argv [lassign $argv word]
+    switch -- $word {
+        -pending - -dir {
+            if {![llength $argv]} usage
+            set argv [lassign $argv value]
+            if {$word eq "-pending"} {
+                set pending [file normalize $value]
+            } else {
+                set folder [file normalize $value]
+            }
+        }
+        default {
+            if {[string match -* $word]} usage
+            lappend names $word
+        }
+    }
+}
+
+# ---- listed misses -------------------------------------------------------------
+
+# Rows keyed test:FILE:CASE with a reason; any other test: row is garbled
+proc listed_misses {path} {
+    if {![file readable $path]} {
+        error "the open list $path cannot be read"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set misses {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {![string match test:* $line]} {
+            continue
+        }
+        if {![regexp {^test:([^:\s]+):([^:\s]+)\s+(\S.*)$} $line -> file case reason]} {
+            error "garbled row at line $number of $path: '$line' (wanted test:FILE:CASE and a reason)"
+        }
+        if {[dict exists $misses $file $case]} {
+            error "row test:$file:$case is listed twice in $path"
+        }
+        dict set misses $file $case $reason
+    }
+    return $misses
+}
+
+if {[catch {listed_misses $pending} misses]} {
+    puts stderr "error: $misses"
+    exit 1
+}
+
+# ---- runs ----------------------------------------------------------------------
+
+set selected [lsort [glob -nocomplain -directory $folder *.test]]
+if {[llength $names]} {
+    set selected [lmap name $names {file join $folder $name.test}]
+}
+if {![llength $selected]} {
+    puts stderr "error: no test file in $folder"
+    exit 1
 }
 
 set passed 0
 set failed {}
 set listed {}
-foreach file $selected {
-    set name [file rootname [file tail $file]]
-    set status [catch {exec $tclsh $file -verbose ps 2>@1} output]
+set stale {}
+foreach path $selected {
+    set name [file rootname [file tail $path]]
+    if {![file readable $path]} {
+        puts [format "%-28s %s" $name "missing"]
+        lappend failed $name.test
+        continue
+    }
+    set status [catch {exec $tclsh $path -verbose ps 2>@1} output]
     set results {}
     foreach line [split $output \n] {
         if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> test]} {
@@ -43,14 +108,25 @@ foreach file $selected {
         }
     }
     set seen [dict size $results]
+    set expected [expr {[dict exists $misses $name] ? [dict get $misses $name] : {}}]
     dict for {test result} $results {
-        if {$result eq "pass"} {
+        set miss [dict exists $expected $test]
+        if {$result eq "pass" && $miss} {
+            lappend stale "test:$name:$test passes"
+        } elseif {$result eq "pass"} {
             incr passed
+        } elseif {$miss} {
+            lappend listed "$name:$test"
         } else {
             lappend failed $test
         }
     }
-    if {[regexp {Test file error} $output] || ($status && !$seen) || !$seen} {
+    foreach test [dict keys $expected] {
+        if {![dict exists $results $test]} {
+            lappend stale "test:$name:$test did not run"
+        }
+    }
+    if {[regexp {Test file error} $output] || !$seen} {
         lappend failed $name.test
     }
     puts [format "%-28s %s" $name [expr {$seen ? "$seen tests" : "no test ran"}]]
@@ -59,13 +135,13 @@ foreach file $selected {
     }
 }
 
-foreach test $failed {
-    if {$test in $misses} {
-        lappend listed $test
-    }
-}
+# ---- summary -------------------------------------------------------------------
+
 if {[llength $listed]} {
     puts "listed misses: [join $listed {, }]"
 }
-puts "$passed passed, [llength $failed] failed"
-exit [expr {[llength $failed] > [llength $listed]}]
+foreach row $stale {
+    puts "listed miss to remove from the open list: $row"
+}
+puts "$passed passed, [expr {[llength $failed] + [llength $stale]}] failed"
+exit [expr {[llength $failed] + [llength $stale] > 0}]
