@@ -145,12 +145,16 @@ proc gh::kit_file {relative} {
     return $path
 }
 
-proc gh::outputs {cell build} {
-    return [list \
+# A block has no netlist procedure: its schematic is written apart, in cells/
+proc gh::outputs {cell build space} {
+    set paths [list \
         [file join $build mag $cell.mag] \
         [file join $build gds $cell.gds] \
-        [file join $build lef $cell.lef] \
-        [file join $build cells $cell.spice]]
+        [file join $build lef $cell.lef]]
+    if {[namespace which ${space}::netlist] ne ""} {
+        lappend paths [file join $build cells $cell.spice]
+    }
+    return $paths
 }
 
 # Draw one primitive and write its views; outputs of an earlier run are removed
@@ -158,13 +162,12 @@ proc gh::outputs {cell build} {
 proc gh::build {cell overrides build} {
     variable pins
     variable generator
-    set outputs [outputs $cell $build]
-    foreach path $outputs {
-        file delete -force $path
-    }
-
     lassign [generator_of $cell] name presets
     set space gh::$name
+    set outputs [outputs $cell $build $space]
+    foreach path [list {*}$outputs [file join $build cells $cell.spice]] {
+        file delete -force $path
+    }
     if {[namespace which ${space}::draw] eq ""} {
         fail "$cell: no generator of that name in layout/"
     }
@@ -173,7 +176,9 @@ proc gh::build {cell overrides build} {
     ${space}::check $parameters
     set generator gh_$name.tcl
 
+    # blocks find the primitives' layouts in the build
     set pins {}
+    addpath [file join $build mag]
     load $cell -silent
     snap internal
     ${space}::draw $parameters
@@ -186,5 +191,7 @@ proc gh::build {cell overrides build} {
     save
     gds write $gds
     lef write $lef
-    write_netlist $spice $cell [${space}::ports $parameters] $parameters [${space}::netlist $parameters]
+    if {$spice ne ""} {
+        write_netlist $spice $cell [${space}::ports $parameters] $parameters [${space}::netlist $parameters]
+    }
 }
