@@ -8,7 +8,7 @@ MAGIC      := magic -dnull -noconsole -norcfile
 TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
-PRIMITIVES := gh_swpair gh_mimpair gh_ringp
+PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn
 GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------

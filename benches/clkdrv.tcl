@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------------------
+# clkdrv.tcl                  figures and hand check of the driver edges
+# ------------------------------------------------------------------------------
+
+namespace eval clkdrv {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ---- figures of signoff sim --------------------------------------------------
+
+# Lines "BENCH WHERE: name=value, ..." of signoff sim; returns a dict from WHERE
+# to a dict of figures. Another line that names the bench is refused.
+proc clkdrv::figures {text bench} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match "$bench *" $line]} {
+            continue
+        }
+        if {![regexp "^$bench (\[^:\]+): (.+)$" $line -> where list]} {
+            error "unreadable line of signoff sim: '$line'"
+        }
+        foreach pair [split $list ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]
+                    || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "unreadable figure '$pair' in '$line'"
+            }
+            dict set found $where $name $value
+        }
+    }
+    if {![dict size $found]} {
+        error "signoff sim printed no figure of bench $bench"
+    }
+    return $found
+}
+
+proc clkdrv::figure {figures where name} {
+    if {![dict exists $figures $where $name]} {
+        error "no figure $name at $where"
+    }
+    return [dict get $figures $where $name]
+}
+
+# ---- hand calculation ----------------------------------------------------------
+
+# Sum of the capacitors that join a net to any other net in a SPICE netlist
+proc clkdrv::net_capacitance {path net} {
+    if {![file readable $path]} {
+        error "netlist $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set total 0.0
+    set seen 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lsearch -exact [lrange $words 1 end] $net] >= 0} {
+            set seen 1
+        }
+        if {![regexp -nocase {^c} [lindex $words 0]] || [llength $words] < 4} {
+            continue
+        }
+        lassign $words name first second value
+        if {($first eq $net) == ($second eq $net)} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "capacitor $name in $path has the value '$value'"
+        }
+        set total [expr {$total + $value}]
+    }
+    if {!$seen} {
+        error "net $net is not in $path"
+    }
+    return $total
+}
+
+# Full-swing edge of a load C discharged by a constant current I
+proc clkdrv::hand_edge {capacitance supply current} {
+    foreach value [list $capacitance $supply $current] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "hand edge needs positive numbers, not '$value'"
+        }
+    }
+    return [expr {$capacitance * $supply / $current}]
+}
+
+# A measured and a hand figure agree when neither exceeds the other by more
+# than the factor
+proc clkdrv::agrees {measured hand factor} {
+    foreach value [list $measured $hand $factor] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "comparison needs positive numbers, not '$value'"
+        }
+    }
+    return [expr {max($measured / $hand, $hand / $measured) <= $factor}]
+}
+
+# Parameter of a generated netlist, from the header its generator writes
+proc clkdrv::parameter {path name} {
+    if {![file readable $path]} {
+        error "netlist $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\*\\s+$name\\s+(\\S+)\\s*$" $text -> value]} {
+        error "$path names no parameter $name"
+    }
+    return $value
+}
