@@ -9,6 +9,7 @@ TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
 PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn
+BLOCKS     := gh_clkdrv
 GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------
@@ -18,8 +19,8 @@ GENERATORS := $(wildcard layout/*.tcl)
 all: views signoff
 
 views: layouts lef netlists
-layouts: $(PRIMITIVES:%=build/gds/%.gds)
-lef: $(PRIMITIVES:%=build/lef/%.lef)
+layouts: $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+lef: $(PRIMITIVES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef)
 netlists: $(PRIMITIVES:%=build/cells/%.spice)
 
 # ---- primitives ----------------------------------------------------------------
@@ -34,10 +35,15 @@ build/stamp/%: $(GENERATORS)
 build/gds/%.gds build/mag/%.mag build/lef/%.lef build/cells/%.spice: build/stamp/%
 	@test -f $@
 
+# ---- blocks --------------------------------------------------------------------
+
+# A block places the primitives' built layouts; its schematic is cells/NAME.spice.
+build/stamp/gh_clkdrv: build/stamp/gh_pmirror build/stamp/gh_nmirror build/stamp/gh_inv build/stamp/gh_ringn
+
 # Copy the generators' netlists and LEF into the committed views
 update-views: netlists lef
 	cp $(PRIMITIVES:%=build/cells/%.spice) cells/
-	cp $(PRIMITIVES:%=build/lef/%.lef) lef/
+	cp $(PRIMITIVES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef) lef/
 
 # ---- tests and sign-off --------------------------------------------------------
 

@@ -6,6 +6,7 @@ namespace eval gh {
     variable grid 0.005
     variable generator ""
     variable cells {}
+    variable build_folder build
 }
 
 # ---- cells ---------------------------------------------------------------------
@@ -162,6 +163,7 @@ proc gh::outputs {cell build space} {
 proc gh::build {cell overrides build} {
     variable pins
     variable generator
+    variable build_folder $build
     lassign [generator_of $cell] name presets
     set space gh::$name
     set outputs [outputs $cell $build $space]
