@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit signoff study-sampling clean
+.PHONY: all views layouts lef netlists update-views test unit signoff study-sampling study-clkdrv clean
 all: views signoff
 
 views: layouts lef netlists
@@ -61,6 +61,10 @@ test: views unit signoff
 study-sampling:
 	$(TCLSH) studies/sampling_instant.tcl -amp 0.2 -edge 4e-6 -fin_bin 61 -spice
 	$(TCLSH) studies/sampling_instant.tcl -amp 0.2 -edge 1e-6 -fin_bin 61 -spice
+
+# Fall time of the driver outputs against ibias on the extracted gh_clkdrv
+study-clkdrv: views
+	$(TCLSH) studies/clkdrv_edge.tcl
 
 clean:
 	rm -rf build spec

@@ -3,17 +3,16 @@
 # ------------------------------------------------------------------------------
 
 namespace eval gh::clkdrv {
-    # placement, um
+    # placement, um; the ring's inside is sized to hold the three rows
     variable ring_width   0.84
-    variable inner_width  25.4
-    variable inner_height 11.6
-    variable mirror_x     2.5
-    variable mirror_y     2.2
-    variable mirror_gap   1.0
-    variable stage_x      3.5
-    variable stage_y      6.5
+    variable inner_width  19.6
+    variable inner_height 14.3
+    variable left         2.3
+    variable bottom       2.2
+    variable row_gap      0.5
     variable stage_gap    0.6
     variable trunk_gap    0.6
+    variable clearance    0.3
 
     # wires, um
     variable wire    0.3
@@ -94,15 +93,16 @@ proc gh::clkdrv::union {box corners} {
     return [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
 }
 
-# Place a primitive with its bounding box's lower-left corner at x y; returns
-# a placement that maps the primitive's coordinates into the block
-proc gh::clkdrv::place {cell x y {flip 0}} {
+# Place a primitive with its bounding box's lower-left corner at x y, flipped
+# left to right (h) or upside down (v) if asked; returns a placement that maps
+# the primitive's coordinates into the block
+proc gh::clkdrv::place {cell x y {flip ""}} {
     set view [view $cell]
     box values [gh::internal $x] [gh::internal $y] [gh::internal $x] [gh::internal $y]
-    if {$flip} {
-        getcell $cell h
-    } else {
+    if {$flip eq ""} {
         getcell $cell
+    } else {
+        getcell $cell $flip
     }
     return [dict create view $view x $x y $y flip $flip]
 }
@@ -121,12 +121,31 @@ proc gh::clkdrv::map {placement rect} {
     lassign [dict get $placement view box] bx1 by1 bx2 by2
     set x [dict get $placement x]
     set y [dict get $placement y]
-    if {[dict get $placement flip]} {
+    if {[dict get $placement flip] eq "h"} {
         lassign [list [expr {$x + $bx2 - $x2}] [expr {$x + $bx2 - $x1}]] x1 x2
     } else {
         lassign [list [expr {$x + $x1 - $bx1}] [expr {$x + $x2 - $bx1}]] x1 x2
     }
-    return [list $x1 [expr {$y + $y1 - $by1}] $x2 [expr {$y + $y2 - $by1}]]
+    if {[dict get $placement flip] eq "v"} {
+        lassign [list [expr {$y + $by2 - $y2}] [expr {$y + $by2 - $y1}]] y1 y2
+    } else {
+        lassign [list [expr {$y + $y1 - $by1}] [expr {$y + $y2 - $by1}]] y1 y2
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Every primitive must sit inside the ring with some clearance
+proc gh::clkdrv::inside {placement} {
+    variable ring_width
+    variable inner_width
+    variable inner_height
+    variable clearance
+    lassign [map $placement [dict get $placement view box]] x1 y1 x2 y2
+    set low [expr {$ring_width + $clearance}]
+    if {$x1 < $low || $y1 < $low || $x2 > $ring_width + $inner_width - $clearance
+            || $y2 > $ring_width + $inner_height - $clearance} {
+        gh::fail "gh_clkdrv: a primitive at [format {%.2f %.2f %.2f %.2f} $x1 $y1 $x2 $y2] reaches past the inside of the ring"
+    }
 }
 
 proc gh::clkdrv::size {placement} {
@@ -173,15 +192,17 @@ proc gh::clkdrv::via2 {x y} {
 
 # ---- drawing -------------------------------------------------------------------
 
+# Three rows inside the ring: the source mirror at the bottom, the sink diode
+# upside down above it so that the two nbias buses face each other, and the two
+# stages at the top with phid's flipped, so that each input leaves at its own
+# side and both outputs leave at the top.
 proc gh::clkdrv::draw {parameters} {
     variable ring_width
     variable inner_width
     variable inner_height
-    variable mirror_x
-    variable mirror_y
-    variable mirror_gap
-    variable stage_x
-    variable stage_y
+    variable left
+    variable bottom
+    variable row_gap
     variable stage_gap
     variable trunk_gap
     variable wire
@@ -189,19 +210,41 @@ proc gh::clkdrv::draw {parameters} {
     set outer_width  [expr {$inner_width + 2 * $ring_width}]
     set outer_height [expr {$inner_height + 2 * $ring_width}]
 
-    # ring, mirrors below, the two driver stages above with phid's flipped
     set ring   [place gh_ringn 0 0]
-    set source [place gh_pmirror $mirror_x $mirror_y]
-    lassign [size $source] source_width
-    set sink   [place gh_nmirror [expr {$mirror_x + $source_width + $mirror_gap}] $mirror_y]
-    set phi    [place gh_inv $stage_x $stage_y]
+    set source [place gh_pmirror $left $bottom]
+    lassign [size $source] source_width source_height
+    set sink_view [view gh_nmirror]
+    lassign [size [dict create view $sink_view]] sink_width sink_height
+    set sink_y [expr {$bottom + $source_height + $row_gap}]
+    set sink   [place gh_nmirror [expr {$left + ($source_width - $sink_width) / 2.0}] $sink_y v]
+    set stage_y [expr {$sink_y + $sink_height + $row_gap}]
+    set phi    [place gh_inv $left $stage_y]
     lassign [size $phi] stage_width
-    set phid   [place gh_inv [expr {$stage_x + $stage_width + $stage_gap}] $stage_y 1]
+    set phid   [place gh_inv [expr {$left + $stage_width + $stage_gap}] $stage_y h]
+    foreach placement [list $source $sink $phi $phid] {
+        inside $placement
+    }
 
     # n-well bridge between the stages, which are both on vdd
     lassign [map $phi [dict get $phi view well]] x1 y1 x2 y2
     lassign [map $phid [dict get $phid view well]] a1 b1 a2 b2
     gh::rect nwell [expr {$x2 - 0.2}] $y1 [expr {$a1 + 0.2}] $y2
+
+    # nbias: a metal-2 plate joins the source output's bus to the sink diode's
+    # bus, and metal 2 rises from it through the sink to each stage
+    lassign [pin $source out1] ox1 oy1 ox2 oy2
+    lassign [pin $sink bias] sx1 sy1 sx2 sy2
+    gh::rect metal2 [expr {max($ox1, $sx1)}] $oy1 [expr {min($ox2, $sx2)}] $sy2
+    foreach stage [list $phi $phid] {
+        lassign [pin $stage nbias] x1 y1 x2 y2
+        set x [expr {$x2 - 0.4}]
+        if {$x < $sx1 + 0.2 || $x > $sx2 - 0.2} {
+            set x [expr {$x1 + 0.4}]
+        }
+        set y [expr {($y1 + $y2) / 2.0}]
+        vertical metal2 $x $sy1 $y
+        via1 $x $y
+    }
 
     # pbias: the source diode's bus up to each stage on metal 3
     set bias_bus [pin $source bias]
@@ -216,46 +259,33 @@ proc gh::clkdrv::draw {parameters} {
         via2 $x $y
     }
 
-    # nbias: the source output's bus up to each stage on metal 2, and across
-    # to the sink diode's bus
-    set out_bus [pin $source out1]
-    set out_y [lindex [centre $out_bus] 1]
-    foreach stage [list $phi $phid] {
-        lassign [pin $stage nbias] x1 y1 x2 y2
-        set x [expr {$x2 - 0.4}]
-        set y [expr {($y1 + $y2) / 2.0}]
-        vertical metal2 $x $out_y $y
-        via1 $x $y
+    # vss: the stages' rails and the sink's rail are joined at both ends of the
+    # sink, and a trunk at the right leaves the ring on metal 2
+    lassign [pin $phi vss] px1 py1 px2 py2
+    lassign [pin $phid vss] qx1 qy1 qx2 qy2
+    gh::rect metal1 $px2 $py1 $qx1 $py2
+    lassign [pin $sink vss] vx1 vy1 vx2 vy2
+    foreach x [list $vx1 [expr {$vx2 - $wire}]] {
+        gh::rect metal1 $x $vy1 [expr {$x + $wire}] $py2
     }
-    lassign [pin $sink bias] sx1 sy1 sx2 sy2
-    horizontal metal2 $out_y [lindex $out_bus 2] [expr {$sx1 + 0.6}]
-    vertical metal2 [expr {$sx1 + 0.45}] $sy1 [expr {$out_y + $wire / 2.0}]
-
-    # vss: the stages' rails and the sink's rail joined by a trunk at the right,
-    # which leaves the ring on metal 2
-    lassign [size $sink] sink_width
-    set trunk_x [expr {[dict get $sink x] + $sink_width + $trunk_gap + $wire / 2.0}]
-    set stage_vss [pin $phid vss]
-    set stage_vss_y [lindex [centre $stage_vss] 1]
-    gh::rect metal1 [lindex $stage_vss 2] [lindex $stage_vss 1] [expr {$trunk_x + 0.2}] [lindex $stage_vss 3]
-    set sink_vss [pin $sink vss]
-    set sink_vss_y [lindex [centre $sink_vss] 1]
-    gh::rect metal1 [lindex $sink_vss 2] [lindex $sink_vss 1] [expr {$trunk_x + 0.2}] [lindex $sink_vss 3]
-    lassign [pin $phi vss] x1 y1 x2 y2
-    gh::rect metal1 $x2 $y1 [lindex $stage_vss 0] $y2
-    via1 $trunk_x $stage_vss_y
-    via1 $trunk_x $sink_vss_y
-    vertical metal2 $trunk_x 0 $stage_vss_y
+    set right [expr {max($left + $source_width, [lindex [map $phid [dict get $phid view box]] 2])}]
+    set trunk_x [expr {$right + $trunk_gap + $wire / 2.0}]
+    gh::rect metal1 $qx2 $qy1 [expr {$trunk_x + 0.2}] $qy2
+    set vss_y [expr {($qy1 + $qy2) / 2.0}]
+    via1 $trunk_x $vss_y
+    vertical metal2 $trunk_x 0 $vss_y
     gh::pin vss metal2 [expr {$trunk_x - $wire / 2.0}] 0 [expr {$trunk_x + $wire / 2.0}] $ring_width ground
 
     # vdd: the rails of the source and the stages reach the ring's metal 1
     set ring_inner [expr {$ring_width - 0.25}]
+    set ring_far [expr {$outer_width - $ring_inner}]
     lassign [pin $source vdd] x1 y1 x2 y2
-    gh::rect metal1 $ring_inner $y1 $x1 $y2
+    gh::rect metal1 $ring_inner $y1 $ring_far $y2
     lassign [pin $phi vdd] x1 y1 x2 y2
     gh::rect metal1 $ring_inner $y1 $x1 $y2
-    lassign [pin $phid vdd] x1 y1 x2 y2
-    gh::rect metal1 $x2 $y1 [expr {$outer_width - $ring_inner}] $y2
+    lassign [pin $phid vdd] a1 b1 a2 b2
+    gh::rect metal1 $x2 $y1 $a1 $y2
+    gh::rect metal1 $a2 $b1 $ring_far $b2
     gh::pin vdd metal1 0.25 0.25 [expr {$outer_width - 0.25}] 0.6 power
 
     # inputs leave the ring on metal 2, phi to the left and phid to the right

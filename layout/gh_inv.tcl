@@ -26,7 +26,7 @@ namespace eval gh::inv {
 }
 
 proc gh::inv::defaults {} {
-    return {wn 0.42 wp 0.84 l 0.15 bias_w 0.5 bias_l 1.0 bias_fingers 2}
+    return {wn 0.42 wp 0.84 l 0.15 bias_w 0.5 bias_l 1.0 bias_fingers 4}
 }
 
 proc gh::inv::check {parameters} {

@@ -300,4 +300,4 @@ proc gh::mirror::netlist {parameters} {
 }
 
 gh::register gh_pmirror mirror {device pfet outputs 1}
-gh::register gh_nmirror mirror {device nfet outputs 0}
+gh::register gh_nmirror mirror {device nfet outputs 0 diode_fingers 3}

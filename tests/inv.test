@@ -24,7 +24,7 @@ test inv-1.1 {default stage writes every view and the ports of the plan} -body {
 } -result {0 {cells/gh_inv.spice gds/gh_inv.gds lef/gh_inv.lef mag/gh_inv.mag} {in out pbias nbias vdd vss}}
 
 test inv-1.2 {inverter, then the stack from vdd to vss, with their sizes} -body {
-    lassign [generate gh_inv {wn 0.5 wp 1.0 l 0.2 bias_w 0.6 bias_l 0.8}] code output folder
+    lassign [generate gh_inv {wn 0.5 wp 1.0 l 0.2 bias_w 0.6 bias_l 0.8 bias_fingers 2}] code output folder
     list $code {*}[transistors $folder/cells/gh_inv.spice]
 } -result {0 {XPI mid in vdd vdd 1.0 0.2} {XNI mid in vss vss 0.5 0.2}\
     {XPS1 ptail pbias vdd vdd 0.6 0.8} {XPS2 ptail pbias vdd vdd 0.6 0.8}\
@@ -38,8 +38,10 @@ test inv-1.3 {models of the two rows} -body {
     }
 } -result {{XPI sky130_fd_pr__pfet_01v8} {XNI sky130_fd_pr__nfet_01v8}\
     {XPS1 sky130_fd_pr__pfet_01v8} {XPS2 sky130_fd_pr__pfet_01v8}\
+    {XPS3 sky130_fd_pr__pfet_01v8} {XPS4 sky130_fd_pr__pfet_01v8}\
     {XPW sky130_fd_pr__pfet_01v8} {XNW sky130_fd_pr__nfet_01v8}\
-    {XNS1 sky130_fd_pr__nfet_01v8} {XNS2 sky130_fd_pr__nfet_01v8}}
+    {XNS1 sky130_fd_pr__nfet_01v8} {XNS2 sky130_fd_pr__nfet_01v8}\
+    {XNS3 sky130_fd_pr__nfet_01v8} {XNS4 sky130_fd_pr__nfet_01v8}}
 
 test inv-1.4 {three starve fingers a side, one instance each and no m=} -body {
     lassign [generate gh_inv {bias_fingers 3}] code output folder
@@ -147,7 +149,7 @@ proc edge_times {netlist} {
 }
 
 test inv-3.1 {both edges within 1.5x of 0.8 C VDD / I for 10 fF and 100 nA} -body {
-    lassign [generate gh_inv] code output folder
+    lassign [generate gh_inv {bias_fingers 2}] code output folder
     set ideal [expr {0.8 * 10e-15 * 1.8 / 100e-9}]
     lassign [edge_times $folder/cells/gh_inv.spice] rise fall
     list $code [expr {$rise > $ideal / 1.5 && $rise < $ideal * 1.5}] \

@@ -65,7 +65,7 @@ test mirror-1.4 {default nfet row: diode only, end dummies on vss} -body {
     lassign [generate gh_nmirror] code output folder
     set path $folder/cells/gh_nmirror.spice
     list $code [lsort -unique [lmap entry [instances $path] {lindex $entry 2}]] [transistors $path]
-} -result {0 sky130_fd_pr__nfet_01v8 {{XE1 vss vss vss vss 0.5 1.0} {XD1 bias bias vss vss 0.5 1.0} {XD2 bias bias vss vss 0.5 1.0} {XE2 vss vss vss vss 0.5 1.0}}}
+} -result {0 sky130_fd_pr__nfet_01v8 {{XE1 vss vss vss vss 0.5 1.0} {XD1 bias bias vss vss 0.5 1.0} {XD2 bias bias vss vss 0.5 1.0} {XD3 bias bias vss vss 0.5 1.0} {XE2 vss vss vss vss 0.5 1.0}}}
 
 test mirror-1.5 {netlist follows W, L and finger counts, with junctions like the switch pair} -body {
     lassign [generate gh_nmirror {finger_w 0.6 finger_l 0.5 diode_fingers 4 outputs 1 output_fingers 2}] code output folder
@@ -77,7 +77,7 @@ test mirror-1.5 {netlist follows W, L and finger counts, with junctions like the
 } -result {0 {{XE1 vss vss vss vss 0.6 0.5} {XD1 bias bias vss vss 0.6 0.5} {XO1_1 out1 bias vss vss 0.6 0.5} {XD2 bias bias vss vss 0.6 0.5} {XD3 bias bias vss vss 0.6 0.5} {XO1_2 out1 bias vss vss 0.6 0.5} {XD4 bias bias vss vss 0.6 0.5} {XE2 vss vss vss vss 0.6 0.5}} {{ad 0.174 as 0.174 pd 1.78 ps 1.78}}}
 
 test mirror-1.6 {two outputs nest inside the diode and take ports in order} -body {
-    lassign [generate gh_nmirror {outputs 2}] code output folder
+    lassign [generate gh_nmirror {outputs 2 diode_fingers 2}] code output folder
     set path $folder/cells/gh_nmirror.spice
     list $code [subckt_ports $path gh_nmirror] [names $path] \
         [lsort -unique [lmap device [transistors $path] {lindex $device 1}]]
