@@ -38,12 +38,14 @@ meas tran rise_gate  trig v(gate) val=$&low rise=1 targ v(gate) val=$&high rise=
 meas tran fall_dummy trig v(gate_dummy) val=$&high fall=1 targ v(gate_dummy) val=$&low fall=1
 meas tran rise_dummy trig v(gate_dummy) val=$&low rise=1 targ v(gate_dummy) val=$&high rise=1
 meas tran idd avg i(vdd) from=10u to=20u
+meas tran lift max v(gate) from=26u to=49u
 let fall_gate_ns  = fall_gate / 0.8 * 1e9
 let rise_gate_ns  = rise_gate / 0.8 * 1e9
 let fall_dummy_ns = fall_dummy / 0.8 * 1e9
 let rise_dummy_ns = rise_dummy / 0.8 * 1e9
 let idd_bias_ua   = -idd * 1e6
-print fall_gate_ns rise_gate_ns fall_dummy_ns rise_dummy_ns idd_bias_ua
+let gate_lift_mv  = lift * 1e3
+print fall_gate_ns rise_gate_ns fall_dummy_ns rise_dummy_ns idd_bias_ua gate_lift_mv
 .endc
 
 .end

@@ -154,4 +154,222 @@ The check gave the readings below with ngspice-45.
      - 25.000500
      - 0
 
-.. driver edge time section follows
+2. Gate Drivers
+===============
+
+2.1 Circuit
+-----------
+
+gh_clkdrv turns the 1 ns phases of gh_nonoverlap into slow edges on the gate
+nets of the switch pair. Each phase drives one gh_inv stage, a fixed inverter
+followed by a current-starved inverter, so that the stage output follows its
+input. The starving transistors sit next to the rails and share diffusion
+with the switching transistors, which keeps the node between them small and
+avoids a fast charge-sharing step at the start of each edge. A pfet diode in
+gh_pmirror takes the bias current from the ibias pin, and its output feeds
+the nfet diode of gh_nmirror, so the two bias branches carry about 2 x ibias
+from vdd. All devices are drawn with fingers of 0.5 um by 1.0 um, and every
+device of the block sits inside one gh_ringn ring tied to vdd.
+
+The finger counts below set the edge currents. The fall of a stage output is
+driven by 4/3 x ibias and its rise by 2 x ibias.
+
+.. list-table:: Bias fingers of gh_clkdrv
+   :header-rows: 1
+   :widths: 20 40 12
+
+   * - Cell
+     - Device
+     - Fingers
+   * - gh_pmirror
+     - diode on ibias
+     - 2
+   * - gh_pmirror
+     - output into the gh_nmirror diode
+     - 2
+   * - gh_nmirror
+     - diode on nbias
+     - 3
+   * - gh_inv
+     - pfet and nfet starving transistors, each
+     - 4
+
+2.2 Pins
+--------
+
+The block has the pins in the table below. Every signal pin is on metal 2 at
+the edge of the ring, so wires reach it over the ring's metal 1.
+
+.. list-table:: Pins of gh_clkdrv
+   :header-rows: 1
+   :widths: 14 12 54
+
+   * - Pin
+     - Direction
+     - Description
+   * - phi
+     - input
+     - track phase from gh_nonoverlap, left edge
+   * - phid
+     - input
+     - dummy phase from gh_nonoverlap, right edge
+   * - ibias
+     - input
+     - bias current; the testbench sinks 100 nA from it to vss, left edge
+   * - gate
+     - output
+     - switch gate net, follows phi, top edge
+   * - gate_dummy
+     - output
+     - dummy gate net, follows phid, top edge
+   * - vdd
+     - supply
+     - 1.8 V, on the ring's metal 1
+   * - vss
+     - supply
+     - ground, bottom edge
+
+2.3 Rows
+--------
+
+The block is held to the rows below, which the sign-off configuration adds
+beside the locked specification. They are measured by benches/clkdrv.sp on
+the extracted gh_clkdrv at all eleven corners, at ibias = 100 nA, with the
+extracted gh_swpair and 1 pF hold capacitors as the load of both gate nets.
+An edge is the 90 % to 10 % time divided by 0.8, which scales it to the full
+swing. The bias current is the mean vdd current over a quiet part of the
+track phase.
+
+.. list-table:: Rows of gh_clkdrv
+   :header-rows: 1
+   :widths: 22 36 14 28
+
+   * - Row
+     - Figure
+     - Limit
+     - Measured, all corners
+   * - clkdrv_bias
+     - idd_bias_ua, bias branches
+     - <= 0.3 uA
+     - 0.201 to 0.253 uA (ff_hot)
+   * - clkdrv_edge
+     - fall_gate_ns, switch gate net
+     - 70 to 130 ns
+     - 85.0 to 95.6 ns
+   * - clkdrv_edge_dummy
+     - fall_dummy_ns, dummy gate net
+     - 70 to 130 ns
+     - 78.6 to 87.1 ns
+
+The measured range comes from `signoff sim signoff/grainhold.toml clkdrv`,
+run on the committed design. At tt_27 the switch gate falls in 87.7 ns and
+the dummy gate in 79.3 ns. The rises are faster, 47 ns to 56 ns, because the
+pfet starving transistors mirror a diode of two fingers.
+
+2.4 Edge Time against ibias
+---------------------------
+
+The fall time is inversely proportional to ibias over the range below, as
+the table shows. It was made by `make study-clkdrv`, which runs the clkdrv
+bench on the extracted netlists at three corners and six bias currents. At
+20 nA and ff_hot the fall slows to 843 ns, because the leakage of the hot,
+fast devices takes a large share of a starving current of 27 nA.
+
+tclsh studies/clkdrv_edge.tcl
+.. list-table:: Fall time of the gate nets, 90 % to 10 % scaled to full swing, in ns
+   :header-rows: 1
+
+   * - ibias
+     - tt_27 gate
+     - tt_27 dummy
+     - ss_cold gate
+     - ss_cold dummy
+     - ff_hot gate
+     - ff_hot dummy
+   * - 20 nA
+     - 441.6
+     - 401.4
+     - 441.0
+     - 412.1
+     - 843.3
+     - 606.9
+   * - 50 nA
+     - 175.9
+     - 159.3
+     - 175.8
+     - 163.8
+     - 205.6
+     - 189.8
+   * - 100 nA
+     - 87.7
+     - 79.3
+     - 87.3
+     - 81.5
+     - 95.6
+     - 87.1
+   * - 200 nA
+     - 43.5
+     - 39.0
+     - 43.3
+     - 40.2
+     - 45.8
+     - 42.0
+   * - 500 nA
+     - 17.4
+     - 15.7
+     - 16.8
+     - 15.7
+     - 17.1
+     - 16.5
+   * - 1 uA
+     - 8.4
+     - 7.6
+     - 8.3
+     - 7.9
+     - 9.0
+     - 7.7
+
+2.5 Hand Check
+--------------
+
+The edge measurement is compared with C V / I at tt_27 and 100 nA by the test
+clkdrv-3.1. The load C is the charge drawn by the gate net of the extracted
+switch pair over the full swing, divided by 1.8 V (benches/gateload.sp, a
+second run), plus the capacitance of the net in the extracted gh_clkdrv. The
+current I is ibias times the starve fingers over the nmirror diode fingers.
+The drain junctions of the driver are left out of C, so the hand value is
+expected to be low.
+
+.. list-table:: Hand check at tt_27 and 100 nA
+   :header-rows: 1
+   :widths: 18 16 16 16 16
+
+   * - Net
+     - C
+     - C V / I
+     - Measured
+     - Ratio
+   * - gate
+     - 5.41 fF
+     - 73.0 ns
+     - 87.7 ns
+     - 1.20
+   * - gate_dummy
+     - 4.98 fF
+     - 67.3 ns
+     - 79.3 ns
+     - 1.18
+
+The test passes while the two agree within a factor of 1.5 in either
+direction, which catches a factor of 2 in the measurement or a swapped edge.
+
+2.6 Switch Gate during the Hold
+------------------------------
+
+The two gate nets are coupled by about 1.3 fF, and during the hold the
+switch gate net is held low only through its starving transistor. The bench
+prints gate_lift_mv, the highest level of the switch gate net from 26 us to
+49 us, which includes the rise of phid. It reads 0.15 mV at tt_27 and 7.2 mV
+at ff_hot with 100 nA, and 38 mV at ff_hot with 20 nA (`signoff sim
+signoff/grainhold.toml clkdrv --corner tt_27,ff_hot,ss_cold --at
+ibias=20n,100n`). These levels are far below the threshold of the switch.
