@@ -10,15 +10,17 @@ section of the datasheet holds every finding raised against the plan, the fix
 the plan takes, and the test or run that covers it. A finding is closed only
 when its test exists and passes.
 
-At this stage the library core, the three central primitives (gh_swpair,
-gh_mimpair and gh_ringp) and the sign-off configuration are built, and the
-sampling-instant study of Section 3 exists. In the signoff run of make test,
-all three primitives pass drc, pex and lef, and gh_swpair and gh_mimpair pass
-lvs. signoff's lvs refuses the guard ring, whose schematic holds no device, so
-its row stays open as a tool item and a Magic extraction in the ring's tests
-stands in. The model, the testbenches,
-the coupling check and the other studies are later parts of the work, so every
-finding whose test belongs to one of them stays open until that test exists.
+At this stage the library core, the primitives (gh_swpair, gh_mimpair,
+gh_ringp, gh_pmirror, gh_nmirror, gh_inv, gh_tgate and gh_ringn), the gate
+drivers gh_clkdrv with their bench, the XSPICE non-overlap clock and the
+sign-off configuration are built, and the sampling-instant study of Section 3
+exists. In the signoff run of make test every built cell passes drc, pex and
+lef, and every cell with devices passes lvs. signoff's lvs refuses the two
+guard rings, whose schematics hold no device, so their rows stay open as tool
+items and a Magic extraction in each ring's tests stands in. The model, the
+sampler's testbenches, the coupling check and the other studies are later
+parts of the work, so every finding whose test belongs to one of them stays
+open until that test exists.
 
 
 1. Findings of the Design Review

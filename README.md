@@ -9,10 +9,10 @@ library of Magic Tcl generators in layout/.
 ## Tools
 
 The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, Netgen,
-KLayout, ngspice and tclsh with tcllib. Sign-off is the command `signoff`, which
-must be on the PATH. Its last line is the verdict, and only a last line of
-`SIGNOFF PASS` is signed off. Whatever is still open is listed in
-signoff/pending.
+KLayout, ngspice with its XSPICE code models and tclsh with tcllib. Sign-off is
+the command `signoff`, which must be on the PATH. Its last line is the verdict,
+and only a last line of `SIGNOFF PASS` is signed off. Whatever is still open is
+listed in signoff/pending.
 
 ## Commands
 
@@ -24,13 +24,17 @@ signoff/pending.
 
 | Folder | What it holds |
 |---|---|
-| layout/ | gh.tcl, the library core, and one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies), gh_mimpair (common-centroid pair of 1 pF MiM capacitors) and gh_ringp (p+ substrate guard ring) |
-| cells/ | each primitive's SPICE subcircuit, written by its generator |
-| lef/ | each primitive's LEF view, written by its generator |
+| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies), gh_mimpair (common-centroid pair of 1 pF MiM capacitors), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror), gh_inv (inverter and current-starved inverter stage), gh_tgate (transmission gate) and gh_ringn (n-well ring); and the block gh_clkdrv (gate drivers of phi and phid) |
+| cells/ | each primitive's SPICE subcircuit, written by its generator, and the schematic of each block |
+| lef/ | each cell's LEF view, written by Magic from the built layout |
+| clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
+| benches/ | testbench decks of the sign-off and their post scripts |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | tcltest cases of the generators and studies, run by tests/all.tcl |
-| studies/ | the sampling-instant study of the design review, run by `make study-sampling` |
-| doc/ | the design review |
+| tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use |
+| studies/ | the sampling-instant study of the design review (`make study-sampling`) and the driver edge against ibias (`make study-clkdrv`) |
+| doc/ | the design review and the clock and driver datasheet |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
-lef/; the sign-off's rebuilt check fails while the two differ.
+lef/; the sign-off's rebuilt check fails while the two differ. A failing test
+case that is listed in signoff/pending as test:FILE:CASE does not fail
+tests/all.tcl, and a listed case that passes does.
