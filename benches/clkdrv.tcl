@@ -42,14 +42,19 @@ proc clkdrv::figure {figures where name} {
 
 # ---- hand calculation ----------------------------------------------------------
 
-# Sum of the capacitors that join a net to any other net in a SPICE netlist
-proc clkdrv::net_capacitance {path net} {
+proc clkdrv::read_text {path} {
     if {![file readable $path]} {
         error "netlist $path cannot be read"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Sum of the capacitors that join a net to any other net in a SPICE netlist
+proc clkdrv::net_capacitance {path net} {
+    set text [read_text $path]
     set total 0.0
     set seen 0
     foreach line [split $text \n] {
@@ -98,12 +103,7 @@ proc clkdrv::agrees {measured hand factor} {
 
 # Parameter of a generated netlist, from the header its generator writes
 proc clkdrv::parameter {path name} {
-    if {![file readable $path]} {
-        error "netlist $path cannot be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     if {![regexp -line "^\\*\\s+$name\\s+(\\S+)\\s*$" $text -> value]} {
         error "$path names no parameter $name"
     }

@@ -54,6 +54,16 @@ proc gh::block {layer xc yc width height} {
         [expr {$xc + $width / 2.0}] [expr {$yc + $height / 2.0}]
 }
 
+# Closed loop of a layer around a ring of the given outer size, each side
+# ring_width wide less the inset on both edges
+proc gh::loop {layer inset width height ring_width} {
+    set inner [expr {$ring_width - $inset}]
+    rect $layer $inset $inset [expr {$width - $inset}] $inner
+    rect $layer $inset [expr {$height - $inner}] [expr {$width - $inset}] [expr {$height - $inset}]
+    rect $layer $inset $inset $inner [expr {$height - $inset}]
+    rect $layer [expr {$width - $inner}] $inset [expr {$width - $inset}] [expr {$height - $inset}]
+}
+
 # Label on metal, made a port in the order of the call
 proc gh::pin {name layer x1 y1 x2 y2 {use signal}} {
     variable pins

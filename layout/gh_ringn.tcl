@@ -38,10 +38,10 @@ proc gh::ringn::draw {parameters} {
     set outer_height [expr {$inner_height + 2 * $ring_width}]
     set inset [expr {$well_enclosure + $metal_inset}]
 
-    loop nwell 0.0 $outer_width $outer_height $ring_width
-    loop nsd $well_enclosure $outer_width $outer_height $ring_width
-    loop li $inset $outer_width $outer_height $ring_width
-    loop metal1 $inset $outer_width $outer_height $ring_width
+    gh::loop nwell 0.0 $outer_width $outer_height $ring_width
+    gh::loop nsd $well_enclosure $outer_width $outer_height $ring_width
+    gh::loop li $inset $outer_width $outer_height $ring_width
+    gh::loop metal1 $inset $outer_width $outer_height $ring_width
 
     # contact strips on the centre line
     set offset [expr {$ring_width / 2.0 - 0.085}]
@@ -51,14 +51,6 @@ proc gh::ringn::draw {parameters} {
     gh::pin vdd metal1 $inset $inset [expr {$outer_width - $inset}] [expr {$ring_width - $inset}] power
 }
 
-# Four sides of the ring, inset from both its edges
-proc gh::ringn::loop {layer inset width height ring_width} {
-    set inner [expr {$ring_width - $inset}]
-    gh::rect $layer $inset $inset [expr {$width - $inset}] $inner
-    gh::rect $layer $inset [expr {$height - $inner}] [expr {$width - $inset}] [expr {$height - $inset}]
-    gh::rect $layer $inset $inset $inner [expr {$height - $inset}]
-    gh::rect $layer [expr {$width - $inner}] $inset [expr {$width - $inset}] [expr {$height - $inset}]
-}
 
 # Strips 0.17 um wide: the bottom and top ones run into the corners, and the
 # side ones stop short of them, so that no two strips touch

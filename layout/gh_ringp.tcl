@@ -24,11 +24,11 @@ proc gh::ringp::draw {parameters} {
     dict with parameters {}
     set outer_width  [expr {$inner_width + 2 * $ring_width}]
     set outer_height [expr {$inner_height + 2 * $ring_width}]
-    gh::ringp::loop psd 0.0 $outer_width $outer_height $ring_width
+    gh::loop psd 0.0 $outer_width $outer_height $ring_width
 
     # li and metal 1 inset from the tap edge, contact strips on the centre line
-    gh::ringp::loop li 0.05 $outer_width $outer_height $ring_width
-    gh::ringp::loop metal1 0.05 $outer_width $outer_height $ring_width
+    gh::loop li 0.05 $outer_width $outer_height $ring_width
+    gh::loop metal1 0.05 $outer_width $outer_height $ring_width
     set half [expr {$ring_width / 2.0}]
     gh::ringp::strips psc [expr {$half - 0.085}] $outer_width $outer_height
     gh::ringp::strips mcon [expr {$half - 0.085}] $outer_width $outer_height
@@ -36,14 +36,6 @@ proc gh::ringp::draw {parameters} {
     gh::pin vss metal1 0.05 0.05 [expr {$outer_width - 0.05}] [expr {$ring_width - 0.05}] ground
 }
 
-# Four sides of width ring_width - 2 inset, inset from the outer edge
-proc gh::ringp::loop {layer inset width height ring_width} {
-    set inner [expr {$ring_width - $inset}]
-    gh::rect $layer $inset $inset [expr {$width - $inset}] $inner
-    gh::rect $layer $inset [expr {$height - $inner}] [expr {$width - $inset}] [expr {$height - $inset}]
-    gh::rect $layer $inset $inset $inner [expr {$height - $inset}]
-    gh::rect $layer [expr {$width - $inner}] $inset [expr {$width - $inset}] [expr {$height - $inset}]
-}
 
 # Contact strips 0.17 um wide along each side, kept off the corners
 proc gh::ringp::strips {layer offset width height} {
