@@ -58,6 +58,29 @@ test clkdrv-2.6 {a parameter is read from a generated netlist header} -body {
         [catch {clkdrv::parameter [file join $::root cells gh_inv.spice] no_such}]
 } -result {4 1}
 
+# ---- layout of the block --------------------------------------------------------
+
+test clkdrv-4.1 {the block refuses to draw without its built primitives and leaves nothing} -body {
+    lassign [generate gh_clkdrv] code output folder
+    list $code [regexp {the primitive gh_ringn is not built} $output] [outputs $folder]
+} -result {1 1 {}}
+
+test clkdrv-4.2 {a primitive reaching past the inside of the ring is refused, on every side} -setup {
+    source [file join $::root layout gh.tcl]
+    source [file join $::root layout gh_clkdrv.tcl]
+} -body {
+    set view {box {0.0 0.0 2.0 2.0} well {} pins {}}
+    set inner [expr {$gh::clkdrv::ring_width + $gh::clkdrv::clearance}]
+    set far_x [expr {$gh::clkdrv::ring_width + $gh::clkdrv::inner_width - $gh::clkdrv::clearance - 2.0}]
+    set far_y [expr {$gh::clkdrv::ring_width + $gh::clkdrv::inner_height - $gh::clkdrv::clearance - 2.0}]
+    set results {}
+    foreach {x y} [list $inner $inner [expr {$inner - 0.01}] 5.0 5.0 [expr {$inner - 0.01}] \
+            [expr {$far_x + 0.01}] 5.0 5.0 [expr {$far_y + 0.01}] $far_x $far_y] {
+        lappend results [catch {gh::clkdrv::inside [dict create view $view x $x y $y flip ""]}]
+    }
+    set results
+} -result {0 1 1 1 1 0}
+
 # ---- the driver at tt_27 --------------------------------------------------------
 
 # The starving transistors mirror the diodes finger for finger, so the fall
