@@ -263,7 +263,7 @@ track phase.
 
 The measured range comes from `signoff sim signoff/grainhold.toml clkdrv`,
 run on the committed design. At tt_27 the switch gate falls in 87.7 ns and
-the dummy gate in 79.3 ns. The rises are faster, 47 ns to 56 ns, because the
+the dummy gate in 79.3 ns. The rises are faster, 46 ns to 56 ns, because the
 pfet starving transistors mirror a diode of two fingers.
 
 2.4 Edge Time against ibias
