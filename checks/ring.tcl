@@ -1,0 +1,762 @@
+# ------------------------------------------------------------------------------
+# ring.tcl                    guard ring around the switch pair
+# ------------------------------------------------------------------------------
+
+# Run inside Magic: GH_LAYOUT=build/mag/gh_th_diff.mag magic -dnull -noconsole
+# -norcfile checks/ring.tcl. Exit 0 when the ring is closed, 1 when it is open,
+# 2 when the layout cannot be judged.
+
+namespace eval ring {
+    variable unit      0.005
+    variable coverage  80
+    variable ring_cell gh_ringp
+    variable pair_cell gh_swpair
+    variable tap_layers     {psubdiff psubdiffcont}
+    variable device_layers {
+        nmos scnmos npd npass nnmos mvnmos mvnnmos mvnmosesd nmoslvt sramnvar
+        pmos scpmos scpmoshvt ppu mvpmos mvpmosesd pmoslvt pmosmvt pmoshvt srampvar
+        varactor mvvaractor varactorhvt
+    }
+    variable skipped_sections {checkpaint labels properties end}
+    variable here [file dirname [file normalize [info script]]]
+}
+
+proc ring::fail {message} {
+    return -code error -errorcode {RING UNDECIDED} $message
+}
+
+# ---- layout files --------------------------------------------------------------
+
+# One .mag file as a dictionary: scale is its unit in 0.005 um, layers maps a
+# layer to its rectangles, uses lists each subcell's cell, id, folder and transform
+proc ring::read_mag {path} {
+    variable unit
+    variable skipped_sections
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic"} {
+        fail "$path is not a Magic layout (first line '[lindex $lines 0]')"
+    }
+
+    set scale 2
+    set layers {}
+    set uses {}
+    set section ""
+    set use {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set where "$path line $number"
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        }
+        set keyword [lindex $words 0]
+        switch -- $keyword {
+            magic - timestamp {}
+            tech {
+                if {[lindex $words 1] ne "sky130A"} {
+                    fail "$where: technology '[lindex $words 1]' is not sky130A"
+                }
+            }
+            magscale {
+                lassign [lrange $words 1 2] numerator denominator
+                if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
+                        || $numerator <= 0 || $denominator <= 0 || (2 * $numerator) % $denominator} {
+                    fail "$where: magscale '[lrange $words 1 end]' is not a whole multiple of $unit um"
+                }
+                set scale [expr {2 * $numerator / $denominator}]
+            }
+            rect {
+                if {$section in $skipped_sections} {
+                    continue
+                }
+                if {$section eq "" || [llength $words] != 5} {
+                    fail "$where: garbled rectangle '$line'"
+                }
+                set corners [lrange $words 1 4]
+                foreach value $corners {
+                    if {![string is integer -strict $value]} {
+                        fail "$where: garbled rectangle '$line'"
+                    }
+                }
+                lassign $corners x1 y1 x2 y2
+                if {$x1 >= $x2 || $y1 >= $y2} {
+                    fail "$where: empty rectangle '$line'"
+                }
+                dict lappend layers $section $corners
+            }
+            tri {
+                if {$section ni $skipped_sections} {
+                    fail "$where: non-Manhattan geometry on $section cannot be judged"
+                }
+            }
+            rlabel - flabel - label - port - string {
+                if {$section ni {labels properties}} {
+                    fail "$where: '$keyword' outside the labels"
+                }
+            }
+            use {
+                if {[llength $words] < 3 || [llength $words] > 4} {
+                    fail "$where: garbled use '$line'"
+                }
+                lassign $words -> cell id folder
+                set use [dict create cell $cell id [string trimleft $id *] folder $folder \
+                    transform {} array 0 line $number]
+                lappend uses $use
+            }
+            array {
+                if {![llength $uses]} {
+                    fail "$where: array outside a use"
+                }
+                lset uses end [dict replace [lindex $uses end] array 1]
+            }
+            transform {
+                set values [lrange $words 1 end]
+                if {![llength $uses] || [llength $values] != 6} {
+                    fail "$where: garbled transform '$line'"
+                }
+                foreach value $values {
+                    if {![string is integer -strict $value]} {
+                        fail "$where: garbled transform '$line'"
+                    }
+                }
+                lset uses end [dict replace [lindex $uses end] transform $values]
+            }
+            box {}
+            default {
+                fail "$where: unknown record '$keyword'"
+            }
+        }
+    }
+    foreach use $uses {
+        if {![llength [dict get $use transform]]} {
+            fail "$path line [dict get $use line]: use [dict get $use id] has no transform"
+        }
+    }
+    return [dict create scale $scale layers $layers uses $uses]
+}
+
+# File of a subcell: beside its parent, or in the folder the use names
+proc ring::child_path {parent use} {
+    set folder [file dirname $parent]
+    if {[dict get $use folder] ne ""} {
+        set folder [file join $folder [dict get $use folder]]
+    }
+    return [file join $folder [dict get $use cell].mag]
+}
+
+# ---- transforms ----------------------------------------------------------------
+
+# A transform is {a b c d e f}: x' = a x + b y + c, y' = d x + e y + f
+proc ring::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
+        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
+}
+
+proc ring::apply {transform rect} {
+    lassign $transform a b c d e f
+    lassign $rect x1 y1 x2 y2
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]
+    set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+}
+
+# Transforms here map 0.005 um units of a cell into those of the top cell. A
+# use's offset is in its parent's file units, so it is scaled by the parent's
+# unit before it is composed.
+proc ring::place {transform use parent_scale} {
+    lassign [dict get $use transform] a b c d e f
+    return [compose $transform [list $a $b [expr {$c * $parent_scale}] $d $e [expr {$f * $parent_scale}]]]
+}
+
+proc ring::own_units {transform scale} {
+    return [compose $transform [list $scale 0 0 0 $scale 0]]
+}
+
+# ---- hierarchy -----------------------------------------------------------------
+
+# Instances below a cell as dictionaries of cell, path (the chain of instance
+# ids), file, transform and array flag
+proc ring::instances {file {transform {1 0 0 0 1 0}} {path {}} {depth 0}} {
+    if {$depth > 32} {
+        fail "the hierarchy below $file is deeper than 32 levels"
+    }
+    set mag [read_mag $file]
+    set found {}
+    foreach use [dict get $mag uses] {
+        set child [child_path $file $use]
+        set inner [list {*}$path [dict get $use id]]
+        if {![file readable $child]} {
+            fail "cell [dict get $use cell] of instance [join $inner /] cannot be read at $child"
+        }
+        set placed [place $transform $use [dict get $mag scale]]
+        lappend found [dict create cell [dict get $use cell] path $inner file $child \
+            transform $placed array [dict get $use array]]
+        lappend found {*}[instances $child $placed $inner [expr {$depth + 1}]]
+    }
+    return $found
+}
+
+# Rectangles of the given layers ("*" for all) in a cell and every cell below
+# it, in the top's units; an arrayed instance is refused
+proc ring::geometry {file transform layers} {
+    set mag [read_mag $file]
+    set scale [dict get $mag scale]
+    set own [own_units $transform $scale]
+    set rects {}
+    dict for {layer list} [dict get $mag layers] {
+        if {$layers ne "*" && $layer ni $layers} {
+            continue
+        }
+        foreach rect $list {
+            lappend rects [apply $own $rect]
+        }
+    }
+    foreach use [dict get $mag uses] {
+        if {[dict get $use array]} {
+            fail "arrayed instance [dict get $use id] in $file cannot be judged"
+        }
+        lappend rects {*}[geometry [child_path $file $use] [place $transform $use $scale] $layers]
+    }
+    return $rects
+}
+
+proc ring::instance_geometry {instance layers} {
+    if {[dict get $instance array]} {
+        fail "instance [join [dict get $instance path] /] is arrayed and cannot be judged"
+    }
+    return [geometry [dict get $instance file] [dict get $instance transform] $layers]
+}
+
+proc ring::bounds {rects} {
+    set box {}
+    foreach rect $rects {
+        if {![llength $box]} {
+            set box $rect
+            continue
+        }
+        lassign $box x1 y1 x2 y2
+        lassign $rect a1 b1 a2 b2
+        set box [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
+    }
+    return $box
+}
+
+# ---- grid ----------------------------------------------------------------------
+
+# Coordinate-compressed grid of a set of rectangles: cells between the sorted
+# edges, with the rectangles' cells marked
+proc ring::grid {rects extra_x extra_y} {
+    set xs $extra_x
+    set ys $extra_y
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set grid [dict create xs $xs ys $ys marked {}]
+    set marked {}
+    foreach rect $rects {
+        lassign [span $grid $rect] i1 j1 i2 j2
+        for {set i $i1} {$i < $i2} {incr i} {
+            for {set j $j1} {$j < $j2} {incr j} {
+                dict set marked $i,$j 1
+            }
+        }
+    }
+    dict set grid marked $marked
+    return $grid
+}
+
+# Cell indices {i1 j1 i2 j2} covered by a rectangle whose edges are grid lines
+proc ring::span {grid rect} {
+    lassign $rect x1 y1 x2 y2
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    return [list [lsearch -sorted -integer -exact $xs $x1] [lsearch -sorted -integer -exact $ys $y1] \
+        [lsearch -sorted -integer -exact $xs $x2] [lsearch -sorted -integer -exact $ys $y2]]
+}
+
+proc ring::cell_rect {grid i j} {
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    return [list [lindex $xs $i] [lindex $ys $j] [lindex $xs [expr {$i + 1}]] [lindex $ys [expr {$j + 1}]]]
+}
+
+proc ring::neighbours {grid i j} {
+    set nx [expr {[llength [dict get $grid xs]] - 1}]
+    set ny [expr {[llength [dict get $grid ys]] - 1}]
+    set found {}
+    foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        set a [expr {$i + $di}]
+        set b [expr {$j + $dj}]
+        if {$a >= 0 && $b >= 0 && $a < $nx && $b < $ny} {
+            lappend found $a $b
+        }
+    }
+    return $found
+}
+
+# Cells reached from the grid's corner without crossing a marked cell
+proc ring::flood {grid} {
+    set marked [dict get $grid marked]
+    set reached [dict create 0,0 1]
+    set queue {0 0}
+    while {[llength $queue]} {
+        set queue [lassign $queue i j]
+        foreach {a b} [neighbours $grid $i $j] {
+            if {![dict exists $reached $a,$b] && ![dict exists $marked $a,$b]} {
+                dict set reached $a,$b 1
+                lappend queue $a $b
+            }
+        }
+    }
+    return $reached
+}
+
+# ---- ring width ----------------------------------------------------------------
+
+# Depth of tap from each outer edge inwards, summed by length; the ring width
+# is the depth that runs furthest, the smaller one on a tie
+proc ring::width {rects} {
+    lassign [bounds $rects] x1 y1 x2 y2
+    set grid [grid $rects {} {}]
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    set marked [dict get $grid marked]
+    set last_i [expr {[llength $xs] - 2}]
+    set last_j [expr {[llength $ys] - 2}]
+    set lengths {}
+    for {set i 0} {$i <= $last_i} {incr i} {
+        set length [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
+        foreach {start step} [list 0 1 $last_j -1] {
+            set depth 0
+            for {set j $start} {$j >= 0 && $j <= $last_j && [dict exists $marked $i,$j]} {incr j $step} {
+                incr depth [expr {[lindex $ys [expr {$j + 1}]] - [lindex $ys $j]}]
+            }
+            if {$depth} {
+                dict incr lengths $depth $length
+            }
+        }
+    }
+    for {set j 0} {$j <= $last_j} {incr j} {
+        set length [expr {[lindex $ys [expr {$j + 1}]] - [lindex $ys $j]}]
+        foreach {start step} [list 0 1 $last_i -1] {
+            set depth 0
+            for {set i $start} {$i >= 0 && $i <= $last_i && [dict exists $marked $i,$j]} {incr i $step} {
+                incr depth [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
+            }
+            if {$depth} {
+                dict incr lengths $depth $length
+            }
+        }
+    }
+    set best 0
+    set most 0
+    foreach depth [lsort -integer [dict keys $lengths]] {
+        if {[dict get $lengths $depth] > $most} {
+            set best $depth
+            set most [dict get $lengths $depth]
+        }
+    }
+    return $best
+}
+
+# ---- judgement -----------------------------------------------------------------
+
+proc ring::um {value} {
+    variable unit
+    return [format %.3f [expr {$value * $unit}]]
+}
+
+proc ring::where {rect} {
+    lassign $rect x1 y1 x2 y2
+    return "x [um $x1] to [um $x2] um, y [um $y1] to [um $y2] um"
+}
+
+# Devices as groups of touching gate rectangles, each group's bounding box
+proc ring::devices {rects} {
+    set groups {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set joined [list $rect]
+        set kept {}
+        foreach group $groups {
+            set touches 0
+            foreach other $group {
+                lassign $other a1 b1 a2 b2
+                if {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2} {
+                    set touches 1
+                    break
+                }
+            }
+            if {$touches} {
+                lappend joined {*}$group
+            } else {
+                lappend kept $group
+            }
+        }
+        set groups [lappend kept $joined]
+    }
+    set boxes [lmap group $groups {list [bounds $group] $group}]
+    return [lsort -index 0 -command ring::by_position $boxes]
+}
+
+proc ring::by_position {a b} {
+    lassign $a ax ay
+    lassign $b bx by
+    if {$ax != $bx} {
+        return [expr {$ax < $bx ? -1 : 1}]
+    }
+    return [expr {$ay < $by ? -1 : $ay > $by ? 1 : 0}]
+}
+
+# Connected groups of cells within a set, each as a list of i,j keys
+proc ring::components {grid cells} {
+    set left $cells
+    set groups {}
+    foreach key [lsort -dictionary [dict keys $cells]] {
+        if {![dict exists $left $key]} {
+            continue
+        }
+        dict unset left $key
+        set group [list $key]
+        set queue [split $key ,]
+        while {[llength $queue]} {
+            set queue [lassign $queue i j]
+            foreach {a b} [neighbours $grid $i $j] {
+                if {[dict exists $left $a,$b]} {
+                    dict unset left $a,$b
+                    lappend group $a,$b
+                    lappend queue $a $b
+                }
+            }
+        }
+        lappend groups $group
+    }
+    return $groups
+}
+
+# Gaps through the ring band: reached band cells that touch both the reached
+# outside and the reached inside
+proc ring::gaps {grid reached outer inner} {
+    lassign [span $grid $outer] o1 p1 o2 p2
+    lassign [span $grid $inner] n1 m1 n2 m2
+    set band {}
+    dict for {key -} $reached {
+        lassign [split $key ,] i j
+        set in_outer [expr {$i >= $o1 && $i < $o2 && $j >= $p1 && $j < $p2}]
+        set in_inner [expr {$i >= $n1 && $i < $n2 && $j >= $m1 && $j < $m2}]
+        if {$in_outer && !$in_inner} {
+            dict set band $key 1
+        }
+    }
+    set found {}
+    foreach group [components $grid $band] {
+        set outside 0
+        set inside 0
+        foreach key $group {
+            lassign [split $key ,] i j
+            foreach {a b} [neighbours $grid $i $j] {
+                if {![dict exists $reached $a,$b]} {
+                    continue
+                }
+                if {$a < $o1 || $a >= $o2 || $b < $p1 || $b >= $p2} {
+                    set outside 1
+                } elseif {$a >= $n1 && $a < $n2 && $b >= $m1 && $b < $m2} {
+                    set inside 1
+                }
+            }
+        }
+        if {$outside && $inside} {
+            lappend found [bounds [lmap key $group {cell_rect $grid {*}[split $key ,]}]]
+        }
+    }
+    return [lsort -command ring::by_position $found]
+}
+
+# Share of each side's length, between the corners, that a contact layer covers
+proc ring::coverage {outer width rects} {
+    lassign $outer x1 y1 x2 y2
+    set sides [dict create \
+        bottom [list x [list [expr {$x1 + $width}] $y1 [expr {$x2 - $width}] [expr {$y1 + $width}]]] \
+        top    [list x [list [expr {$x1 + $width}] [expr {$y2 - $width}] [expr {$x2 - $width}] $y2]] \
+        left   [list y [list $x1 [expr {$y1 + $width}] [expr {$x1 + $width}] [expr {$y2 - $width}]]] \
+        right  [list y [list [expr {$x2 - $width}] [expr {$y1 + $width}] $x2 [expr {$y2 - $width}]]]]
+    set result {}
+    dict for {side entry} $sides {
+        lassign $entry axis strip
+        lassign $strip s1 t1 s2 t2
+        set intervals {}
+        foreach rect $rects {
+            lassign $rect a1 b1 a2 b2
+            set c1 [expr {max($a1, $s1)}]
+            set d1 [expr {max($b1, $t1)}]
+            set c2 [expr {min($a2, $s2)}]
+            set d2 [expr {min($b2, $t2)}]
+            if {$c1 >= $c2 || $d1 >= $d2} {
+                continue
+            }
+            lappend intervals [expr {$axis eq "x" ? [list $c1 $c2] : [list $d1 $d2]}]
+        }
+        set covered 0
+        set reach {}
+        foreach interval [lsort -integer -index 0 $intervals] {
+            lassign $interval low high
+            if {$reach ne "" && $low < $reach} {
+                set low $reach
+            }
+            if {$high > $low} {
+                incr covered [expr {$high - $low}]
+                set reach $high
+            }
+        }
+        set length [expr {$axis eq "x" ? $s2 - $s1 : $t2 - $t1}]
+        dict set result $side [list $covered $length $strip]
+    }
+    return $result
+}
+
+# Problems of one ring and its pairs as {open lines summary}
+proc ring::judge {tap contacts devices} {
+    variable coverage
+    if {![llength $tap]} {
+        fail "the $ring::ring_cell instance holds no p+ tap"
+    }
+    if {![llength $devices]} {
+        fail "the $ring::pair_cell instance holds no transistor gate"
+    }
+    set outer [bounds $tap]
+    lassign $outer x1 y1 x2 y2
+    set width [width $tap]
+    set inner [list [expr {$x1 + $width}] [expr {$y1 + $width}] [expr {$x2 - $width}] [expr {$y2 - $width}]]
+    lassign $inner n1 m1 n2 m2
+    set lines {}
+    if {$n1 >= $n2 || $m1 >= $m2} {
+        return [list 1 [list "guard ring open: the tap at [where $outer] has no inside"] {}]
+    }
+
+    # flood from outside the ring
+    set grid [grid $tap [concat [list [expr {$x1 - 1}] [expr {$x2 + 1}] $n1 $n2] [device_edges $devices 0]] \
+        [concat [list [expr {$y1 - 1}] [expr {$y2 + 1}] $m1 $m2] [device_edges $devices 1]]]
+    set reached [flood $grid]
+    set marked [dict get $grid marked]
+
+    foreach gap [gaps $grid $reached $outer $inner] {
+        lappend lines "guard ring open: gap in the tap at [where $gap]"
+    }
+    lassign [span $grid $inner] i1 j1 i2 j2
+    set inside_reached 0
+    for {set i $i1} {$i < $i2 && !$inside_reached} {incr i} {
+        for {set j $j1} {$j < $j2} {incr j} {
+            if {[dict exists $reached $i,$j]} {
+                set inside_reached 1
+                break
+            }
+        }
+    }
+    if {$inside_reached && ![llength $lines]} {
+        lappend lines "guard ring open: the inside of the tap at [where $outer] is reached from outside"
+    }
+
+    # every gate inside, clear of the tap
+    if {!$inside_reached} {
+        foreach device $devices {
+            lassign $device box
+            set outside 0
+            set crossing 0
+            foreach rect [lindex $device 1] {
+                lassign [span $grid $rect] i1 j1 i2 j2
+                for {set i $i1} {$i < $i2} {incr i} {
+                    for {set j $j1} {$j < $j2} {incr j} {
+                        if {[dict exists $reached $i,$j]} {
+                            set outside 1
+                        } elseif {[dict exists $marked $i,$j]} {
+                            set crossing 1
+                        }
+                    }
+                }
+            }
+            if {$outside} {
+                lappend lines "guard ring open: device at [where $box] lies outside the ring"
+            } elseif {$crossing} {
+                lappend lines "guard ring open: device at [where $box] overlaps the ring's tap"
+            }
+        }
+    }
+
+    # contact strips along every side
+    set least {}
+    dict for {layer rects} $contacts {
+        dict for {side entry} [coverage $outer $width $rects] {
+            lassign $entry covered length strip
+            # shares are rounded down, so that a short side never reads 80.00 %
+            set share [expr {floor(10000.0 * $covered / $length) / 100.0}]
+            if {$covered * 100 < $coverage * $length} {
+                lappend lines [format "guard ring open: %s side at %s: %s covers %.2f %% of its %s um, below %d %%" \
+                    $side [where $strip] $layer $share [um $length] $coverage]
+            }
+            if {![dict exists $least $layer] || $share < [dict get $least $layer]} {
+                dict set least $layer $share
+            }
+        }
+    }
+    set summary [list "tap at [where $outer], [um $width] um wide" \
+        "[llength $devices] gates inside"]
+    dict for {layer share} $least {
+        lappend summary [format "%s covers at least %.2f %% of every side" $layer $share]
+    }
+    return [list [expr {[llength $lines] > 0}] $lines $summary]
+}
+
+proc ring::device_edges {devices index} {
+    set edges {}
+    foreach device $devices {
+        foreach rect [lindex $device 1] {
+            lappend edges [lindex $rect $index] [lindex $rect [expr {$index + 2}]]
+        }
+    }
+    return $edges
+}
+
+# ---- Magic session -------------------------------------------------------------
+
+# Instance box as Magic sees it, in the same 0.005 um units
+proc ring::magic_box {path} {
+    box values -999999 -999999 -999998 -999998
+    select clear
+    if {[catch {select cell [join $path /]} message]} {
+        fail "Magic cannot select instance [join $path /]: $message"
+    }
+    set box [box values]
+    select clear
+    if {$box eq {-999999 -999999 -999998 -999998}} {
+        fail "Magic finds no instance [join $path /]"
+    }
+    return $box
+}
+
+# Every instance of a cell; none is refused
+proc ring::only {instances cell} {
+    set found {}
+    foreach instance $instances {
+        if {[dict get $instance cell] eq $cell} {
+            lappend found $instance
+        }
+    }
+    if {![llength $found]} {
+        fail "the layout holds no $cell instance"
+    }
+    return $found
+}
+
+# The file reading must place an instance where Magic does
+proc ring::agrees {instance} {
+    set read [bounds [instance_geometry $instance *]]
+    set seen [magic_box [dict get $instance path]]
+    if {$read ne $seen} {
+        fail "instance [join [dict get $instance path] /] lies at [where $seen] in Magic but at [where $read] in its file"
+    }
+}
+
+proc ring::run {layout} {
+    variable ring_cell
+    variable pair_cell
+    variable tap_layers
+    variable device_layers
+    if {$layout eq ""} {
+        fail "GH_LAYOUT does not name a layout"
+    }
+    if {![file readable $layout]} {
+        fail "cannot read the layout $layout"
+    }
+    if {[file extension $layout] ne ".mag"} {
+        fail "the layout $layout is not a .mag file"
+    }
+    set layout [file normalize $layout]
+    set instances [instances $layout]
+
+    set cell [file rootname [file tail $layout]]
+    addpath [file dirname $layout]
+    if {[catch {load $cell -silent} message]} {
+        fail "Magic cannot load $cell: $message"
+    }
+    if {[cellname list self] ne $cell} {
+        fail "Magic did not load $cell"
+    }
+
+    set rings [only $instances $ring_cell]
+    if {[llength $rings] > 1} {
+        fail "the layout holds [llength $rings] $ring_cell instances, [join [lmap r $rings {join [dict get $r path] /}] {, }], and the check judges one"
+    }
+    set ring [lindex $rings 0]
+    set pairs [only $instances $pair_cell]
+    foreach instance [list $ring {*}$pairs] {
+        agrees $instance
+    }
+
+    set tap [instance_geometry $ring $tap_layers]
+    set contacts [dict create \
+        psc  [instance_geometry $ring {psubdiffcont}] \
+        mcon [instance_geometry $ring {viali}]]
+    set gates {}
+    foreach pair $pairs {
+        lappend gates {*}[instance_geometry $pair $device_layers]
+    }
+    lassign [judge $tap $contacts [devices $gates]] open lines summary
+    set names [join [lmap instance [list $ring {*}$pairs] {join [dict get $instance path] /}] ", "]
+    return [list $open $lines [linsert $summary 0 "instances $names"]]
+}
+
+proc ring::main {} {
+    variable here
+    set layout [expr {[info exists ::env(GH_LAYOUT)] ? $::env(GH_LAYOUT) : ""}]
+    if {[catch {
+        uplevel #0 [list source [file join [file dirname $here] layout gh.tcl]]
+
+        # The kit's rc reads env and sets globals, so it is sourced at the top
+        # level; a kit without its tech file would make Magic exit with 0.
+        gh::kit_file libs.tech/magic/sky130A.tech
+        uplevel #0 [list source [gh::kit_file libs.tech/magic/sky130A.magicrc]]
+        if {[catch {tech name} name] || $name ne "sky130A"} {
+            fail "the sky130A technology did not load"
+        }
+        run $layout
+    } result]} {
+        puts "guard ring undecided: $result"
+        if {![string match {RING *} $::errorCode] && ![string match {GH *} $::errorCode]} {
+            puts stderr $::errorInfo
+        }
+        exit 2
+    }
+    lassign $result open lines summary
+    if {$open} {
+        foreach line $lines {
+            puts $line
+        }
+        exit 1
+    }
+    puts "guard ring closed"
+    foreach line $summary {
+        puts "  $line"
+    }
+    exit 0
+}
+
+if {![info exists ::ring_library]} {
+    ring::main
+}
