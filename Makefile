@@ -9,7 +9,7 @@ TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
 PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn
-BLOCKS     := gh_clkdrv
+BLOCKS     := gh_clkdrv gh_th_diff
 GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------
@@ -39,6 +39,7 @@ build/gds/%.gds build/mag/%.mag build/lef/%.lef build/cells/%.spice: build/stamp
 
 # A block places the primitives' built layouts; its schematic is cells/NAME.spice.
 build/stamp/gh_clkdrv: build/stamp/gh_pmirror build/stamp/gh_nmirror build/stamp/gh_inv build/stamp/gh_ringn
+build/stamp/gh_th_diff: build/stamp/gh_swpair build/stamp/gh_ringp build/stamp/gh_mimpair build/stamp/gh_clkdrv
 
 # Copy the generators' netlists and LEF into the committed views
 update-views: netlists lef

@@ -7,6 +7,14 @@ namespace eval gh {
     variable generator ""
     variable cells {}
     variable build_folder build
+    variable current ""
+
+    # block wiring, um
+    variable wire 0.3
+    variable via1 0.26
+    variable via2 0.28
+    variable via3 0.32
+    variable pad  0.36
 }
 
 # ---- cells ---------------------------------------------------------------------
@@ -77,6 +85,180 @@ proc gh::pin {name layer x1 y1 x2 y2 {use signal}} {
         default { port use signal; port class inout }
     }
     lappend pins $name
+}
+
+# ---- blocks --------------------------------------------------------------------
+
+# Bounding box, n-well extent and labelled rectangles of a built primitive, in
+# um, read from its .mag file, whose unit is 0.01 um times its magscale
+proc gh::view {cell} {
+    variable build_folder
+    variable current
+    set path [file join $build_folder mag $cell.mag]
+    if {![file readable $path]} {
+        fail "$current: the primitive $cell is not built ($path is missing)"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set unit 0.01
+    set box {}
+    set well {}
+    set pins {}
+    set section ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            magscale {
+                set unit [expr {0.01 * [lindex $words 1] / double([lindex $words 2])}]
+            }
+            rect {
+                if {$section in {checkpaint labels properties}} {
+                    continue
+                }
+                set corners [lmap value [lrange $words 1 4] {expr {$value * $unit}}]
+                set box [union $box $corners]
+                if {$section eq "nwell"} {
+                    set well [union $well $corners]
+                }
+            }
+            rlabel {
+                set corners [lmap value [lrange $words 2 5] {expr {$value * $unit}}]
+                dict set pins [lindex $words end] [list [lindex $words 1] {*}$corners]
+            }
+        }
+    }
+    if {![llength $box]} {
+        fail "$current: $path holds no geometry"
+    }
+    return [dict create box $box well $well pins $pins]
+}
+
+proc gh::union {box corners} {
+    if {![llength $box]} {
+        return $corners
+    }
+    lassign $box x1 y1 x2 y2
+    lassign $corners a1 b1 a2 b2
+    return [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
+}
+
+# Place a primitive with its bounding box's lower-left corner at x y, flipped
+# left to right (h) or upside down (v) if asked; returns a placement that maps
+# the primitive's coordinates into the block
+proc gh::place {cell x y {flip ""}} {
+    set view [view $cell]
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    if {$flip eq ""} {
+        getcell $cell
+    } else {
+        getcell $cell $flip
+    }
+    return [dict create cell $cell view $view x $x y $y flip $flip]
+}
+
+# A labelled rectangle of a placed primitive, in block coordinates
+proc gh::terminal {placement name} {
+    variable current
+    set view [dict get $placement view]
+    if {![dict exists $view pins $name]} {
+        fail "$current: the primitive [dict get $placement cell] has no pin $name"
+    }
+    return [map $placement [lrange [dict get $view pins $name] 1 4]]
+}
+
+proc gh::map {placement rect} {
+    lassign $rect x1 y1 x2 y2
+    lassign [dict get $placement view box] bx1 by1 bx2 by2
+    set x [dict get $placement x]
+    set y [dict get $placement y]
+    if {[dict get $placement flip] eq "h"} {
+        lassign [list [expr {$x + $bx2 - $x2}] [expr {$x + $bx2 - $x1}]] x1 x2
+    } else {
+        lassign [list [expr {$x + $x1 - $bx1}] [expr {$x + $x2 - $bx1}]] x1 x2
+    }
+    if {[dict get $placement flip] eq "v"} {
+        lassign [list [expr {$y + $by2 - $y2}] [expr {$y + $by2 - $y1}]] y1 y2
+    } else {
+        lassign [list [expr {$y + $y1 - $by1}] [expr {$y + $y2 - $by1}]] y1 y2
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Outline of a placed primitive in block coordinates
+proc gh::outline {placement} {
+    return [map $placement [dict get $placement view box]]
+}
+
+proc gh::extent {placement} {
+    lassign [dict get $placement view box] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+proc gh::centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# A placed primitive must lie inside a rectangle, such as a ring's inside less
+# a clearance
+proc gh::within {placement rect what} {
+    variable current
+    lassign [outline $placement] x1 y1 x2 y2
+    lassign $rect a1 b1 a2 b2
+    if {$x1 < $a1 - 1e-6 || $y1 < $b1 - 1e-6 || $x2 > $a2 + 1e-6 || $y2 > $b2 + 1e-6} {
+        fail "$current: [dict get $placement cell] at [format {%.2f %.2f %.2f %.2f} $x1 $y1 $x2 $y2] reaches past $what"
+    }
+}
+
+# Vertical or horizontal wire along a centre line, of the standard width
+# unless given
+proc gh::vertical {layer x y1 y2 {width ""}} {
+    variable wire
+    if {$width eq ""} {
+        set width $wire
+    }
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc gh::horizontal {layer y x1 x2 {width ""}} {
+    variable wire
+    if {$width eq ""} {
+        set width $wire
+    }
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+# Via 1 with metal-1 and metal-2 pads, centred on x y
+proc gh::via1 {x y} {
+    variable via1
+    variable pad
+    block metal1 $x $y $pad $pad
+    block metal2 $x $y $pad $pad
+    block via1 $x $y $via1 $via1
+}
+
+# Via 2 with metal-2 and metal-3 pads, centred on x y; both pads enclose the
+# contact by 0.09 um all round, which meets the two-sided enclosure rules
+proc gh::via2 {x y} {
+    variable via2
+    set pad [expr {$via2 + 0.18}]
+    block metal2 $x $y $pad $pad
+    block metal3 $x $y $pad $pad
+    block via2 $x $y $via2 $via2
+}
+
+# Via 3 with metal-3 and metal-4 pads, enclosing the contact by 0.06 um all round
+proc gh::via3 {x y} {
+    variable via3
+    set pad [expr {$via3 + 0.12}]
+    block metal3 $x $y $pad $pad
+    block metal4 $x $y $pad $pad
+    block via3 $x $y $via3 $via3
 }
 
 # ---- parameters ----------------------------------------------------------------
@@ -174,6 +356,7 @@ proc gh::build {cell overrides build} {
     variable pins
     variable generator
     variable build_folder $build
+    variable current $cell
     lassign [generator_of $cell] name presets
     set space gh::$name
     set outputs [outputs $cell $build $space]

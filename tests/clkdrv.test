@@ -76,7 +76,8 @@ test clkdrv-4.2 {a primitive reaching past the inside of the ring is refused, on
     set results {}
     foreach {x y} [list $inner $inner [expr {$inner - 0.01}] 5.0 5.0 [expr {$inner - 0.01}] \
             [expr {$far_x + 0.01}] 5.0 5.0 [expr {$far_y + 0.01}] $far_x $far_y] {
-        lappend results [catch {gh::clkdrv::inside [dict create view $view x $x y $y flip ""]}]
+        set placement [dict create cell gh_inv view $view x $x y $y flip ""]
+        lappend results [catch {gh::within $placement [gh::clkdrv::inside] "the inside of the ring"}]
     }
     set results
 } -result {0 1 1 1 1 0}
