@@ -1,0 +1,328 @@
+# ------------------------------------------------------------------------------
+# layout.tcl                  built layouts as read by the layout queries
+# ------------------------------------------------------------------------------
+
+namespace eval layout {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable lambda ""
+    variable folder ""
+    variable files {}
+
+    # .mag sections that hold no paint
+    variable plain_sections {checkpaint labels properties end}
+}
+
+proc layout::fail {message} {
+    return -code error -errorcode {LAYOUT} $message
+}
+
+proc layout::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ---- kit -----------------------------------------------------------------------
+
+# The kit's set-up is sourced under the same guard as the generators' build, so
+# that a missing kit stops the query with a message.
+proc layout::kit {} {
+    variable root
+    variable lambda
+    source [file join $root layout gh.tcl]
+    if {[catch {uplevel #0 [list source [gh::kit_file libs.tech/magic/sky130A.magicrc]]} message]} {
+        fail $message
+    }
+    if {[catch {tech name} name] || $name ne "sky130A"} {
+        fail "the sky130A technology did not load"
+    }
+
+    # lambda in um, from the internal grid before any cell can change it
+    lassign [tech lambda] internal per_lambda
+    set lambda [expr {round([cif scale out] * $per_lambda / $internal * 1e6) / 1e6}]
+}
+
+# Canonical names of a layer; Magic prints an unknown name instead of raising it
+proc layout::canonical {name} {
+    set names [tech layers $name]
+    if {![llength $names]} {
+        fail "layer '$name' is not a layer of sky130A"
+    }
+    return $names
+}
+
+# Every layer the kit's extraction rules turn into a device, from the device
+# records of every extraction style in the technology file
+proc layout::device_layers {} {
+    set text [regsub -all {\\\n} [read_text [tech filename]] " "]
+    set inside 0
+    set layers {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            extract { set inside 1 }
+            end     { set inside 0 }
+            device {
+                if {!$inside || [llength $words] < 4} {
+                    continue
+                }
+                foreach name [split [lindex $words 3] ,] {
+                    foreach layer [canonical $name] {
+                        dict set layers $layer 1
+                    }
+                }
+            }
+        }
+    }
+    if {![dict size $layers]} {
+        fail "the technology file [tech filename] holds no device record"
+    }
+    return [dict keys $layers]
+}
+
+# ---- primitives ----------------------------------------------------------------
+
+proc layout::primitives {} {
+    variable root
+    set path [file join $root Makefile]
+    if {![file readable $path]} {
+        fail "$path is missing, so the primitives are unknown"
+    }
+    if {![regexp -line {^PRIMITIVES\s*:?=\s*(.*)$} [read_text $path] -> names] || ![llength $names]} {
+        fail "$path has no PRIMITIVES line"
+    }
+    return $names
+}
+
+# ---- .mag files ----------------------------------------------------------------
+
+# Paint, uses and scale of one .mag file; anything Magic would not write is
+# refused, because Magic itself only warns and loads what it can.
+proc layout::read_mag {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path is missing"
+    }
+    set lines [split [string trimright [read_text $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        fail "$path is garbled: the first line is not 'magic'"
+    }
+    if {[string trim [lindex $lines end]] ne "<< end >>"} {
+        fail "$path is garbled: it does not end with << end >>"
+    }
+
+    set scale {1 1}
+    set tech ""
+    set uses {}
+    set paint {}
+    set section ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set where "$path line $number"
+        if {[regexp {^<< (\S+) >>$} [string trim $line] -> section]} {
+            continue
+        }
+        switch -- [lindex $words 0] {
+            magic {}
+            tech {
+                set tech [lindex $words 1]
+            }
+            magscale {
+                set scale [integers $where [lrange $words 1 end] 2]
+            }
+            timestamp {
+                integers $where [lrange $words 1 end] 1
+            }
+            rect - tri {
+                set corners [integers $where [lrange $words 1 4] 4]
+                if {$section eq ""} {
+                    fail "$where is garbled: paint before any layer"
+                }
+                dict lappend paint $section $corners
+            }
+            use {
+                if {[llength $words] < 2 || [llength $words] > 4} {
+                    fail "$where is garbled: '$line'"
+                }
+                lappend uses [lrange $words 1 end]
+            }
+            array {
+                integers $where [lrange $words 1 end] 6
+            }
+            transform {
+                integers $where [lrange $words 1 end] 6
+            }
+            box {
+                integers $where [lrange $words 1 end] 4
+            }
+            rlabel - flabel - port - string - parameters {}
+            default {
+                fail "$where is garbled: '$line'"
+            }
+        }
+    }
+    if {$tech ne "sky130A"} {
+        fail "$path is not a sky130A layout (tech '$tech')"
+    }
+    return [dict create path $path scale $scale uses $uses paint $paint]
+}
+
+proc layout::integers {where words count} {
+    if {[llength $words] != $count} {
+        fail "$where is garbled: $count numbers wanted"
+    }
+    foreach word $words {
+        if {![string is integer -strict $word]} {
+            fail "$where is garbled: '$word' is not a whole number"
+        }
+    }
+    return $words
+}
+
+# ---- loading -------------------------------------------------------------------
+
+# Read the layout named by an environment variable and every cell below it,
+# from its own folder only, then load it into Magic; returns the top cell
+proc layout::read_layout {variable_name} {
+    variable folder
+    variable files
+    if {![info exists ::env($variable_name)] || $::env($variable_name) eq ""} {
+        fail "$variable_name does not name a layout"
+    }
+    set path [file normalize $::env($variable_name)]
+    if {[file extension $path] ne ".mag"} {
+        fail "$path is not a .mag file"
+    }
+    set folder [file dirname $path]
+    set top [file rootname [file tail $path]]
+
+    set files {}
+    set waiting [list $top]
+    while {[llength $waiting]} {
+        set waiting [lassign $waiting cell]
+        if {[dict exists $files $cell]} {
+            continue
+        }
+        set file [file join $folder $cell.mag]
+        if {$cell ne $top && ![file exists $file]} {
+            fail "$file is missing, a cell used in $top"
+        }
+        set scanned [read_mag $file]
+        foreach use [dict get $scanned uses] {
+            lassign $use child id place
+            if {$place ne "" && [file normalize [file join $folder $place]] ne $folder} {
+                fail "$cell takes $child from $place, outside $folder"
+            }
+            lappend waiting $child
+        }
+        dict set files $cell $scanned
+    }
+    variable plain_sections
+    dict for {cell scanned} $files {
+        foreach section [dict keys [dict get $scanned paint]] {
+            if {$section ni $plain_sections && ![string match error_* $section]
+                    && [catch {canonical $section} message]} {
+                fail "[dict get $scanned path]: $message"
+            }
+        }
+    }
+
+    # Magic reads the same folder and nothing else
+    path search [list $folder]
+    load $top -silent
+    select top cell
+    expand
+    dict for {cell scanned} $files {
+        set listed [lsort -unique [lmap use [dict get $scanned uses] {lindex $use 0}]]
+        set loaded [lsort -unique [cellname list children $cell]]
+        if {$listed ne $loaded} {
+            fail "Magic read the children of $cell as '$loaded', the file lists '$listed'"
+        }
+    }
+    return $top
+}
+
+# Cells below a top cell, the top included, without looking inside the cells
+# of the stop list
+proc layout::cells_below {top stop} {
+    set found [list $top]
+    set waiting [list $top]
+    while {[llength $waiting]} {
+        set waiting [lassign $waiting cell]
+        if {$cell in $stop} {
+            continue
+        }
+        foreach child [cellname list children $cell] {
+            if {$child ni $found} {
+                lappend found $child
+                lappend waiting $child
+            }
+        }
+    }
+    return $found
+}
+
+# Paint of the given layers drawn in a cell itself, as {layer x1 y1 x2 y2} in um
+proc layout::painted {cell layers} {
+    variable files
+    variable lambda
+    variable plain_sections
+    set scanned [dict get $files $cell]
+    lassign [dict get $scanned scale] multiply divide
+    set unit [expr {$lambda * $multiply / double($divide)}]
+    set found {}
+    dict for {section rects} [dict get $scanned paint] {
+        if {$section in $plain_sections || [string match error_* $section]} {
+            continue
+        }
+        set wanted 0
+        foreach name [canonical $section] {
+            if {$name in $layers} {
+                set wanted 1
+            }
+        }
+        if {!$wanted} {
+            continue
+        }
+        foreach rect $rects {
+            lappend found [list $section {*}[lmap value $rect {expr {$value * $unit}}]]
+        }
+    }
+    return $found
+}
+
+proc layout::format_rect {rect} {
+    return [format "(%.3f %.3f %.3f %.3f)" {*}$rect]
+}
+
+# ---- verdict -------------------------------------------------------------------
+
+# One line on stdout, after whatever Magic printed; exit 1 unless passed
+proc layout::verdict {query passed text} {
+    puts "$query: [expr {$passed ? "PASS" : "FAIL"}] $text"
+    flush stdout
+    exit [expr {$passed ? 0 : 1}]
+}
+
+# Run a query's main procedure; a failure to read or decide is a FAIL. A test
+# that sets layout::library before sourcing a query takes its procedures only.
+proc layout::run {query body} {
+    variable library
+    if {[info exists library]} {
+        return
+    }
+    if {[info commands ::tech] eq ""} {
+        verdict $query 0 "the query runs inside Magic (magic -dnull -noconsole -norcfile checks/$query.tcl)"
+    }
+    if {[catch {uplevel #0 $body} message]} {
+        if {$::errorCode ne "LAYOUT"} {
+            puts stderr $::errorInfo
+        }
+        verdict $query 0 $message
+    }
+}
