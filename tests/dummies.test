@@ -73,6 +73,10 @@ test dummies-1.2 {the built driver block passes} -body {
     query dummies [file join $::root build mag gh_clkdrv.mag]
 } -result {0 {dummies: PASS gh_clkdrv: every row ends in a dummy at both ends (gh_nmirror 1 row, gh_pmirror 1 row)}}
 
+test dummies-1.3 {the built product block passes with the rows of all four matched primitives} -body {
+    query dummies [file join $::root build mag gh_th_diff.mag]
+} -result {0 {dummies: PASS gh_th_diff: every row ends in a dummy at both ends (gh_mimpair 2 rows, gh_nmirror 1 row, gh_pmirror 1 row, gh_swpair 1 row)}}
+
 # ---- active ends ---------------------------------------------------------------
 
 test dummies-2.1 {an active device at the left end of a row fails, naming cell, row and end} -body {

@@ -80,6 +80,11 @@ test primitives-1.3 {a primitive placed through a cell that holds only instances
     list $code [regexp {blocks gh_case, gh_wrap hold none} $verdict]
 } -result {0 1}
 
+test primitives-1.4 {the built product block passes} -body {
+    lassign [query primitives [file join $::root build mag gh_th_diff.mag]] code verdict
+    list $code [regexp {^primitives: PASS gh_th_diff:} $verdict]
+} -result {0 1}
+
 # ---- devices outside primitives ------------------------------------------------
 
 test primitives-2.1 {a transistor painted in the top cell fails, with its cell and place} -body {
