@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit signoff study-sampling study-clkdrv clean
+.PHONY: all views layouts lef netlists update-views test unit queries signoff study-sampling study-clkdrv clean
 all: views signoff
 
 views: layouts lef netlists
@@ -46,6 +46,18 @@ update-views: netlists lef
 	cp $(PRIMITIVES:%=build/cells/%.spice) cells/
 	cp $(PRIMITIVES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef) lef/
 
+# ---- layout queries ------------------------------------------------------------
+
+# Magic's own messages go to the log; the query's verdict is its last line
+QUERIES := primitives dummies
+.PHONY: $(QUERIES:%=%-check)
+queries: $(QUERIES:%=%-check)
+
+$(QUERIES:%=%-check): %-check: build/stamp/gh_th_diff
+	@mkdir -p build/log
+	@GH_LAYOUT=build/mag/gh_th_diff.mag $(MAGIC) checks/$*.tcl </dev/null >build/log/$*.check 2>&1; \
+	    status=$$?; tail -n 1 build/log/$*.check; exit $$status
+
 # ---- tests and sign-off --------------------------------------------------------
 
 unit:
@@ -54,7 +66,7 @@ unit:
 signoff: views
 	signoff run $(CONFIG)
 
-test: views unit signoff
+test: views unit queries signoff
 
 # ---- studies -------------------------------------------------------------------
 

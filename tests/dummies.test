@@ -4,65 +4,6 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 
-# ---- cases and runs ------------------------------------------------------------
-
-# Catch a script run with some environment variables set, an empty value
-# leaving the variable out; the others are restored afterwards
-proc with_environment {settings script resultVar} {
-    upvar 1 $resultVar result
-    set saved {}
-    dict for {key value} $settings {
-        if {[info exists ::env($key)]} {
-            dict set saved $key $::env($key)
-        }
-        unset -nocomplain ::env($key)
-        if {$value ne ""} {
-            set ::env($key) $value
-        }
-    }
-    set code [catch {uplevel 1 $script} result]
-    dict for {key value} $settings {
-        unset -nocomplain ::env($key)
-    }
-    dict for {key value} $saved {
-        set ::env($key) $value
-    }
-    return $code
-}
-
-# A folder holding the built primitives and the case's gh_case.mag
-proc build_case {case {settings {}}} {
-    set folder [makeDirectory case_[clock microseconds]]
-    set built [glob -nocomplain -directory [file join $::root build mag] *.mag]
-    if {![llength $built]} {
-        error "no built layout in build/mag: run make views first"
-    }
-    file copy {*}$built $folder
-    set code [with_environment [dict merge $settings [dict create GH_CASE $case GH_FOLDER $folder]] {
-        exec magic -dnull -noconsole -norcfile [file join $::root tests cases layouts.tcl] </dev/null 2>@1
-    } output]
-    if {$code} {
-        error "case $case was not drawn: $output"
-    }
-    return $folder
-}
-
-# Run a query on a layout; returns its exit code and verdict line
-proc query {name layout} {
-    set code [with_environment [dict create GH_LAYOUT $layout] {
-        exec magic -dnull -noconsole -norcfile [file join $::root checks $name.tcl] </dev/null 2>@1
-    } output]
-    set verdicts [regexp -all -inline -line "^$name: .*$" $output]
-    if {[llength $verdicts] != 1} {
-        return [list $code "no single verdict: $output"]
-    }
-    return [list $code [lindex $verdicts 0]]
-}
-
-proc case_layout {case {settings {}}} {
-    return [file join [build_case $case $settings] gh_case.mag]
-}
-
 # ---- clean blocks --------------------------------------------------------------
 
 test dummies-1.1 {a block of the product's primitives passes, every row counted} -body {
