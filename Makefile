@@ -9,13 +9,13 @@ TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
 PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn
-BLOCKS     := gh_clkdrv
+BLOCKS     := gh_clkdrv gh_th_diff
 GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit signoff study-sampling study-clkdrv clean
+.PHONY: all views layouts lef netlists update-views test unit queries signoff study-sampling study-clkdrv clean
 all: views signoff
 
 views: layouts lef netlists
@@ -39,11 +39,24 @@ build/gds/%.gds build/mag/%.mag build/lef/%.lef build/cells/%.spice: build/stamp
 
 # A block places the primitives' built layouts; its schematic is cells/NAME.spice.
 build/stamp/gh_clkdrv: build/stamp/gh_pmirror build/stamp/gh_nmirror build/stamp/gh_inv build/stamp/gh_ringn
+build/stamp/gh_th_diff: build/stamp/gh_swpair build/stamp/gh_ringp build/stamp/gh_mimpair build/stamp/gh_clkdrv
 
 # Copy the generators' netlists and LEF into the committed views
 update-views: netlists lef
 	cp $(PRIMITIVES:%=build/cells/%.spice) cells/
 	cp $(PRIMITIVES:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef) lef/
+
+# ---- layout queries ------------------------------------------------------------
+
+# Magic's own messages go to the log; the query's verdict is its last line
+QUERIES := primitives dummies
+.PHONY: $(QUERIES:%=%-check)
+queries: $(QUERIES:%=%-check)
+
+$(QUERIES:%=%-check): %-check: build/stamp/gh_th_diff
+	@mkdir -p build/log
+	@GH_LAYOUT=build/mag/gh_th_diff.mag $(MAGIC) checks/$*.tcl </dev/null >build/log/$*.check 2>&1; \
+	    status=$$?; tail -n 1 build/log/$*.check; exit $$status
 
 # ---- tests and sign-off --------------------------------------------------------
 
@@ -53,7 +66,7 @@ unit:
 signoff: views
 	signoff run $(CONFIG)
 
-test: views unit signoff
+test: views unit queries signoff
 
 # ---- studies -------------------------------------------------------------------
 
