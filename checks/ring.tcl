@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # Run inside Magic: GH_LAYOUT=build/mag/gh_th_diff.mag magic -dnull -noconsole
-# -norcfile checks/ring.tcl. Exit 0 when the ring is closed, 1 when it is open,
-# 2 when the layout cannot be judged.
+# -norcfile checks/ring.tcl. The verdict is the last line; exit 0 when the ring
+# is closed, 1 when it is open, 2 when the layout cannot be judged.
 
 namespace eval ring {
     variable unit      0.005
@@ -531,7 +531,7 @@ proc ring::coverage {outer width rects} {
     return $result
 }
 
-# Problems of one ring and its pairs as {open lines summary}
+# Problems of one ring and its pairs as {open problems summary}
 proc ring::judge {tap contacts devices} {
     variable coverage
     if {![llength $tap]} {
@@ -545,9 +545,9 @@ proc ring::judge {tap contacts devices} {
     set width [width $tap]
     set inner [list [expr {$x1 + $width}] [expr {$y1 + $width}] [expr {$x2 - $width}] [expr {$y2 - $width}]]
     lassign $inner n1 m1 n2 m2
-    set lines {}
+    set problems {}
     if {$n1 >= $n2 || $m1 >= $m2} {
-        return [list 1 [list "guard ring open: the tap at [where $outer] has no inside"] {}]
+        return [list 1 [list "the tap at [where $outer] has no inside"] {}]
     }
 
     # flood from outside the ring
@@ -557,7 +557,7 @@ proc ring::judge {tap contacts devices} {
     set marked [dict get $grid marked]
 
     foreach gap [gaps $grid $reached $outer $inner] {
-        lappend lines "guard ring open: gap in the tap at [where $gap]"
+        lappend problems "gap in the tap at [where $gap]"
     }
     lassign [span $grid $inner] i1 j1 i2 j2
     set inside_reached 0
@@ -569,8 +569,8 @@ proc ring::judge {tap contacts devices} {
             }
         }
     }
-    if {$inside_reached && ![llength $lines]} {
-        lappend lines "guard ring open: the inside of the tap at [where $outer] is reached from outside"
+    if {$inside_reached && ![llength $problems]} {
+        lappend problems "the inside of the tap at [where $outer] is reached from outside"
     }
 
     # every gate inside, clear of the tap
@@ -592,9 +592,9 @@ proc ring::judge {tap contacts devices} {
                 }
             }
             if {$outside} {
-                lappend lines "guard ring open: device at [where $box] lies outside the ring"
+                lappend problems "device at [where $box] lies outside the ring"
             } elseif {$crossing} {
-                lappend lines "guard ring open: device at [where $box] overlaps the ring's tap"
+                lappend problems "device at [where $box] overlaps the ring's tap"
             }
         }
     }
@@ -607,7 +607,7 @@ proc ring::judge {tap contacts devices} {
             # shares are rounded down, so that a short side never reads 80.00 %
             set share [expr {floor(10000.0 * $covered / $length) / 100.0}]
             if {$covered * 100 < $coverage * $length} {
-                lappend lines [format "guard ring open: %s side at %s: %s covers %.2f %% of its %s um, below %d %%" \
+                lappend problems [format "%s side at %s: %s covers %.2f %% of its %s um, below %d %%" \
                     $side [where $strip] $layer $share [um $length] $coverage]
             }
             if {![dict exists $least $layer] || $share < [dict get $least $layer]} {
@@ -616,11 +616,11 @@ proc ring::judge {tap contacts devices} {
         }
     }
     set summary [list "tap at [where $outer], [um $width] um wide" \
-        "[llength $devices] gates inside"]
+        "[llength $devices] gates of $ring::pair_cell"]
     dict for {layer share} $least {
         lappend summary [format "%s covers at least %.2f %% of every side" $layer $share]
     }
-    return [list [expr {[llength $lines] > 0}] $lines $summary]
+    return [list [expr {[llength $problems] > 0}] $problems $summary]
 }
 
 proc ring::device_edges {devices index} {
@@ -651,7 +651,7 @@ proc ring::magic_box {path} {
 }
 
 # Every instance of a cell; none is refused
-proc ring::only {instances cell} {
+proc ring::instances_of {instances cell} {
     set found {}
     foreach instance $instances {
         if {[dict get $instance cell] eq $cell} {
@@ -699,12 +699,12 @@ proc ring::run {layout} {
         fail "Magic did not load $cell"
     }
 
-    set rings [only $instances $ring_cell]
+    set rings [instances_of $instances $ring_cell]
     if {[llength $rings] > 1} {
         fail "the layout holds [llength $rings] $ring_cell instances, [join [lmap r $rings {join [dict get $r path] /}] {, }], and the check judges one"
     }
     set ring [lindex $rings 0]
-    set pairs [only $instances $pair_cell]
+    set pairs [instances_of $instances $pair_cell]
     foreach instance [list $ring {*}$pairs] {
         agrees $instance
     }
@@ -737,24 +737,27 @@ proc ring::main {} {
         }
         run $layout
     } result]} {
-        puts "guard ring undecided: $result"
         if {![string match {RING *} $::errorCode] && ![string match {GH *} $::errorCode]} {
             puts stderr $::errorInfo
         }
-        exit 2
+        verdict 2 "guard ring undecided: $result"
     }
-    lassign $result open lines summary
-    if {$open} {
-        foreach line $lines {
-            puts $line
-        }
-        exit 1
-    }
-    puts "guard ring closed"
+    lassign $result open problems summary
     foreach line $summary {
         puts "  $line"
     }
-    exit 0
+    if {$open} {
+        verdict 1 "guard ring open: [join $problems {; }]"
+    }
+    verdict 0 "guard ring closed"
+}
+
+# The verdict is the last line of the run, after whatever Magic printed
+proc ring::verdict {code line} {
+    flush stderr
+    puts $line
+    flush stdout
+    exit $code
 }
 
 if {![info exists ::ring_library]} {

@@ -9,15 +9,16 @@ source [file join $::root checks ring.tcl]
 
 # ---- test layouts --------------------------------------------------------------
 
-# The default gh_ringp (10 x 6 um inside, 0.5 um wide, corner at the origin)
-# holds the default gh_swpair with its origin at the ring's centre, 5.5 3.5.
+# A gh_ringp 10 x 6 um inside and 0.5 um wide, corner at the origin, holds the
+# default gh_swpair with its origin at the ring's centre, 5.5 3.5. The ring's
+# size is given, because gh_th_diff registers its own defaults for it.
 proc primitives {} {
     if {[info exists ::primitives]} {
         return $::primitives
     }
     set folder [makeDirectory ring_primitives]
-    foreach cell {gh_ringp gh_swpair} {
-        lassign [generate $cell] code output built
+    foreach {cell parameters} {gh_ringp {inner_width 10.0 inner_height 6.0 ring_width 0.5} gh_swpair {}} {
+        lassign [generate $cell $parameters] code output built
         if {$code} {
             error "$cell did not build: $output"
         }
@@ -27,39 +28,38 @@ proc primitives {} {
 }
 
 # Build a test layout from tests/cases/ring_case.tcl; returns its top cell
-proc layout {name spec {top ring_case}} {
+proc ring_layout {name spec {top ring_case}} {
     set folder [file join [temporaryDirectory] ring_$name]
     file delete -force $folder
-    set ::env(GH_CASE) $folder
-    set ::env(GH_CASE_PRIMITIVES) [primitives]
-    set ::env(GH_CASE_SPEC) $spec
-    set code [catch {
+    set settings [dict create GH_CASE $folder GH_CASE_PRIMITIVES [primitives] GH_CASE_SPEC $spec]
+    if {[with_environment $settings {
         exec magic -dnull -noconsole -norcfile [file join $::root tests cases ring_case.tcl] </dev/null 2>@1
-    } output]
-    foreach key {GH_CASE GH_CASE_PRIMITIVES GH_CASE_SPEC} {
-        unset ::env($key)
-    }
-    if {$code} {
+    } output]} {
         error "test layout $name was not built: $output"
     }
-    return [file join $folder $top.mag]
+    set path [file join $folder $top.mag]
+    if {![file exists $path]} {
+        error "test layout $name wrote no $top.mag: $output"
+    }
+    return $path
 }
 
-# Run the query; returns its exit code and its verdict lines
-proc query {layout} {
-    if {$layout eq ""} {
-        unset -nocomplain ::env(GH_LAYOUT)
-    } else {
-        set ::env(GH_LAYOUT) $layout
-    }
-    set code [catch {
+# Run the query; returns its exit code and every verdict line it printed,
+# which must be exactly one, the last
+proc ring_query {layout} {
+    set code [with_environment [dict create GH_LAYOUT $layout] {
         exec magic -dnull -noconsole -norcfile [file join $::root checks ring.tcl] </dev/null 2>@1
     } output]
-    unset -nocomplain ::env(GH_LAYOUT)
     if {$code} {
         set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
     }
-    return [list $code [regexp -all -inline -line {^guard ring.*$} $output]]
+    set verdicts [regexp -all -inline -line {^guard ring.*$} $output]
+    set last [lindex [split [string trimright $output \n] \n] end]
+    if {[llength $verdicts] != 1 || $last ne [lindex $verdicts 0]} {
+        return [list $code "no single verdict at the end: $output"]
+    }
+    return [list $code $last]
 }
 
 # Bottom side of the default ring: psc runs from x 0.535 to 10.465 um, and the
@@ -71,87 +71,87 @@ proc cut_psc {from} {
 # ---- closed ring ---------------------------------------------------------------
 
 test ring-1.1 {the switch pair inside the default ring is closed} -body {
-    query [layout closed {}]
-} -result {0 {{guard ring closed}}}
+    ring_query [ring_layout closed {}]
+} -result {0 {guard ring closed}}
 
 test ring-1.2 {the same case inside a turned cell is closed} -body {
-    query [layout turned {wrap 90} ring_wrap]
-} -result {0 {{guard ring closed}}}
+    ring_query [ring_layout turned {wrap 90} ring_wrap]
+} -result {0 {guard ring closed}}
 
 # ---- gaps and devices ----------------------------------------------------------
 
 test ring-2.1 {a gap of one grid across the bottom side is found and placed} -body {
-    query [layout gap {edits {{erase {psd psc} 5.0 0 5.005 0.5}}}]
-} -result {1 {{guard ring open: gap in the tap at x 5.000 to 5.005 um, y 0.000 to 0.500 um}}}
+    ring_query [ring_layout gap {edits {{erase {psd psc} 5.0 0 5.005 0.5}}}]
+} -result {1 {guard ring open: gap in the tap at x 5.000 to 5.005 um, y 0.000 to 0.500 um}}
 
 test ring-2.2 {a gap in a flipped cell is placed in the top's coordinates} -body {
-    query [layout gap_flipped {edits {{erase {psd psc} 5.0 0 5.005 0.5}} wrap h} ring_wrap]
-} -result {1 {{guard ring open: gap in the tap at x 10.995 to 11.000 um, y -10.000 to -9.500 um}}}
+    ring_query [ring_layout gap_flipped {edits {{erase {psd psc} 5.0 0 5.005 0.5}} wrap h} ring_wrap]
+} -result {1 {guard ring open: gap in the tap at x 10.995 to 11.000 um, y -10.000 to -9.500 um}}
 
 test ring-2.3 {a notch that leaves one grid of tap keeps the ring closed} -body {
-    query [layout notch {edits {{erase {psd psc} 0 3.0 0.495 3.5}}}]
-} -result {0 {{guard ring closed}}}
+    ring_query [ring_layout notch {edits {{erase {psd psc} 0 3.0 0.495 3.5}}}]
+} -result {0 {guard ring closed}}
 
 test ring-2.4 {a pair placed partly outside the ring is refused device by device} -body {
-    query [layout outside {pair {3.0 3.5}}]
-} -result {1 {{guard ring open: device at x -0.865 to -0.715 um, y 3.250 to 3.750 um lies outside the ring} {guard ring open: device at x 0.135 to 0.285 um, y 3.250 to 3.750 um overlaps the ring's tap}}}
+    ring_query [ring_layout outside {pair {3.0 3.5}}]
+} -result {1 {guard ring open: device at x -0.865 to -0.715 um, y 3.250 to 3.750 um lies outside the ring; device at x 0.135 to 0.285 um, y 3.250 to 3.750 um overlaps the ring's tap}}
 
 # ---- contact strips ------------------------------------------------------------
 
 test ring-3.1 {a side with its whole psc strip gone is open} -body {
-    query [layout no_psc {edits {{erase psc 0 0 11 0.5} {paint psd 0 0 11 0.5}}}]
-} -result {1 {{guard ring open: bottom side at x 0.500 to 10.500 um, y 0.000 to 0.500 um: psc covers 0.00 % of its 10.000 um, below 80 %}}}
+    ring_query [ring_layout no_psc {edits {{erase psc 0 0 11 0.5} {paint psd 0 0 11 0.5}}}]
+} -result {1 {guard ring open: bottom side at x 0.500 to 10.500 um, y 0.000 to 0.500 um: psc covers 0.00 % of its 10.000 um, below 80 %}}
 
 test ring-3.2 {a side with its whole mcon strip gone is open} -body {
-    query [layout no_mcon {edits {{erase mcon 10.5 0 11 7} {paint {li metal1} 10.55 0.05 10.95 6.95}}}]
-} -result {1 {{guard ring open: right side at x 10.500 to 11.000 um, y 0.500 to 6.500 um: mcon covers 0.00 % of its 6.000 um, below 80 %}}}
+    ring_query [ring_layout no_mcon {edits {{erase mcon 10.5 0 11 7} {paint {li metal1} 10.55 0.05 10.95 6.95}}}]
+} -result {1 {guard ring open: right side at x 10.500 to 11.000 um, y 0.500 to 6.500 um: mcon covers 0.00 % of its 6.000 um, below 80 %}}
 
 test ring-3.3 {psc over exactly 80 % of a side passes} -body {
-    query [layout psc_80 [cut_psc 8.535]]
-} -result {0 {{guard ring closed}}}
+    ring_query [ring_layout psc_80 [cut_psc 8.535]]
+} -result {0 {guard ring closed}}
 
 test ring-3.4 {psc one grid short of 80 % of a side is open} -body {
-    query [layout psc_below [cut_psc 8.530]]
-} -result {1 {{guard ring open: bottom side at x 0.500 to 10.500 um, y 0.000 to 0.500 um: psc covers 79.95 % of its 10.000 um, below 80 %}}}
+    ring_query [ring_layout psc_below [cut_psc 8.530]]
+} -result {1 {guard ring open: bottom side at x 0.500 to 10.500 um, y 0.000 to 0.500 um: psc covers 79.95 % of its 10.000 um, below 80 %}}
 
 # ---- inputs that cannot be judged ----------------------------------------------
 
 test ring-4.1 {a missing layout fails} -body {
-    query [file join [temporaryDirectory] no_such_cell.mag]
-} -match regexp -result {^2 \{\{guard ring undecided: cannot read the layout .*no_such_cell\.mag\}\}$}
+    ring_query [file join [temporaryDirectory] no_such_cell.mag]
+} -match regexp -result {^2 \{guard ring undecided: cannot read the layout .*no_such_cell\.mag\}$}
 
 test ring-4.2 {no layout named fails} -body {
-    query ""
-} -result {2 {{guard ring undecided: GH_LAYOUT does not name a layout}}}
+    ring_query ""
+} -result {2 {guard ring undecided: GH_LAYOUT does not name a layout}}
 
 test ring-4.3 {a layout with no gh_ringp instance fails} -body {
-    query [layout no_ring {ring 0}]
-} -result {2 {{guard ring undecided: the layout holds no gh_ringp instance}}}
+    ring_query [ring_layout no_ring {ring 0}]
+} -result {2 {guard ring undecided: the layout holds no gh_ringp instance}}
 
 test ring-4.4 {a layout with no gh_swpair instance fails} -body {
-    query [layout no_pair {pair none}]
-} -result {2 {{guard ring undecided: the layout holds no gh_swpair instance}}}
+    ring_query [ring_layout no_pair {pair none}]
+} -result {2 {guard ring undecided: the layout holds no gh_swpair instance}}
 
 test ring-4.5 {a garbled rectangle in the ring's file fails} -body {
-    set top [layout garbled {}]
+    set top [ring_layout garbled {}]
     set path [file join [file dirname $top] gh_ringp.mag]
     set text [read_file $path]
     regsub {<< psubdiff >>\nrect 0 } $text "<< psubdiff >>\nrect 0 oops " text
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    query $top
-} -match regexp -result {^2 \{\{guard ring undecided: .*gh_ringp\.mag line \d+: garbled rectangle 'rect 0 oops .*'\}\}$}
+    ring_query $top
+} -match regexp -result {^2 \{guard ring undecided: .*gh_ringp\.mag line \d+: garbled rectangle 'rect 0 oops .*'\}$}
 
 test ring-4.6 {a ring whose file is missing fails} -body {
-    set top [layout lost {}]
+    set top [ring_layout lost {}]
     file delete [file join [file dirname $top] gh_ringp.mag]
-    query $top
-} -match regexp -result {^2 \{\{guard ring undecided: cell gh_ringp of instance gh_ringp_0 cannot be read at .*\}\}$}
+    ring_query $top
+} -match regexp -result {^2 \{guard ring undecided: cell gh_ringp of instance gh_ringp_0 cannot be read at .*\}$}
 
 test ring-4.7 {a layout that is not a Magic file fails} -body {
-    query [makeFile "GDS? no\n" ring_text.mag]
-} -match regexp -result {^2 \{\{guard ring undecided: .*ring_text\.mag is not a Magic layout .*\}\}$}
+    ring_query [makeFile "GDS? no\n" ring_text.mag]
+} -match regexp -result {^2 \{guard ring undecided: .*ring_text\.mag is not a Magic layout .*\}$}
 
 # ---- geometry of the judgement -------------------------------------------------
 

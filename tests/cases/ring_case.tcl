@@ -21,12 +21,6 @@ if {[catch {
     exit 1
 }
 
-set folder     [file normalize $::env(GH_CASE)]
-set primitives [file normalize $::env(GH_CASE_PRIMITIVES)]
-set spec [dict merge {edits {} pair {5.5 3.5} ring 1 wrap none} $::env(GH_CASE_SPEC)]
-file mkdir $folder
-addpath $primitives
-
 # ---- primitives ----------------------------------------------------------------
 
 proc bounding {cell} {
@@ -43,43 +37,66 @@ proc keep {cell folder} {
     save
 }
 
-load gh_ringp -silent
-snap internal
-foreach edit [dict get $spec edits] {
-    lassign $edit action layers x1 y1 x2 y2
-    box values [gh::internal $x1] [gh::internal $y1] [gh::internal $x2] [gh::internal $y2]
-    $action [join $layers ,]
-}
-keep gh_ringp $folder
-keep gh_swpair $folder
-set pair_box [bounding gh_swpair]
-
-# ---- case cell -----------------------------------------------------------------
-
-load ring_case -silent
-snap internal
-if {[dict get $spec ring]} {
-    box values 0 0 0 0
-    getcell gh_ringp
-}
-if {[dict get $spec pair] ne "none"} {
-    lassign [dict get $spec pair] x y
-    lassign $pair_box x1 y1
-    set x [expr {[gh::internal $x] + $x1}]
-    set y [expr {[gh::internal $y] + $y1}]
-    box values $x $y $x $y
-    getcell gh_swpair
-}
-cellname filepath ring_case $folder
-save
-
-# The whole case placed once more inside a wrapping cell, turned or flipped
-if {[dict get $spec wrap] ne "none"} {
-    load ring_wrap -silent
+# Edit gh_ringp and copy both primitives into the case's folder
+proc primitives {spec folder} {
+    load gh_ringp -silent
     snap internal
-    box values 1000 -2000 1000 -2000
-    getcell ring_case [dict get $spec wrap]
-    cellname filepath ring_wrap $folder
+    foreach edit [dict get $spec edits] {
+        lassign $edit action layers x1 y1 x2 y2
+        box values [gh::internal $x1] [gh::internal $y1] [gh::internal $x2] [gh::internal $y2]
+        $action [join $layers ,]
+    }
+    keep gh_ringp $folder
+    keep gh_swpair $folder
+}
+
+# ---- case cells ----------------------------------------------------------------
+
+proc case {spec folder} {
+    set pair_box [bounding gh_swpair]
+    load ring_case -silent
+    snap internal
+    if {[dict get $spec ring]} {
+        box values 0 0 0 0
+        getcell gh_ringp
+    }
+    if {[dict get $spec pair] ne "none"} {
+        lassign [dict get $spec pair] x y
+        lassign $pair_box x1 y1
+        set x [expr {[gh::internal $x] + $x1}]
+        set y [expr {[gh::internal $y] + $y1}]
+        box values $x $y $x $y
+        getcell gh_swpair
+    }
+    cellname filepath ring_case $folder
     save
+
+    # the whole case once more inside a wrapping cell, turned or flipped
+    if {[dict get $spec wrap] ne "none"} {
+        load ring_wrap -silent
+        snap internal
+        box values 1000 -2000 1000 -2000
+        getcell ring_case [dict get $spec wrap]
+        cellname filepath ring_wrap $folder
+        save
+    }
+}
+
+# A script error would leave Magic at its prompt and end with 0, so every step
+# runs under one catch.
+if {[catch {
+    set folder [file normalize $::env(GH_CASE)]
+    set spec {}
+    if {[info exists ::env(GH_CASE_SPEC)]} {
+        set spec $::env(GH_CASE_SPEC)
+    }
+    set spec [dict merge {edits {} pair {5.5 3.5} ring 1 wrap none} $spec]
+    file mkdir $folder
+    addpath [file normalize $::env(GH_CASE_PRIMITIVES)]
+    primitives $spec $folder
+    case $spec $folder
+} message]} {
+    puts stderr "error: $message"
+    exit 1
 }
 exit 0
