@@ -48,15 +48,19 @@ update-views: netlists lef
 
 # ---- layout queries ------------------------------------------------------------
 
-# Magic's own messages go to the log; the query's verdict is its last line
-QUERIES := primitives dummies
+# Magic's own messages go to the log; the query's verdict is its last line.
+# Magic exits 0 when a script dies while it is read in, so a check passes only
+# on a passing verdict as well as a zero exit.
+QUERIES := primitives dummies ring
+PASSING := ^(primitives|dummies): PASS |^guard ring closed$$
 .PHONY: $(QUERIES:%=%-check)
 queries: $(QUERIES:%=%-check)
 
 $(QUERIES:%=%-check): %-check: build/stamp/gh_th_diff
 	@mkdir -p build/log
 	@GH_LAYOUT=build/mag/gh_th_diff.mag $(MAGIC) checks/$*.tcl </dev/null >build/log/$*.check 2>&1; \
-	    status=$$?; tail -n 1 build/log/$*.check; exit $$status
+	    status=$$?; tail -n 1 build/log/$*.check; \
+	    test $$status -eq 0 && tail -n 1 build/log/$*.check | grep -Eq '$(PASSING)'
 
 # ---- tests and sign-off --------------------------------------------------------
 
