@@ -20,19 +20,26 @@ listed in signoff/pending.
 
 `make test` runs the tests, the own checks and the whole sign-off.
 
+`make queries` runs the layout queries on the built gh_th_diff, one target
+each: `make ring-check` (the p+ guard ring is closed, holds every switch and
+carries its contacts along every side), `make primitives-check` (every device
+sits in a primitive) and `make dummies-check` (every matched row ends in
+dummies).
+
 ## Contents
 
 | Folder | What it holds |
 |---|---|
-| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies), gh_mimpair (common-centroid pair of 1 pF MiM capacitors), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror), gh_inv (inverter and current-starved inverter stage), gh_tgate (transmission gate) and gh_ringn (n-well ring); and the block gh_clkdrv (gate drivers of phi and phid) |
+| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies), gh_mimpair (common-centroid pair of 1 pF MiM capacitors), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror), gh_inv (inverter and current-starved inverter stage), gh_tgate (transmission gate) and gh_ringn (n-well ring); and the blocks gh_clkdrv (gate drivers of phi and phid) and gh_th_diff (the product) |
 | cells/ | each primitive's SPICE subcircuit, written by its generator, and the schematic of each block |
 | lef/ | each cell's LEF view, written by Magic from the built layout |
 | clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
 | benches/ | testbench decks of the sign-off and their post scripts |
+| checks/ | the layout queries, Magic Tcl scripts run by `make queries` |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use |
+| tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
 | studies/ | the sampling-instant study of the design review (`make study-sampling`) and the driver edge against ibias (`make study-clkdrv`) |
-| doc/ | the design review and the clock and driver datasheet |
+| doc/ | the design review, the clock and driver datasheet and the sampler's pins, floorplan and coupling |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
