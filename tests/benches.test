@@ -85,17 +85,8 @@ test benches-3.5 {agreement within 1.25, just inside and just past, in both orde
 
 # ---- the benches at tt_27 ------------------------------------------------------
 
-# The benches run on the extracted gh_th_diff once its layout is built, and on
-# the schematic before that. The schematic has no wiring, so the hold
-# capacitance is then the MiM alone.
-set view [expr {[file exists [file join $::root build gds gh_th_diff.gds]] ? "extracted" : "schematic"}]
-
 proc signoff_sim {bench} {
-    set options [list --corner tt_27]
-    if {$::view eq "schematic"} {
-        lappend options --schematic
-    }
-    exec signoff sim [file join $::root signoff grainhold.toml] $bench {*}$options 2>@1
+    exec signoff sim [file join $::root signoff grainhold.toml] $bench --corner tt_27 2>@1
 }
 
 proc in_root {script} {
@@ -114,12 +105,8 @@ proc in_root {script} {
 test benches-4.1 {settle at tt_27: tau agrees with ron C within 1.25 and the error is far below 0.2 mV} -body {
     in_root {
         set figures [clkdrv::figures [signoff_sim settle] settle]
-        if {$view eq "extracted"} {
-            exec signoff extract signoff/grainhold.toml gh_th_diff 2>@1
-            set netlist [file join $::root build extracted gh_th_diff.spice]
-        } else {
-            set netlist [file join $::root cells gh_th_diff.spice]
-        }
+        exec signoff extract signoff/grainhold.toml gh_th_diff 2>@1
+        set netlist [file join $::root build extracted gh_th_diff.spice]
     }
     set wiring [clkdrv::net_capacitance $netlist outn]
     set capacitance [expr {[th_diff::mim_capacitance $mimpair $kit_caps] + $wiring}]
@@ -128,8 +115,8 @@ test benches-4.1 {settle at tt_27: tau agrees with ron C within 1.25 and the err
     set measured [expr {[clkdrv::figure $figures tt_27 tau_ns] * 1e-9}]
     set error_mv [expr {[th_diff::hand_settle 0.8 $hand 1.9e-6] * 1e3}]
     set settle_mv [clkdrv::figure $figures tt_27 settle_mv]
-    puts [format "%s: C %.4f pF (wiring %.2f fF)  ron %.3f kOhm  hand tau %.3f ns  measured %.3f ns  ratio %.3f" \
-        $view [expr {$capacitance * 1e12}] [expr {$wiring * 1e15}] [expr {$resistance / 1e3}] \
+    puts [format "C %.4f pF (wiring %.2f fF)  ron %.3f kOhm  hand tau %.3f ns  measured %.3f ns  ratio %.3f" \
+        [expr {$capacitance * 1e12}] [expr {$wiring * 1e15}] [expr {$resistance / 1e3}] \
         [expr {$hand * 1e9}] [expr {$measured * 1e9}] [expr {$measured / $hand}]]
     puts [format "hand settling error %.3g mV  settle_mv %.3g mV" $error_mv $settle_mv]
     list [clkdrv::agrees $measured $hand 1.25] [expr {$error_mv < 0.2}] [expr {abs($settle_mv) < 0.2}]
@@ -152,8 +139,8 @@ test benches-4.2 {supply at tt_27 agrees with 2 ibias + f C V within 1.25} -body
     }
     set hand [expr {[th_diff::hand_supply 100e-9 20e3 1.8 $capacitances] * 1e6}]
     set measured [clkdrv::figure $supply tt_27 idd_ua]
-    puts [format "%s: gate nets %.2f fF and %.2f fF  hand %.4f uA  measured %.4f uA  ratio %.3f" \
-        $view {*}[lmap value $capacitances {expr {$value * 1e15}}] $hand $measured [expr {$measured / $hand}]]
+    puts [format "gate nets %.2f fF and %.2f fF  hand %.4f uA  measured %.4f uA  ratio %.3f" \
+        {*}[lmap value $capacitances {expr {$value * 1e15}}] $hand $measured [expr {$measured / $hand}]]
     clkdrv::agrees $measured $hand 1.25
 } -result 1
 
