@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries signoff study-sampling study-clkdrv clean
+.PHONY: all views layouts lef netlists update-views test unit queries signoff study-sampling study-clkdrv crossings clean
 all: views signoff
 
 views: layouts lef netlists
@@ -82,6 +82,14 @@ study-sampling:
 # Fall time of the driver outputs against ibias on the extracted gh_clkdrv
 study-clkdrv: views
 	$(TCLSH) studies/clkdrv_edge.tcl
+
+# Shortest testbench of each block at the corners crossed with both passive
+# corners, run once outside CI
+CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_hot_high,ff_cold_low,ff_hot_high,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
+crossings: views
+	signoff sim studies/crossings.toml settle --corner $(CROSSINGS)
+	signoff sim studies/crossings.toml supply --corner $(CROSSINGS)
+	signoff sim studies/crossings.toml clkdrv --corner $(CROSSINGS)
 
 clean:
 	rm -rf build spec

@@ -294,3 +294,90 @@ for settle and 9.0 s for supply. About 3 s of every run is model loading.
 
 The tests in tests/benches.test took 13.7 s, including one run of each bench,
 a run of the gateload bench and the extraction of gh_th_diff and gh_clkdrv.
+
+
+4. Crossings
+============
+
+The specification pairs cold with the high passive corner and hot with the
+low one. studies/crossings.toml adds the other pairings, and typical
+processes with both passive corners, as twelve more corners. `make
+crossings` runs the shortest testbenches of both blocks at them, once and
+outside CI: settle and supply for gh_th_diff and clkdrv for gh_clkdrv, on
+the extracted netlists. Every row was met at all twelve, with the figures in
+the table below.
+
+.. list-table:: Figures at the crossings, extracted gh_th_diff
+   :header-rows: 1
+   :widths: 16 16 12 14 12
+
+   * - Corner
+     - settle_mv
+     - tau_ns
+     - ron_kohm
+     - idd_ua
+   * - tt_cold_low
+     - 1.3e-08
+     - 5.78
+     - 6.69
+     - 0.2017
+   * - tt_cold_high
+     - 9.0e-10
+     - 7.51
+     - 6.69
+     - 0.2018
+   * - tt_hot_low
+     - 1.7e-08
+     - 4.67
+     - 5.27
+     - 0.2127
+   * - tt_hot_high
+     - 6.9e-10
+     - 5.99
+     - 5.27
+     - 0.2126
+   * - ss_cold_low
+     - 4.7e-08
+     - 11.74
+     - 13.86
+     - 0.2015
+   * - ss_hot_high
+     - 1.1e-10
+     - 9.44
+     - 8.42
+     - 0.2046
+   * - ff_cold_low
+     - 4.7e-09
+     - 3.71
+     - 4.23
+     - 0.2021
+   * - ff_hot_high
+     - 1.6e-09
+     - 4.36
+     - 3.83
+     - 0.2542
+   * - sf_cold_low
+     - 7.8e-09
+     - 2.68
+     - 3.03
+     - 0.2017
+   * - sf_hot_high
+     - 8.0e-10
+     - 3.70
+     - 3.26
+     - 0.2050
+   * - fs_cold_low
+     - 4.6e-08
+     - 23.18
+     - 27.71
+     - 0.2019
+   * - fs_hot_high
+     - 1.0e-08
+     - 12.53
+     - 11.26
+     - 0.2394
+
+The drivers met their own rows at the same twelve corners, with
+clkdrv_bias from 0.201 uA to 0.253 uA (ff_hot_high), clkdrv_edge from
+85.0 ns to 95.6 ns and clkdrv_edge_dummy from 78.6 ns to 87.1 ns. Each of
+the three runs over the twelve corners took 7 s to 8 s on eight cores.
