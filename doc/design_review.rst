@@ -12,16 +12,18 @@ when its test exists and passes.
 
 At this stage the library core, the primitives (gh_swpair, gh_mimpair,
 gh_ringp, gh_pmirror, gh_nmirror, gh_inv, gh_tgate and gh_ringn), the gate
-drivers gh_clkdrv with their bench, the XSPICE non-overlap clock and the
-sign-off configuration are built, and the sampling-instant study of Section 3
-exists. In the signoff run of make test every built cell passes drc, pex and
-lef, and every cell with devices passes lvs. signoff's lvs refuses the two
-guard rings, whose schematics hold no device, so their rows stay open as tool
-items and a Magic extraction in each ring's tests stands in. The model, the
-sampler's testbenches, the coupling check and the other studies are later
-parts of the work, so every finding whose test belongs to one of them stays
-open until that test exists.
-
+drivers gh_clkdrv, the product block gh_th_diff, the XSPICE non-overlap clock
+and the sign-off configuration are built. The settle and supply testbenches
+hold gh_th_diff to its settling and current rows, the layout queries of the
+guard ring, the primitives and the dummies run in make test, and the
+sampling-instant study of Section 3 exists. In the signoff run of make test
+every built cell passes drc, pex and lef, and every cell with devices passes
+lvs. signoff's lvs refuses the two guard rings, whose schematics hold no
+device, so their rows stay open as tool items and a Magic extraction in each
+ring's tests stands in. The model, the fft, pedestal, noise and droop
+testbenches, the coupling check and the other studies are later parts of the
+work, so every finding whose test belongs to one of them stays open until
+that test exists.
 
 1. Findings of the Design Review
 ================================
@@ -84,7 +86,9 @@ equations are those of the sample-and-hold thesis.
        declared as_printed.
      - The droop bench at tt_cold with the input held still must read below
        10 uV, and a second run with phid held high must agree.
-     - Open. The droop bench is a later part of the work.
+     - Open. The droop bench is a later part of the work. The settle
+       testbench already reads its final value 1 us before phi falls and
+       lists settle_mv in as_printed.
    * - DR4
      - medium
      - The locked open list held pex and lef rows for only three cells. A
@@ -129,7 +133,10 @@ equations are those of the sample-and-hold thesis.
        from the gate nets to outp and to outn differs by more than 0.25 fF,
        with tcltest cases just past the limit and in both orders. The
        pedestal rows at ff_hot remain the binding proof.
-     - Open. The coupling check and gh_th_diff are later parts of the work.
+     - Open. The coupling check is a later part of the work. gh_th_diff is
+       built with both gate nets on the axis and mirrored hold-node routes.
+       Its extraction gives coupling differences of 0.052 fF from gate and
+       0.037 fF from gate_dummy (sampler document, Section 3).
    * - DR7
      - low
      - The mismatch rows ran at 3 of the 11 corners, so no corner with the
