@@ -81,6 +81,64 @@ proc layout::device_layers {} {
     return [dict keys $layers]
 }
 
+# Plane of every name and alias in the technology file's types section
+proc layout::planes {} {
+    set inside 0
+    set planes {}
+    foreach line [split [read_text [tech filename]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            types   { set inside 1; continue }
+            end     { set inside 0; continue }
+        }
+        if {!$inside || [llength $words] != 2 || [string match #* [lindex $words 0]]} {
+            continue
+        }
+        set plane [string trimleft [lindex $words 0] -]
+        foreach name [split [lindex $words 1] ,] {
+            dict set planes $name $plane
+        }
+    }
+    if {![dict size $planes]} {
+        fail "the technology file [tech filename] holds no types section"
+    }
+    return $planes
+}
+
+# Pairs of layers that Magic composes into a device layer, and the layers each
+# contact stands for, from the compose and contact sections; names canonical
+proc layout::compositions {layers} {
+    set section ""
+    set pairs {}
+    set residues {}
+    foreach line [split [read_text [tech filename]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 1 && [lindex $words 0] in {compose contact end}} {
+            set section [expr {[lindex $words 0] eq "end" ? "" : [lindex $words 0]}]
+            continue
+        }
+        if {[string match #* [lindex $words 0]]} {
+            continue
+        }
+        if {$section eq "compose" && [lindex $words 0] in {compose decompose}} {
+            set device [lindex [canonical [lindex $words 1]] 0]
+            if {$device ni $layers} {
+                continue
+            }
+            foreach {a b} [lrange $words 2 end] {
+                lappend pairs [list [lindex [canonical $a] 0] [lindex [canonical $b] 0]]
+            }
+        } elseif {$section eq "contact" && [llength $words] > 1 && [lindex $words 0] ne "stackable"} {
+            dict set residues [lindex [canonical [lindex $words 0]] 0] \
+                [lmap name [lrange $words 1 end] {lindex [canonical $name] 0}]
+        }
+    }
+    if {![llength $pairs]} {
+        fail "the technology file [tech filename] composes no device layer"
+    }
+    return [dict create pairs [lsort -unique $pairs] residues $residues]
+}
+
 # ---- primitives ----------------------------------------------------------------
 
 proc layout::primitives {} {
@@ -114,7 +172,9 @@ proc layout::read_mag {path} {
     set scale {1 1}
     set tech ""
     set uses {}
+    set placements {}
     set paint {}
+    set triangles {}
     set section ""
     set number 0
     foreach line $lines {
@@ -144,18 +204,24 @@ proc layout::read_mag {path} {
                     fail "$where is garbled: paint before any layer"
                 }
                 dict lappend paint $section $corners
+                if {[lindex $words 0] eq "tri"} {
+                    dict lappend triangles $section $corners
+                }
             }
             use {
                 if {[llength $words] < 2 || [llength $words] > 4} {
                     fail "$where is garbled: '$line'"
                 }
                 lappend uses [lrange $words 1 end]
+                lappend placements [dict create cell [lindex $words 1] \
+                    transform {1 0 0 0 1 0} array {0 0 0 0 0 0}]
             }
-            array {
-                integers $where [lrange $words 1 end] 6
-            }
-            transform {
-                integers $where [lrange $words 1 end] 6
+            array - transform {
+                set numbers [integers $where [lrange $words 1 end] 6]
+                if {![llength $placements]} {
+                    fail "$where is garbled: [lindex $words 0] before any use"
+                }
+                lset placements end [dict replace [lindex $placements end] [lindex $words 0] $numbers]
             }
             box {
                 integers $where [lrange $words 1 end] 4
@@ -169,7 +235,8 @@ proc layout::read_mag {path} {
     if {$tech ne "sky130A"} {
         fail "$path is not a sky130A layout (tech '$tech')"
     }
-    return [dict create path $path scale $scale uses $uses paint $paint]
+    return [dict create path $path scale $scale uses $uses placements $placements \
+        paint $paint triangles $triangles]
 }
 
 proc layout::integers {where words count} {
@@ -265,6 +332,28 @@ proc layout::cells_below {top stop} {
         }
     }
     return $found
+}
+
+# Flatten a loaded cell into a scratch cell, composing paint across cells as
+# Magic does, and read it back from a scratch folder; returns the scanned file
+proc layout::flat_copy {cell scratch} {
+    set flat ${cell}__flat
+    if {$flat in [cellname list allcells]} {
+        fail "a cell named $flat is already loaded, so $cell cannot be flattened"
+    }
+    load $cell -silent
+    if {[catch {flatten -nolabels $flat} message]} {
+        fail "Magic did not flatten $cell: $message"
+    }
+    if {$flat ni [cellname list allcells]} {
+        fail "Magic did not flatten $cell"
+    }
+    load $flat -silent
+    cellname filepath $flat $scratch
+    if {[catch {save} message] || ![file exists [file join $scratch $flat.mag]]} {
+        fail "the flattened $cell could not be written to $scratch"
+    }
+    return [read_mag [file join $scratch $flat.mag]]
 }
 
 # Paint of the given layers drawn in a cell itself, as {layer x1 y1 x2 y2} in um

@@ -27,6 +27,427 @@ proc primitives::devices_in {cell layers} {
     return $entries
 }
 
+# ---- flattened layout ----------------------------------------------------------
+
+# Rectangles are {x1 y1 x2 y2} in whole units of 1/grid lambda, the grid being
+# the least common multiple of every file's magscale divisor.
+proc primitives::grid {scanned_files} {
+    set grid 1
+    foreach scanned $scanned_files {
+        lassign [dict get $scanned scale] multiply divide
+        if {$multiply <= 0 || $divide <= 0} {
+            layout::fail "[dict get $scanned path] is garbled: magscale $multiply $divide"
+        }
+        set a $grid
+        set b $divide
+        while {$b} {
+            lassign [list $b [expr {$a % $b}]] a b
+        }
+        set grid [expr {$grid / $a * $divide}]
+    }
+    return $grid
+}
+
+proc primitives::factor {scanned grid} {
+    lassign [dict get $scanned scale] multiply divide
+    return [expr {$multiply * $grid / $divide}]
+}
+
+# Transforms are {a b c d e f}: x' = a x + b y + c, y' = d x + e y + f
+proc primitives::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
+        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
+}
+
+proc primitives::place {transform rect} {
+    lassign $transform a b c d e f
+    lassign $rect x1 y1 x2 y2
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]
+    set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]
+    set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+}
+
+# Paint of a scanned file by layer, placed in the top cell's grid
+proc primitives::placed_paint {scanned transform grid} {
+    set factor [factor $scanned $grid]
+    set paint {}
+    dict for {section rects} [dict get $scanned paint] {
+        if {$section in $layout::plain_sections || [string match error_* $section]} {
+            continue
+        }
+        dict set paint $section [lmap rect $rects {
+            place $transform [lmap value $rect {expr {$value * $factor}}]
+        }]
+    }
+    return $paint
+}
+
+# Every primitive instance and every block cell instance below the top, each
+# with its transform into the top cell. Array elements are listed one by one;
+# Magic writes their spacing in the parent's units along the child's axes.
+proc primitives::instances {cell transform primitives grid} {
+    set scanned [dict get $layout::files $cell]
+    set factor [factor $scanned $grid]
+    set found {}
+    foreach placement [dict get $scanned placements] {
+        set child [dict get $placement cell]
+        lassign [dict get $placement transform] a b c d e f
+        lassign [dict get $placement array] xlo xhi xsep ylo yhi ysep
+        for {set i [expr {min($xlo, $xhi)}]} {$i <= max($xlo, $xhi)} {incr i} {
+            for {set j [expr {min($ylo, $yhi)}]} {$j <= max($ylo, $yhi)} {incr j} {
+                set x [expr {($i - $xlo) * $xsep * $factor}]
+                set y [expr {($j - $ylo) * $ysep * $factor}]
+                set local [list $a $b [expr {$a * $x + $b * $y + $c * $factor}] \
+                    $d $e [expr {$d * $x + $e * $y + $f * $factor}]]
+                set total [compose $transform $local]
+                if {$child in $primitives} {
+                    lappend found [list $child primitive $total]
+                } else {
+                    lappend found [list $child block $total]
+                    lappend found {*}[instances $child $total $primitives $grid]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc primitives::intersection {r s} {
+    lassign $r x1 y1 x2 y2
+    lassign $s a1 b1 a2 b2
+    return [list [expr {max($x1, $a1)}] [expr {max($y1, $b1)}] [expr {min($x2, $a2)}] [expr {min($y2, $b2)}]]
+}
+
+proc primitives::overlaps {r s} {
+    lassign $r x1 y1 x2 y2
+    lassign $s a1 b1 a2 b2
+    expr {$x1 < $a2 && $a1 < $x2 && $y1 < $b2 && $b1 < $y2}
+}
+
+# Area of the rectangles not covered by any cutter, as rectangles
+proc primitives::subtract {rects cutters} {
+    foreach cutter $cutters {
+        lassign $cutter a1 b1 a2 b2
+        set left {}
+        foreach rect $rects {
+            if {![overlaps $rect $cutter]} {
+                lappend left $rect
+                continue
+            }
+            lassign $rect x1 y1 x2 y2
+            if {$x1 < $a1} { lappend left [list $x1 $y1 $a1 $y2] }
+            if {$a2 < $x2} { lappend left [list $a2 $y1 $x2 $y2] }
+            set m1 [expr {max($x1, $a1)}]
+            set m2 [expr {min($x2, $a2)}]
+            if {$y1 < $b1} { lappend left [list $m1 $y1 $m2 $b1] }
+            if {$b2 < $y2} { lappend left [list $m1 $b2 $m2 $y2] }
+        }
+        set rects $left
+    }
+    return $rects
+}
+
+proc primitives::bounds {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a1 b1 a2 b2
+        set x1 [expr {min($x1, $a1)}]
+        set y1 [expr {min($y1, $b1)}]
+        set x2 [expr {max($x2, $a2)}]
+        set y2 [expr {max($y2, $b2)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc primitives::touches {shapes rects} {
+    foreach shape $shapes {
+        foreach rect $rects {
+            if {[overlaps $shape $rect]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Cells whose instances paint a plane over any of the rectangles, leaving out
+# the instance numbered skip
+proc primitives::painters {units plane rects {skip -1}} {
+    set names {}
+    set index -1
+    foreach unit $units {
+        incr index
+        if {$index != $skip && [dict exists $unit planes $plane]
+                && [touches [dict get $unit planes $plane] $rects]} {
+            lappend names [dict get $unit cell]
+        }
+    }
+    return [lsort -unique $names]
+}
+
+proc primitives::um {rect} {
+    variable unit
+    return [layout::format_rect [lmap value $rect {expr {$value * $unit}}]]
+}
+
+# Device areas of the flattened top cell against those that the primitive
+# instances and the blocks hold by themselves, layer by layer. An area found
+# only in the flat layout was formed across cells; one found only in an
+# instance was altered by paint of another.
+proc primitives::compare_flat {top placed layers scratch} {
+    variable unit
+    set planes [layout::planes]
+    set device_planes {}
+    foreach layer $layers {
+        if {![dict exists $planes $layer]} {
+            layout::fail "device layer $layer has no plane in the technology file"
+        }
+        dict set device_planes [dict get $planes $layer] 1
+    }
+
+    set flats {}
+    foreach cell $placed {
+        dict set flats $cell [layout::flat_copy $cell $scratch]
+    }
+    set flat [layout::flat_copy $top $scratch]
+    set grid [grid [list $flat {*}[dict values $flats] {*}[dict values $layout::files]]]
+    set unit [expr {$layout::lambda / double($grid)}]
+
+    # instances with their paint in the top cell's grid
+    set identity {1 0 0 0 1 0}
+    set units {}
+    foreach instance [list [list $top block $identity] {*}[instances $top $identity $placed $grid]] {
+        lassign $instance cell kind transform
+        set scanned [expr {$kind eq "primitive" ? [dict get $flats $cell] : [dict get $layout::files $cell]}]
+        lappend units [dict create cell $cell kind $kind scanned $scanned \
+            paint [placed_paint $scanned $transform $grid]]
+    }
+    set flat_paint [placed_paint $flat $identity $grid]
+
+    # non-Manhattan paint on a device plane cannot be compared as rectangles
+    set sources [list "the flattened $top" $flat]
+    foreach entry $units {
+        lappend sources [dict get $entry cell] [dict get $entry scanned]
+    }
+    foreach {cell scanned} $sources {
+        foreach section [dict keys [dict get $scanned triangles]] {
+            if {![dict exists $planes $section] || [dict exists $device_planes [dict get $planes $section]]} {
+                layout::fail "non-Manhattan $section in $cell cannot be compared with the primitives"
+            }
+        }
+    }
+
+    # layer names, device layers and paint by plane
+    set names {}
+    set device_sections {}
+    foreach paint [list $flat_paint {*}[lmap entry $units {dict get $entry paint}]] {
+        foreach section [dict keys $paint] {
+            if {[dict exists $names $section]} {
+                continue
+            }
+            if {![dict exists $planes $section]} {
+                layout::fail "layer $section has no plane in the technology file"
+            }
+            set canonical [layout::canonical $section]
+            dict set names $section [lindex $canonical 0]
+            foreach name $canonical {
+                if {$name in $layers} {
+                    dict set device_sections $section 1
+                }
+            }
+        }
+    }
+    set index 0
+    foreach entry $units {
+        set by_plane {}
+        dict for {section rects} [dict get $entry paint] {
+            dict lappend by_plane [dict get $planes $section] {*}$rects
+        }
+        lset units $index [dict replace $entry planes $by_plane]
+        incr index
+    }
+
+    set flat_devices {}
+    set held {}
+    dict for {section rects} $flat_paint {
+        if {[dict exists $device_sections $section]} {
+            dict lappend flat_devices [dict get $names $section] {*}$rects
+        }
+    }
+    foreach entry $units {
+        dict for {section rects} [dict get $entry paint] {
+            if {[dict exists $device_sections $section]} {
+                dict lappend held [dict get $names $section] {*}$rects
+            }
+        }
+    }
+
+    # flat device area that no instance holds
+    set formed {}
+    set count 0
+    dict for {section rects} $flat_paint {
+        if {![dict exists $device_sections $section]} {
+            continue
+        }
+        incr count [llength $rects]
+        set key [dict get $names $section]
+        set extra [subtract $rects [expr {[dict exists $held $key] ? [dict get $held $key] : {}}]]
+        set groups {}
+        foreach piece $extra {
+            dict lappend groups [painters $units [dict get $planes $section] [list $piece]] $piece
+        }
+        dict for {cells pieces} $groups {
+            set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
+            set from [expr {[llength $cells] ? "from [join $cells {, }]" : "from no cell on its plane"}]
+            lappend formed "$section at [um [bounds $pieces]] um $from$shapes"
+        }
+    }
+
+    # instance device area missing from the flat layout
+    set altered {}
+    set index -1
+    foreach entry $units {
+        incr index
+        dict for {section rects} [dict get $entry paint] {
+            if {![dict exists $device_sections $section]} {
+                continue
+            }
+            set key [dict get $names $section]
+            set lost [subtract $rects [expr {[dict exists $flat_devices $key] ? [dict get $flat_devices $key] : {}}]]
+            if {![llength $lost]} {
+                continue
+            }
+            set cells [painters $units [dict get $planes $section] $lost $index]
+            set by [expr {[llength $cells] ? "under paint of [join $cells {, }]" : "with no other cell on its plane"}]
+            set shapes [expr {[llength $lost] == 1 ? "" : " ([llength $lost] shapes)"}]
+            lappend altered "$section of [dict get $entry cell] at [um [bounds $lost]] um $by$shapes"
+        }
+    }
+
+    # Magic keeps a contact or a tap when poly is flattened over it, so a pair
+    # of layers from two instances that would form a device is looked for
+    # apart, wherever the flat layout shows no device.
+    set unseen [composed_apart $units $planes $names $flat_paint $device_sections [layout::compositions $layers]]
+    set overlapping [shared_devices $units $planes $device_sections]
+    return [list [concat $formed $unseen] $altered $overlapping $count]
+}
+
+# Device area held by two primitive instances at once on one plane; device
+# paint of a block is reported apart
+proc primitives::shared_devices {units planes device_sections} {
+    set shared {}
+    set devices [lmap entry $units {
+        set found {}
+        dict for {section rects} [dict get $entry paint] {
+            if {[dict get $entry kind] eq "primitive" && [dict exists $device_sections $section]} {
+                foreach rect $rects {
+                    lappend found $section $rect
+                }
+            }
+        }
+        set found
+    }]
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $units]} {incr j} {
+            foreach {first r} [lindex $devices $i] {
+                foreach {second q} [lindex $devices $j] {
+                    if {[dict get $planes $first] eq [dict get $planes $second] && [overlaps $r $q]} {
+                        set pair "$first of [dict get [lindex $units $i] cell] and $second of [dict get [lindex $units $j] cell]"
+                        dict lappend shared $pair [intersection $r $q]
+                    }
+                }
+            }
+        }
+    }
+    return [lmap {pair pieces} $shared {
+        set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
+        string cat "$pair at [um [bounds $pieces]] um$shapes"
+    }]
+}
+
+# Overlaps of two instances' layers that the kit composes into a device, such
+# as poly on a diffusion contact, where the flat layout holds no device
+proc primitives::composed_apart {units planes names flat_paint device_sections compositions} {
+    set residues [dict get $compositions residues]
+    set sides {}
+    foreach pair [dict get $compositions pairs] {
+        lassign $pair a b
+        dict set sides $a $b 1
+        dict set sides $b $a 1
+    }
+
+    # layers of each instance that carry one side of a pair
+    set carried {}
+    foreach section [dict keys $names] {
+        set name [dict get $names $section]
+        set parts [list $name {*}[expr {[dict exists $residues $name] ? [dict get $residues $name] : {}}]]
+        dict set carried $section [lmap part $parts {
+            if {![dict exists $sides $part]} continue
+            set part
+        }]
+    }
+    set relevant [lmap entry $units {
+        set found {}
+        dict for {section rects} [dict get $entry paint] {
+            if {[llength [dict get $carried $section]]} {
+                dict set found $section $rects
+            }
+        }
+        set found
+    }]
+    set flat_devices {}
+    dict for {section rects} $flat_paint {
+        if {[dict exists $device_sections $section]} {
+            dict lappend flat_devices [dict get $planes $section] {*}$rects
+        }
+    }
+
+    set groups {}
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $units]} {incr j} {
+            dict for {first rects} [lindex $relevant $i] {
+                dict for {second others} [lindex $relevant $j] {
+                    set plane [dict get $planes $first]
+                    if {$plane ne [dict get $planes $second]} {
+                        continue
+                    }
+                    set forms 0
+                    foreach a [dict get $carried $first] {
+                        foreach b [dict get $carried $second] {
+                            if {[dict exists $sides $a $b]} {
+                                set forms 1
+                            }
+                        }
+                    }
+                    if {!$forms || ![overlaps [bounds $rects] [bounds $others]]} {
+                        continue
+                    }
+                    set pieces {}
+                    foreach r $rects {
+                        foreach q $others {
+                            if {[overlaps $r $q]} {
+                                lappend pieces [intersection $r $q]
+                            }
+                        }
+                    }
+                    set pieces [subtract $pieces [expr {[dict exists $flat_devices $plane] ? [dict get $flat_devices $plane] : {}}]]
+                    if {[llength $pieces]} {
+                        dict lappend groups "$first of [dict get [lindex $units $i] cell] on $second of [dict get [lindex $units $j] cell]" {*}$pieces
+                    }
+                }
+            }
+        }
+    }
+    return [lmap {pair pieces} $groups {
+        set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
+        string cat "$pair at [um [bounds $pieces]] um, where the flat layout shows no device$shapes"
+    }]
+}
+
 proc primitives::main {} {
     layout::kit
     set primitives [layout::primitives]
@@ -50,19 +471,45 @@ proc primitives::main {} {
         layout::fail "$top places no primitive ([join $primitives {, }])"
     }
 
-    set faults {}
+    set painted {}
     foreach cell $blocks {
         foreach entry [devices_in $cell $layers] {
             lassign $entry layer count box
             set shapes [expr {$count == 1 ? "" : " ($count shapes)"}]
-            lappend faults "$layer in $cell at [layout::format_rect $box] um$shapes"
+            lappend painted "$layer in $cell at [layout::format_rect $box] um$shapes"
+        }
+    }
+
+    # The scratch folder is removed before the verdict, which exits.
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set number 0
+    while {[file exists [set scratch [file join $base gh_primitives_[pid]_$number]]]} {
+        incr number
+    }
+    if {[catch {file mkdir $scratch} message]} {
+        layout::fail "no scratch folder for the flattened layout: $message"
+    }
+    try {
+        lassign [compare_flat $top [lsort $placed] $layers $scratch] formed altered overlapping count
+    } finally {
+        file delete -force $scratch
+    }
+
+    set faults {}
+    foreach {title list} [list "device layers outside any primitive" $painted \
+            "devices formed across cells" $formed \
+            "primitive devices altered by other cells" $altered \
+            "devices of two instances overlapping" $overlapping] {
+        if {[llength $list]} {
+            lappend faults "$title: [join $list {; }]"
         }
     }
     if {[llength $faults]} {
-        layout::verdict primitives 0 "$top: device layers outside any primitive: [join $faults {; }]"
+        layout::verdict primitives 0 "$top: [join $faults {; }]"
     }
     layout::verdict primitives 1 \
-        "$top: every device is inside a primitive ([join [lsort $placed] {, }]; blocks [join $blocks {, }] hold none)"
+        "$top: every device is inside a primitive ([join [lsort $placed] {, }]; blocks [join $blocks {, }] hold none;\
+        the $count device shapes of the flattened layout are the primitives' own)"
 }
 
 layout::run primitives primitives::main

@@ -26,6 +26,23 @@ test primitives-1.4 {the built product block passes} -body {
     list $code [regexp {^primitives: PASS gh_th_diff:} $verdict]
 } -result {0 1}
 
+test primitives-1.5 {a block poly wire over field oxide only, or a metal wire over diffusion, passes} -body {
+    lassign [query primitives [case_layout wire {GH_RECT {poly 0.5 1.0 9.2 1.15}}]] code verdict
+    lassign [query primitives [case_layout wire {GH_RECT {metal1 0.5 2.4 9.2 3.0}}]] code2 verdict2
+    list $code [regexp {^primitives: PASS gh_case: every device is inside a primitive .* the 79 device shapes of the flattened layout are the primitives' own\)$} $verdict] \
+        $code2 [regexp {^primitives: PASS gh_case:} $verdict2]
+} -result {0 1 0 1}
+
+test primitives-1.6 {a block poly wire that ends on the edge of the diffusion passes} -body {
+    lassign [query primitives [case_layout wire {GH_RECT {poly 0.5 2.3 9.2 2.45}}]] code verdict
+    list $code [regexp {^primitives: PASS gh_case:} $verdict]
+} -result {0 1}
+
+test primitives-1.7 {primitives turned, mirrored and arrayed pass} -body {
+    lassign [query primitives [case_layout turned {GH_RECT {metal1 10 -10 50 40}}]] code verdict
+    list $code [regexp {^primitives: PASS gh_case: .* the 166 device shapes} $verdict]
+} -result {0 1}
+
 # ---- devices outside primitives ------------------------------------------------
 
 test primitives-2.1 {a transistor painted in the top cell fails, with its cell and place} -body {
@@ -104,6 +121,18 @@ test primitives-3.5 {the query fails outside Magic} -body {
     list $code [regexp {^primitives: FAIL the query runs inside Magic} $output]
 } -result {1 1}
 
+test primitives-3.6 {non-Manhattan paint on a device plane fails} -body {
+    query primitives [case_layout triangle]
+} -result {1 {primitives: FAIL non-Manhattan poly in the flattened gh_case cannot be compared with the primitives}}
+
+test primitives-3.7 {a layout that cannot be flattened for want of a scratch folder fails} -body {
+    set layout [case_layout block]
+    set blocker [makeFile {} blocker_[clock microseconds]]
+    with_environment [dict create TMPDIR $blocker] {query primitives $layout} result
+    lassign $result code verdict
+    list $code [regexp {^primitives: FAIL no scratch folder for the flattened layout} $verdict]
+} -result {1 1}
+
 test primitives-4.1 {the primitives are the Makefile's list} -setup {
     namespace eval ::layout {variable library 1}
     source [file join $::root checks layout.tcl]
@@ -111,5 +140,42 @@ test primitives-4.1 {the primitives are the Makefile's list} -setup {
     regexp -line {^PRIMITIVES\s*:=\s*(.*)$} [read_file [file join $::root Makefile]] -> listed
     expr {[layout::primitives] eq $listed}
 } -result 1
+
+# ---- devices formed across cells -----------------------------------------------
+
+test primitives-5.1 {a block poly wire across the diffusion of gh_swpair fails, with its cell and place} -body {
+    query primitives [case_layout wire {GH_RECT {poly 0.5 2.45 9.2 2.51}}]
+} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (0.680 2.450 8.990 2.510) um from gh_case, gh_swpair (16 shapes)}}
+
+test primitives-5.2 {a block poly wire one grid step over the diffusion edge fails} -body {
+    query primitives [case_layout wire {GH_RECT {poly 0.5 2.3 9.2 2.455}}]
+} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (0.680 2.450 8.990 2.455) um from gh_case, gh_swpair (16 shapes)}}
+
+test primitives-5.3 {a block diffusion strip under the poly of gh_swpair fails} -body {
+    query primitives [case_layout wire {GH_RECT {ndiff 0.5 2.975 9.2 3.075}}]
+} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (0.970 2.975 8.700 3.075) um from gh_case, gh_swpair (8 shapes)}}
+
+test primitives-5.4 {a poly wire in a cell below the block names that cell} -body {
+    lassign [query primitives [case_layout sub_wire {GH_RECT {poly 0.5 2.45 9.2 2.51}}]] code verdict
+    list $code [regexp {devices formed across cells: nmos at \(0.680 2.450 8.990 2.510\) um from gh_extra, gh_swpair} $verdict]
+} -result {1 1}
+
+test primitives-5.5 {a poly wire across a turned primitive fails at the turned diffusion} -body {
+    query primitives [case_layout turned {GH_RECT {poly 0.5 1.0 9.2 1.15}}]
+} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (2.450 1.120 2.950 1.150) um from gh_case, gh_swpair}}
+
+test primitives-5.6 {two overlapping primitives fail} -body {
+    lassign [query primitives [case_layout overlap]] code verdict
+    list $code [regexp {primitive devices altered by other cells: nmos of gh_swpair at} $verdict] \
+        [regexp {devices of two instances overlapping: nmos of gh_swpair and nmos of gh_swpair at} $verdict]
+} -result {1 1 1}
+
+test primitives-5.7 {a device layer painted in a block over a primitive's devices fails, naming the block} -body {
+    query primitives [case_layout wire {GH_RECT {nmos 0.5 2.3 9.2 2.455}}]
+} -result {1 {primitives: FAIL gh_case: device layers outside any primitive: nmos in gh_case at (0.500 2.300 9.200 2.455) um}}
+
+test primitives-5.8 {a block poly wire that ends on a diffusion contact of gh_swpair fails} -body {
+    query primitives [case_layout wire {GH_RECT {poly 0.76 2.55 0.89 2.85}}]
+} -result {1 {primitives: FAIL gh_case: devices formed across cells: poly of gh_case on ndiffc of gh_swpair at (0.760 2.550 0.890 2.850) um, where the flat layout shows no device}}
 
 cleanupTests

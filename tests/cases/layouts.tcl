@@ -4,7 +4,8 @@
 
 # Run inside Magic with GH_CASE naming the case and GH_FOLDER a folder that
 # already holds the built primitives; writes gh_case.mag there, and for the
-# row cases a stand-in gh_nmirror or gh_mimpair drawn from GH_ROWS.
+# row cases a stand-in gh_nmirror or gh_mimpair drawn from GH_ROWS. GH_RECT
+# is the layer and corners (um) of the extra shape of the wire cases.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout gh.tcl]
@@ -14,6 +15,7 @@ set folder [file normalize $::env(GH_FOLDER)]
 set case   $::env(GH_CASE)
 set layer  [expr {[info exists ::env(GH_LAYER)] ? $::env(GH_LAYER) : "nmos"}]
 set pattern [expr {[info exists ::env(GH_ROWS)] ? $::env(GH_ROWS) : {}}]
+set shape  [expr {[info exists ::env(GH_RECT)] ? $::env(GH_RECT) : {poly 0.5 1.0 9.2 1.15}}]
 path search [list $folder]
 snap internal
 
@@ -147,6 +149,50 @@ switch -- $case {
         start gh_case
         place gh_wrap 0 0
         place gh_mimpair 0 10
+        finish gh_case
+    }
+    wire {
+        start gh_case
+        block_body
+        gh::rect {*}$shape
+        finish gh_case
+    }
+    sub_wire {
+        start gh_extra
+        gh::rect {*}$shape
+        finish gh_extra
+        start gh_case
+        block_body
+        box values 0 0 0 0
+        getcell gh_extra child 0 0
+        finish gh_case
+    }
+    overlap {
+        start gh_case
+        block_body
+        place gh_swpair 0.1 0
+        finish gh_case
+    }
+    turned {
+        start gh_case
+        place gh_swpair 0 0
+        rotate 90
+        place gh_swpair 0 20
+        upsidedown
+        sideways
+        place gh_nmirror 20 20
+        array 3 2
+        place gh_mimpair 40 0
+        rotate 270
+        array 2 1
+        gh::rect {*}$shape
+        finish gh_case
+    }
+    triangle {
+        start gh_case
+        block_body
+        box values [gh::internal 0.5] [gh::internal 1.0] [gh::internal 1.5] [gh::internal 2.0]
+        splitpaint ne poly
         finish gh_case
     }
     no_primitive {
