@@ -69,7 +69,11 @@ alike. The hold-node routes leave the row at its right end on metal 2, pass
 above and below the MiM array and drop onto its top-plate strips through via 2
 and via 3. They are mirror images about the axis, and so are the two metal-3
 vss straps that they cross at the left edge of the array. The inputs leave the
-row on metal 2 to the top and bottom edges, clear of the hold-node routes. The
+row on metal 2 to the top and bottom edges, clear of the hold-node routes.
+Inside the switch row the gate wire runs on the axis, 1.05 um from the outp
+bus above it and from the outn bus below it. Outside the row no gate net runs
+beside a hold-node route, so no vss shield is drawn, and the extracted
+coupling of Section 3 is the measure of what remains. The
 guard ring is inside-sized 10.3 um by 6.0 um, so that its tap stays 0.3 um
 from the row's own end taps.
 
