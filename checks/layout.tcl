@@ -52,12 +52,12 @@ proc layout::canonical {name} {
     return $names
 }
 
-# Every layer the kit's extraction rules turn into a device, from the device
-# records of every extraction style in the technology file
-proc layout::device_layers {} {
+# Device records of every extraction style in the technology file, each as
+# the canonical device layers and every other name the record gives
+proc layout::device_records {} {
     set text [regsub -all {\\\n} [read_text [tech filename]] " "]
     set inside 0
-    set layers {}
+    set records {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
@@ -67,18 +67,62 @@ proc layout::device_layers {} {
                 if {!$inside || [llength $words] < 4} {
                     continue
                 }
+                set layers {}
                 foreach name [split [lindex $words 3] ,] {
-                    foreach layer [canonical $name] {
-                        dict set layers $layer 1
+                    lappend layers {*}[canonical $name]
+                }
+                set others {}
+                foreach word [lrange $words 4 end] {
+                    if {![regexp {[=<>]} $word]} {
+                        lappend others {*}[split [string trimleft $word *+] ,]
                     }
+                }
+                lappend records [list $layers $others]
+            }
+        }
+    }
+    if {![llength $records]} {
+        fail "the technology file [tech filename] holds no device record"
+    }
+    return $records
+}
+
+# Every layer the kit's extraction rules turn into a device
+proc layout::device_layers {} {
+    set layers {}
+    foreach record [device_records] {
+        foreach layer [lindex $record 0] {
+            dict set layers $layer 1
+        }
+    }
+    return [dict keys $layers]
+}
+
+# Planes of the wells, and the device layers whose records take their body
+# from a layer of those planes, as {planes layers}
+proc layout::well_devices {planes} {
+    set wells {}
+    foreach name {nwell dnwell} {
+        if {![dict exists $planes $name]} {
+            fail "the technology file [tech filename] has no $name"
+        }
+        dict set wells [dict get $planes $name] 1
+    }
+    set layers {}
+    foreach record [device_records] {
+        lassign $record devices others
+        foreach name $others {
+            if {[dict exists $planes $name] && [dict exists $wells [dict get $planes $name]]} {
+                foreach layer $devices {
+                    dict set layers $layer 1
                 }
             }
         }
     }
     if {![dict size $layers]} {
-        fail "the technology file [tech filename] holds no device record"
+        fail "no device record of [tech filename] names a well"
     }
-    return [dict keys $layers]
+    return [list [dict keys $wells] [dict keys $layers]]
 }
 
 # Plane of every name and alias in the technology file's types section

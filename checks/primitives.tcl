@@ -201,12 +201,16 @@ proc primitives::um {rect} {
 proc primitives::compare_flat {top placed layers scratch} {
     variable unit
     set planes [layout::planes]
-    set device_planes {}
+    lassign [layout::well_devices $planes] well_planes well_layers
+    set compared_planes {}
     foreach layer $layers {
         if {![dict exists $planes $layer]} {
             layout::fail "device layer $layer has no plane in the technology file"
         }
-        dict set device_planes [dict get $planes $layer] 1
+        dict set compared_planes [dict get $planes $layer] 1
+    }
+    foreach plane $well_planes {
+        dict set compared_planes $plane 1
     }
 
     set flats {}
@@ -228,14 +232,14 @@ proc primitives::compare_flat {top placed layers scratch} {
     }
     set flat_paint [placed_paint $flat $identity $grid]
 
-    # non-Manhattan paint on a device plane cannot be compared as rectangles
+    # non-Manhattan paint on a device or well plane cannot be compared as rectangles
     set sources [list "the flattened $top" $flat]
     foreach entry $units {
         lappend sources [dict get $entry cell] [dict get $entry scanned]
     }
     foreach {cell scanned} $sources {
         foreach section [dict keys [dict get $scanned triangles]] {
-            if {![dict exists $planes $section] || [dict exists $device_planes [dict get $planes $section]]} {
+            if {![dict exists $planes $section] || [dict exists $compared_planes [dict get $planes $section]]} {
                 layout::fail "non-Manhattan $section in $cell cannot be compared with the primitives"
             }
         }
@@ -328,12 +332,81 @@ proc primitives::compare_flat {top placed layers scratch} {
         }
     }
 
+    # Magic neither turns a device into another across cells nor keeps one
+    # well type where another is painted in a second cell, so wells are
+    # compared between the instances.
+    lassign [well_faults $units $planes $names $well_planes $well_layers] covered cut
+
     # Magic keeps a contact or a tap when poly is flattened over it, so a pair
     # of layers from two instances that would form a device is looked for
     # apart, wherever the flat layout shows no device.
     set unseen [composed_apart $units $planes $names $flat_paint $device_sections [layout::compositions $layers]]
     set overlapping [shared_devices $units $planes $device_sections]
-    return [list [concat $formed $unseen] $altered $overlapping $count]
+    return [list [concat $formed $unseen] $altered $overlapping $count $covered $cut]
+}
+
+# Well paint of other cells against each primitive instance: over one of its
+# devices that take their body from a well, or over its own well with another
+# layer of the same plane, such as a block's pwell over a primitive's nwell.
+# A pair of primitives whose wells clash is named once.
+proc primitives::well_faults {units planes names well_planes well_layers} {
+    set covered {}
+    set cut {}
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        set holder [lindex $units $i]
+        if {[dict get $holder kind] ne "primitive"} {
+            continue
+        }
+        for {set j 0} {$j < [llength $units]} {incr j} {
+            set other [lindex $units $j]
+            if {$j == $i} {
+                continue
+            }
+            set once [expr {$j > $i || [dict get $other kind] ne "primitive"}]
+            dict for {section rects} [dict get $holder paint] {
+                set plane [dict get $planes $section]
+                set bound [expr {[dict get $names $section] in $well_layers}]
+                dict for {well wells} [dict get $other paint] {
+                    set well_plane [dict get $planes $well]
+                    if {$well_plane ni $well_planes} {
+                        continue
+                    }
+                    set pieces [pieces $rects $wells]
+                    if {![llength $pieces]} {
+                        continue
+                    }
+                    if {$bound} {
+                        dict lappend covered "$section of [dict get $holder cell] under $well of [dict get $other cell]" {*}$pieces
+                    }
+                    if {$once && $well_plane eq $plane && [dict get $names $well] ne [dict get $names $section]} {
+                        dict lappend cut "$section of [dict get $holder cell] cut by $well of [dict get $other cell]" {*}$pieces
+                    }
+                }
+            }
+        }
+    }
+    return [list [report $covered] [report $cut]]
+}
+
+# Overlaps of two sets of rectangles
+proc primitives::pieces {rects others} {
+    set found {}
+    foreach r $rects {
+        foreach q $others {
+            if {[overlaps $r $q]} {
+                lappend found [intersection $r $q]
+            }
+        }
+    }
+    return $found
+}
+
+# One line a group, with its place in um and its count of shapes
+proc primitives::report {groups {note ""}} {
+    return [lmap {pair pieces} $groups {
+        set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
+        string cat "$pair at [um [bounds $pieces]] um$note$shapes"
+    }]
 }
 
 # Device area held by two primitive instances at once on one plane; device
@@ -363,10 +436,7 @@ proc primitives::shared_devices {units planes device_sections} {
             }
         }
     }
-    return [lmap {pair pieces} $shared {
-        set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
-        string cat "$pair at [um [bounds $pieces]] um$shapes"
-    }]
+    return [report $shared]
 }
 
 # Overlaps of two instances' layers that the kit composes into a device, such
@@ -426,15 +496,7 @@ proc primitives::composed_apart {units planes names flat_paint device_sections c
                     if {!$forms || ![overlaps [bounds $rects] [bounds $others]]} {
                         continue
                     }
-                    set pieces {}
-                    foreach r $rects {
-                        foreach q $others {
-                            if {[overlaps $r $q]} {
-                                lappend pieces [intersection $r $q]
-                            }
-                        }
-                    }
-                    set pieces [subtract $pieces [expr {[dict exists $flat_devices $plane] ? [dict get $flat_devices $plane] : {}}]]
+                    set pieces [subtract [pieces $rects $others] [expr {[dict exists $flat_devices $plane] ? [dict get $flat_devices $plane] : {}}]]
                     if {[llength $pieces]} {
                         dict lappend groups "$first of [dict get [lindex $units $i] cell] on $second of [dict get [lindex $units $j] cell]" {*}$pieces
                     }
@@ -442,10 +504,7 @@ proc primitives::composed_apart {units planes names flat_paint device_sections c
             }
         }
     }
-    return [lmap {pair pieces} $groups {
-        set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
-        string cat "$pair at [um [bounds $pieces]] um, where the flat layout shows no device$shapes"
-    }]
+    return [report $groups ", where the flat layout shows no device"]
 }
 
 proc primitives::main {} {
@@ -490,7 +549,7 @@ proc primitives::main {} {
         layout::fail "no scratch folder for the flattened layout: $message"
     }
     try {
-        lassign [compare_flat $top [lsort $placed] $layers $scratch] formed altered overlapping count
+        lassign [compare_flat $top [lsort $placed] $layers $scratch] formed altered overlapping count covered cut
     } finally {
         file delete -force $scratch
     }
@@ -499,7 +558,9 @@ proc primitives::main {} {
     foreach {title list} [list "device layers outside any primitive" $painted \
             "devices formed across cells" $formed \
             "primitive devices altered by other cells" $altered \
-            "devices of two instances overlapping" $overlapping] {
+            "devices of two instances overlapping" $overlapping \
+            "primitive devices under wells of other cells" $covered \
+            "primitive wells cut by other cells" $cut] {
         if {[llength $list]} {
             lappend faults "$title: [join $list {; }]"
         }

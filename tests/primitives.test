@@ -178,4 +178,59 @@ test primitives-5.8 {a block poly wire that ends on a diffusion contact of gh_sw
     query primitives [case_layout wire {GH_RECT {poly 0.76 2.55 0.89 2.85}}]
 } -result {1 {primitives: FAIL gh_case: devices formed across cells: poly of gh_case on ndiffc of gh_swpair at (0.760 2.550 0.890 2.850) um, where the flat layout shows no device}}
 
+# ---- wells ---------------------------------------------------------------------
+
+test primitives-6.1 {a block n-well over the transistors of gh_swpair fails, with its cell and place} -body {
+    query primitives [case_layout wire {GH_RECT {nwell 0.5 2.0 9.2 3.5}}]
+} -result {1 {primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at (0.970 2.450 8.700 2.950) um (8 shapes)}}
+
+test primitives-6.2 {a block n-well over field only passes} -body {
+    lassign [query primitives [case_layout wire {GH_RECT {nwell -5 -5 -1 -1}}]] code verdict
+    list $code [regexp {^primitives: PASS gh_case: .* the 79 device shapes of the flattened layout are the primitives' own\)$} $verdict]
+} -result {0 1}
+
+test primitives-6.3 {a block n-well that ends on the gates' edge passes, one grid step over fails} -body {
+    lassign [query primitives [case_layout wire {GH_RECT {nwell 0.5 2.0 9.2 2.45}}]] code verdict
+    lassign [query primitives [case_layout wire {GH_RECT {nwell 0.5 2.0 9.2 2.455}}]] code2 verdict2
+    list $code [regexp {^primitives: PASS gh_case:} $verdict] $code2 $verdict2
+} -result {0 1 1 {primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at (0.970 2.450 8.700 2.455) um (8 shapes)}}
+
+test primitives-6.4 {an n-well in a cell below the block, or a deep n-well, over gh_swpair fails} -body {
+    lassign [query primitives [case_layout sub_wire {GH_RECT {nwell 0.5 2.0 9.2 3.5}}]] code verdict
+    lassign [query primitives [case_layout wire {GH_RECT {dnwell 0.5 2.0 9.2 3.5}}]] code2 verdict2
+    list $code [regexp {under wells of other cells: nmos of gh_swpair under nwell of gh_extra at \(0.970 2.450 8.700 2.950\) um} $verdict] \
+        $code2 [regexp {under wells of other cells: nmos of gh_swpair under dnwell of gh_case at} $verdict2]
+} -result {1 1 1 1}
+
+test primitives-6.5 {the n-well of one primitive over the transistors of another fails} -body {
+    query primitives [case_layout well_over]
+} -result {1 {primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_pmirror at (21.970 0.000 29.700 0.200) um (8 shapes)}}
+
+test primitives-6.6 {a block n-well over pfets that sit in their own well fails} -body {
+    query primitives [case_layout wire {GH_RECT {nwell 20.0 0.0 32.55 2.13}}]
+} -result {1 {primitives: FAIL gh_case: primitive devices under wells of other cells: pmos of gh_pmirror under nwell of gh_case at (21.150 1.030 31.400 1.530) um (6 shapes)}}
+
+test primitives-6.7 {a block p-well across the n-well of gh_pmirror, clear of its pfets, fails} -body {
+    query primitives [case_layout wire {GH_RECT {pwell 20.7 -1 21.0 3}}]
+} -result {1 {primitives: FAIL gh_case: primitive wells cut by other cells: nwell of gh_pmirror cut by pwell of gh_case at (20.700 0.000 21.000 2.130) um}}
+
+test primitives-6.8 {the driver block paints an n-well bridge of its own and passes} -body {
+    set text [read_file [file join $::root build mag gh_clkdrv.mag]]
+    lassign [query primitives [file join $::root build mag gh_clkdrv.mag]] code verdict
+    list [regexp {<< nwell >>\nrect } $text] $code [regexp {^primitives: PASS gh_clkdrv:} $verdict]
+} -result {1 0 1}
+
+test primitives-6.9 {clashing wells of two primitives are named once, in either order of instances} -setup {
+    namespace eval ::layout {variable library 1}
+    source [file join $::root checks primitives.tcl]
+    set primitives::unit 0.005
+    set planes {nwell well pwell well nmos active}
+    set names {nwell nwell pwell pwell nmos ntransistor}
+    set first [dict create cell gh_a kind primitive paint {nwell {{0 0 1000 1000}}}]
+    set second [dict create cell gh_b kind primitive paint {pwell {{500 0 2000 1000}} nmos {{800 200 900 300}}}]
+} -body {
+    list [primitives::well_faults [list $first $second] $planes $names {well} {ntransistor}] \
+        [primitives::well_faults [list $second $first] $planes $names {well} {ntransistor}]
+} -result {{{{nmos of gh_b under nwell of gh_a at (4.000 1.000 4.500 1.500) um}} {{nwell of gh_a cut by pwell of gh_b at (2.500 0.000 5.000 5.000) um}}} {{{nmos of gh_b under nwell of gh_a at (4.000 1.000 4.500 1.500) um}} {{pwell of gh_b cut by nwell of gh_a at (2.500 0.000 5.000 5.000) um}}}}
+
 cleanupTests

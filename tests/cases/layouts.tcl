@@ -173,6 +173,12 @@ switch -- $case {
         place gh_swpair 0.1 0
         finish gh_case
     }
+    well_over {
+        start gh_case
+        place gh_pmirror 20 0
+        place gh_swpair 21.0 -2.75
+        finish gh_case
+    }
     turned {
         start gh_case
         place gh_swpair 0 0
