@@ -199,23 +199,27 @@ proc layout::primitives {} {
 
 # ---- .mag files ----------------------------------------------------------------
 
-# Paint, uses and scale of one .mag file; anything Magic would not write is
-# refused, because Magic itself only warns and loads what it can.
+# Paint, placements and scale of one .mag file; anything Magic would not
+# write is refused, because Magic itself only warns and loads what it can.
+# A refusal's error code is {LAYOUT kind path line record}, so that a query
+# can word it its own way; kind is the record's keyword or one of missing,
+# first, end, tech, empty, orphan, label, record and untransformed.
 proc layout::read_mag {path} {
     if {![file isfile $path] || ![file readable $path]} {
-        fail "$path is missing"
+        garbled missing $path 0 "" "$path is missing"
     }
     set lines [split [string trimright [read_text $path]] \n]
     if {[string trim [lindex $lines 0]] ne "magic"} {
-        fail "$path is garbled: the first line is not 'magic'"
+        garbled first $path 1 [lindex $lines 0] "$path is garbled: the first line is not 'magic'"
     }
     if {[string trim [lindex $lines end]] ne "<< end >>"} {
-        fail "$path is garbled: it does not end with << end >>"
+        garbled end $path [llength $lines] [lindex $lines end] "$path is garbled: it does not end with << end >>"
     }
 
     set scale {1 1}
+    set scale_line 0
     set tech ""
-    set uses {}
+    set tech_line 0
     set placements {}
     set paint {}
     set triangles {}
@@ -231,68 +235,123 @@ proc layout::read_mag {path} {
         if {[regexp {^<< (\S+) >>$} [string trim $line] -> section]} {
             continue
         }
-        switch -- [lindex $words 0] {
+        set keyword [lindex $words 0]
+        set record [list $path $number $line]
+        switch -- $keyword {
             magic {}
             tech {
                 set tech [lindex $words 1]
+                set tech_line $number
             }
             magscale {
-                set scale [integers $where [lrange $words 1 end] 2]
+                set scale [integers $record [lrange $words 1 end] 2]
+                set scale_line $number
+                if {[lindex $scale 0] <= 0 || [lindex $scale 1] <= 0} {
+                    garbled magscale {*}$record "$where is garbled: magscale $scale"
+                }
             }
             timestamp {
-                integers $where [lrange $words 1 end] 1
+                integers $record [lrange $words 1 end] 1
             }
             rect - tri {
-                set corners [integers $where [lrange $words 1 4] 4]
+                set count [expr {$keyword eq "rect" ? 4 : 5}]
+                set corners [integers $record [lrange $words 1 4] 4]
+                if {[llength $words] != $count + 1} {
+                    garbled $keyword {*}$record "$where is garbled: '$line'"
+                }
                 if {$section eq ""} {
-                    fail "$where is garbled: paint before any layer"
+                    garbled $keyword {*}$record "$where is garbled: paint before any layer"
+                }
+                lassign $corners x1 y1 x2 y2
+                if {$x1 >= $x2 || $y1 >= $y2} {
+                    garbled empty {*}$record "$where is garbled: empty rectangle"
                 }
                 dict lappend paint $section $corners
-                if {[lindex $words 0] eq "tri"} {
-                    dict lappend triangles $section $corners
+                if {$keyword eq "tri"} {
+                    dict lappend triangles $section $number
                 }
             }
             use {
-                if {[llength $words] < 2 || [llength $words] > 4} {
-                    fail "$where is garbled: '$line'"
+                if {[llength $words] < 3 || [llength $words] > 4} {
+                    garbled use {*}$record "$where is garbled: '$line'"
                 }
-                lappend uses [lrange $words 1 end]
-                lappend placements [dict create cell [lindex $words 1] \
-                    transform {1 0 0 0 1 0} array {0 0 0 0 0 0}]
+                lassign $words - cell id folder
+                lappend placements [dict create cell $cell id [string trimleft $id *] folder $folder \
+                    transform {} array {} line $number]
             }
             array - transform {
-                set numbers [integers $where [lrange $words 1 end] 6]
+                set numbers [integers $record [lrange $words 1 end] 6]
                 if {![llength $placements]} {
-                    fail "$where is garbled: [lindex $words 0] before any use"
+                    garbled orphan {*}$record "$where is garbled: $keyword before any use"
                 }
-                lset placements end [dict replace [lindex $placements end] [lindex $words 0] $numbers]
+                lset placements end [dict replace [lindex $placements end] $keyword $numbers]
             }
             box {
-                integers $where [lrange $words 1 end] 4
+                integers $record [lrange $words 1 end] 4
             }
-            rlabel - flabel - port - string - parameters {}
+            rlabel - flabel - label - port - string {
+                if {$section ni {labels properties}} {
+                    garbled label {*}$record "$where is garbled: '$keyword' outside the labels"
+                }
+            }
+            parameters {}
             default {
-                fail "$where is garbled: '$line'"
+                garbled record {*}$record "$where is garbled: '$line'"
             }
         }
     }
     if {$tech ne "sky130A"} {
-        fail "$path is not a sky130A layout (tech '$tech')"
+        garbled tech $path $tech_line "tech $tech" "$path is not a sky130A layout (tech '$tech')"
     }
-    return [dict create path $path scale $scale uses $uses placements $placements \
+    foreach placement $placements {
+        if {![llength [dict get $placement transform]]} {
+            set line [dict get $placement line]
+            garbled untransformed $path $line [lindex $lines $line-1] \
+                "$path line $line is garbled: use [dict get $placement id] has no transform"
+        }
+    }
+    return [dict create path $path scale $scale scale_line $scale_line placements $placements \
         paint $paint triangles $triangles]
 }
 
-proc layout::integers {where words count} {
+proc layout::garbled {kind path number record message} {
+    return -code error -errorcode [list LAYOUT $kind $path $number $record] $message
+}
+
+# Whole numbers of a record given as {path line text}
+proc layout::integers {record words count} {
+    lassign $record path number line
+    set kind [lindex [regexp -all -inline {\S+} $line] 0]
     if {[llength $words] != $count} {
-        fail "$where is garbled: $count numbers wanted"
+        garbled $kind {*}$record "$path line $number is garbled: $count numbers wanted"
     }
     foreach word $words {
         if {![string is integer -strict $word]} {
-            fail "$where is garbled: '$word' is not a whole number"
+            garbled $kind {*}$record "$path line $number is garbled: '$word' is not a whole number"
         }
     }
     return $words
+}
+
+# ---- transforms ----------------------------------------------------------------
+
+# A transform is {a b c d e f}: x' = a x + b y + c, y' = d x + e y + f
+proc layout::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
+        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
+}
+
+# A rectangle {x1 y1 x2 y2} under a transform, corners ordered again
+proc layout::place {transform rect} {
+    lassign $transform a b c d e f
+    lassign $rect x1 y1 x2 y2
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]
+    set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]
+    set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
 }
 
 # ---- loading -------------------------------------------------------------------
@@ -324,8 +383,9 @@ proc layout::read_layout {variable_name} {
             fail "$file is missing, a cell used in $top"
         }
         set scanned [read_mag $file]
-        foreach use [dict get $scanned uses] {
-            lassign $use child id place
+        foreach placement [dict get $scanned placements] {
+            set child [dict get $placement cell]
+            set place [dict get $placement folder]
             if {$place ne "" && [file normalize [file join $folder $place]] ne $folder} {
                 fail "$cell takes $child from $place, outside $folder"
             }
@@ -349,7 +409,7 @@ proc layout::read_layout {variable_name} {
     select top cell
     expand
     dict for {cell scanned} $files {
-        set listed [lsort -unique [lmap use [dict get $scanned uses] {lindex $use 0}]]
+        set listed [lsort -unique [lmap placement [dict get $scanned placements] {dict get $placement cell}]]
         set loaded [lsort -unique [cellname list children $cell]]
         if {$listed ne $loaded} {
             fail "Magic read the children of $cell as '$loaded', the file lists '$listed'"
@@ -453,7 +513,7 @@ proc layout::run {query body} {
         verdict $query 0 "the query runs inside Magic (magic -dnull -noconsole -norcfile checks/$query.tcl)"
     }
     if {[catch {uplevel #0 $body} message]} {
-        if {$::errorCode ne "LAYOUT"} {
+        if {[lindex $::errorCode 0] ne "LAYOUT"} {
             puts stderr $::errorInfo
         }
         verdict $query 0 $message

@@ -53,24 +53,6 @@ proc primitives::factor {scanned grid} {
     return [expr {$multiply * $grid / $divide}]
 }
 
-# Transforms are {a b c d e f}: x' = a x + b y + c, y' = d x + e y + f
-proc primitives::compose {outer inner} {
-    lassign $outer a b c d e f
-    lassign $inner p q r s t u
-    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
-        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
-}
-
-proc primitives::place {transform rect} {
-    lassign $transform a b c d e f
-    lassign $rect x1 y1 x2 y2
-    set xa [expr {$a * $x1 + $b * $y1 + $c}]
-    set ya [expr {$d * $x1 + $e * $y1 + $f}]
-    set xb [expr {$a * $x2 + $b * $y2 + $c}]
-    set yb [expr {$d * $x2 + $e * $y2 + $f}]
-    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
-}
-
 # Paint of a scanned file by layer, placed in the top cell's grid
 proc primitives::placed_paint {scanned transform grid} {
     set factor [factor $scanned $grid]
@@ -80,7 +62,7 @@ proc primitives::placed_paint {scanned transform grid} {
             continue
         }
         dict set paint $section [lmap rect $rects {
-            place $transform [lmap value $rect {expr {$value * $factor}}]
+            layout::place $transform [lmap value $rect {expr {$value * $factor}}]
         }]
     }
     return $paint
@@ -96,14 +78,15 @@ proc primitives::instances {cell transform primitives grid} {
     foreach placement [dict get $scanned placements] {
         set child [dict get $placement cell]
         lassign [dict get $placement transform] a b c d e f
-        lassign [dict get $placement array] xlo xhi xsep ylo yhi ysep
+        set array [dict get $placement array]
+        lassign [expr {[llength $array] ? $array : {0 0 0 0 0 0}}] xlo xhi xsep ylo yhi ysep
         for {set i [expr {min($xlo, $xhi)}]} {$i <= max($xlo, $xhi)} {incr i} {
             for {set j [expr {min($ylo, $yhi)}]} {$j <= max($ylo, $yhi)} {incr j} {
                 set x [expr {($i - $xlo) * $xsep * $factor}]
                 set y [expr {($j - $ylo) * $ysep * $factor}]
                 set local [list $a $b [expr {$a * $x + $b * $y + $c * $factor}] \
                     $d $e [expr {$d * $x + $e * $y + $f * $factor}]]
-                set total [compose $transform $local]
+                set total [layout::compose $transform $local]
                 if {$child in $primitives} {
                     lappend found [list $child primitive $total]
                 } else {

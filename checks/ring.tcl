@@ -6,6 +6,8 @@
 # -norcfile checks/ring.tcl. The verdict is the last line; exit 0 when the ring
 # is closed, 1 when it is open, 2 when the layout cannot be judged.
 
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+
 namespace eval ring {
     variable unit      0.005
     variable coverage  80
@@ -17,7 +19,6 @@ namespace eval ring {
         pmos scpmos scpmoshvt ppu mvpmos mvpmosesd pmoslvt pmosmvt pmoshvt srampvar
         varactor mvvaractor varactorhvt
     }
-    variable skipped_sections {checkpaint labels properties end}
     variable here [file dirname [file normalize [info script]]]
 }
 
@@ -31,117 +32,73 @@ proc ring::fail {message} {
 # layer to its rectangles, uses lists each subcell's cell, id, folder and transform
 proc ring::read_mag {path} {
     variable unit
-    variable skipped_sections
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines 0] ne "magic"} {
-        fail "$path is not a Magic layout (first line '[lindex $lines 0]')"
+    if {[catch {layout::read_mag $path} mag options]} {
+        fail [refusal [dict get $options -errorcode] $mag]
     }
 
-    set scale 2
+    lassign [dict get $mag scale] numerator denominator
+    if {(2 * $numerator) % $denominator} {
+        fail "$path line [dict get $mag scale_line]: magscale '$numerator $denominator' is not a whole multiple of $unit um"
+    }
+    set first {}
+    dict for {section numbers} [dict get $mag triangles] {
+        if {$section ni $layout::plain_sections && ($first eq "" || [lindex $numbers 0] < [lindex $first 0])} {
+            set first [list [lindex $numbers 0] $section]
+        }
+    }
+    if {[llength $first]} {
+        lassign $first number section
+        fail "$path line $number: non-Manhattan geometry on $section cannot be judged"
+    }
+
     set layers {}
-    set uses {}
-    set section ""
-    set use {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} {
-            continue
-        }
-        set where "$path line $number"
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            continue
-        }
-        set keyword [lindex $words 0]
-        switch -- $keyword {
-            magic - timestamp {}
-            tech {
-                if {[lindex $words 1] ne "sky130A"} {
-                    fail "$where: technology '[lindex $words 1]' is not sky130A"
-                }
-            }
-            magscale {
-                lassign [lrange $words 1 2] numerator denominator
-                if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
-                        || $numerator <= 0 || $denominator <= 0 || (2 * $numerator) % $denominator} {
-                    fail "$where: magscale '[lrange $words 1 end]' is not a whole multiple of $unit um"
-                }
-                set scale [expr {2 * $numerator / $denominator}]
-            }
-            rect {
-                if {$section in $skipped_sections} {
-                    continue
-                }
-                if {$section eq "" || [llength $words] != 5} {
-                    fail "$where: garbled rectangle '$line'"
-                }
-                set corners [lrange $words 1 4]
-                foreach value $corners {
-                    if {![string is integer -strict $value]} {
-                        fail "$where: garbled rectangle '$line'"
-                    }
-                }
-                lassign $corners x1 y1 x2 y2
-                if {$x1 >= $x2 || $y1 >= $y2} {
-                    fail "$where: empty rectangle '$line'"
-                }
-                dict lappend layers $section $corners
-            }
-            tri {
-                if {$section ni $skipped_sections} {
-                    fail "$where: non-Manhattan geometry on $section cannot be judged"
-                }
-            }
-            rlabel - flabel - label - port - string {
-                if {$section ni {labels properties}} {
-                    fail "$where: '$keyword' outside the labels"
-                }
-            }
-            use {
-                if {[llength $words] < 3 || [llength $words] > 4} {
-                    fail "$where: garbled use '$line'"
-                }
-                lassign $words -> cell id folder
-                set use [dict create cell $cell id [string trimleft $id *] folder $folder \
-                    transform {} array 0 line $number]
-                lappend uses $use
-            }
-            array {
-                if {![llength $uses]} {
-                    fail "$where: array outside a use"
-                }
-                lset uses end [dict replace [lindex $uses end] array 1]
-            }
-            transform {
-                set values [lrange $words 1 end]
-                if {![llength $uses] || [llength $values] != 6} {
-                    fail "$where: garbled transform '$line'"
-                }
-                foreach value $values {
-                    if {![string is integer -strict $value]} {
-                        fail "$where: garbled transform '$line'"
-                    }
-                }
-                lset uses end [dict replace [lindex $uses end] transform $values]
-            }
-            box {}
-            default {
-                fail "$where: unknown record '$keyword'"
-            }
+    dict for {section rects} [dict get $mag paint] {
+        if {$section ni $layout::plain_sections} {
+            dict set layers $section $rects
         }
     }
-    foreach use $uses {
-        if {![llength [dict get $use transform]]} {
-            fail "$path line [dict get $use line]: use [dict get $use id] has no transform"
+    set uses [lmap placement [dict get $mag placements] {
+        dict create cell [dict get $placement cell] id [dict get $placement id] \
+            folder [dict get $placement folder] transform [dict get $placement transform] \
+            array [expr {[llength [dict get $placement array]] > 0}]
+    }]
+    return [dict create scale [expr {2 * $numerator / $denominator}] layers $layers uses $uses]
+}
+
+# A refusal of the shared reader in the words of this check
+proc ring::refusal {code message} {
+    variable unit
+    lassign $code - kind path number record
+    if {[lindex $code 0] ne "LAYOUT"} {
+        return $message
+    }
+    set where "$path line $number"
+    set words [regexp -all -inline {\S+} $record]
+    switch -- $kind {
+        missing       { return "cannot read $path" }
+        first         { return "$path is not a Magic layout (first line '$record')" }
+        tech {
+            if {!$number} {
+                return $message
+            }
+            return "$where: technology '[lindex $words 1]' is not sky130A"
+        }
+        magscale      { return "$where: magscale '[lrange $words 1 end]' is not a whole multiple of $unit um" }
+        rect          { return "$where: garbled rectangle '$record'" }
+        empty         { return "$where: empty rectangle '$record'" }
+        label         { return "$where: '[lindex $words 0]' outside the labels" }
+        use           { return "$where: garbled use '$record'" }
+        transform     { return "$where: garbled transform '$record'" }
+        record        { return "$where: unknown record '[lindex $words 0]'" }
+        untransformed { return "$where: use [string trimleft [lindex $words 2] *] has no transform" }
+        orphan {
+            if {[lindex $words 0] eq "array"} {
+                return "$where: array outside a use"
+            }
+            return "$where: garbled transform '$record'"
         }
     }
-    return [dict create scale $scale layers $layers uses $uses]
+    return $message
 }
 
 # File of a subcell: beside its parent, or in the folder the use names
@@ -155,34 +112,16 @@ proc ring::child_path {parent use} {
 
 # ---- transforms ----------------------------------------------------------------
 
-# A transform is {a b c d e f}: x' = a x + b y + c, y' = d x + e y + f
-proc ring::compose {outer inner} {
-    lassign $outer a b c d e f
-    lassign $inner p q r s t u
-    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
-        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
-}
-
-proc ring::apply {transform rect} {
-    lassign $transform a b c d e f
-    lassign $rect x1 y1 x2 y2
-    set xa [expr {$a * $x1 + $b * $y1 + $c}]
-    set xb [expr {$a * $x2 + $b * $y2 + $c}]
-    set ya [expr {$d * $x1 + $e * $y1 + $f}]
-    set yb [expr {$d * $x2 + $e * $y2 + $f}]
-    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
-}
-
 # Transforms here map 0.005 um units of a cell into those of the top cell. A
 # use's offset is in its parent's file units, so it is scaled by the parent's
 # unit before it is composed.
 proc ring::place {transform use parent_scale} {
     lassign [dict get $use transform] a b c d e f
-    return [compose $transform [list $a $b [expr {$c * $parent_scale}] $d $e [expr {$f * $parent_scale}]]]
+    return [layout::compose $transform [list $a $b [expr {$c * $parent_scale}] $d $e [expr {$f * $parent_scale}]]]
 }
 
 proc ring::own_units {transform scale} {
-    return [compose $transform [list $scale 0 0 0 $scale 0]]
+    return [layout::compose $transform [list $scale 0 0 0 $scale 0]]
 }
 
 # ---- hierarchy -----------------------------------------------------------------
@@ -221,7 +160,7 @@ proc ring::geometry {file transform layers} {
             continue
         }
         foreach rect $list {
-            lappend rects [apply $own $rect]
+            lappend rects [layout::place $own $rect]
         }
     }
     foreach use [dict get $mag uses] {
