@@ -107,15 +107,7 @@ proc dummies::regions {rects} {
     }
     set found {}
     dict for {id list} $members {
-        lassign [lindex $list 0] x1 y1 x2 y2
-        foreach rect $list {
-            lassign $rect a1 b1 a2 b2
-            set x1 [expr {min($x1, $a1)}]
-            set y1 [expr {min($y1, $b1)}]
-            set x2 [expr {max($x2, $a2)}]
-            set y2 [expr {max($y2, $b2)}]
-        }
-        lappend found [list [list $x1 $y1 $x2 $y2] $list]
+        lappend found [list [layout::bounds $list] $list]
     }
     return $found
 }

@@ -489,6 +489,21 @@ proc layout::painted {cell layers} {
     return $found
 }
 
+# Bounding box of rectangles, empty for none
+proc layout::bounds {rects} {
+    set box {}
+    foreach rect $rects {
+        if {![llength $box]} {
+            set box $rect
+            continue
+        }
+        lassign $box x1 y1 x2 y2
+        lassign $rect a1 b1 a2 b2
+        set box [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
+    }
+    return $box
+}
+
 proc layout::format_rect {rect} {
     return [format "(%.3f %.3f %.3f %.3f)" {*}$rect]
 }

@@ -134,18 +134,6 @@ proc primitives::subtract {rects cutters} {
     return $rects
 }
 
-proc primitives::bounds {rects} {
-    lassign [lindex $rects 0] x1 y1 x2 y2
-    foreach rect $rects {
-        lassign $rect a1 b1 a2 b2
-        set x1 [expr {min($x1, $a1)}]
-        set y1 [expr {min($y1, $b1)}]
-        set x2 [expr {max($x2, $a2)}]
-        set y2 [expr {max($y2, $b2)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
 proc primitives::touches {shapes rects} {
     foreach shape $shapes {
         foreach rect $rects {
@@ -290,7 +278,7 @@ proc primitives::compare_flat {top placed layers scratch} {
         dict for {cells pieces} $groups {
             set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
             set from [expr {[llength $cells] ? "from [join $cells {, }]" : "from no cell on its plane"}]
-            lappend formed "$section at [um [bounds $pieces]] um $from$shapes"
+            lappend formed "$section at [um [layout::bounds $pieces]] um $from$shapes"
         }
     }
 
@@ -311,7 +299,7 @@ proc primitives::compare_flat {top placed layers scratch} {
             set cells [painters $units [dict get $planes $section] $lost $index]
             set by [expr {[llength $cells] ? "under paint of [join $cells {, }]" : "with no other cell on its plane"}]
             set shapes [expr {[llength $lost] == 1 ? "" : " ([llength $lost] shapes)"}]
-            lappend altered "$section of [dict get $entry cell] at [um [bounds $lost]] um $by$shapes"
+            lappend altered "$section of [dict get $entry cell] at [um [layout::bounds $lost]] um $by$shapes"
         }
     }
 
@@ -388,7 +376,7 @@ proc primitives::pieces {rects others} {
 proc primitives::report {groups {note ""}} {
     return [lmap {pair pieces} $groups {
         set shapes [expr {[llength $pieces] == 1 ? "" : " ([llength $pieces] shapes)"}]
-        string cat "$pair at [um [bounds $pieces]] um$note$shapes"
+        string cat "$pair at [um [layout::bounds $pieces]] um$note$shapes"
     }]
 }
 
@@ -476,7 +464,7 @@ proc primitives::composed_apart {units planes names flat_paint device_sections c
                             }
                         }
                     }
-                    if {!$forms || ![overlaps [bounds $rects] [bounds $others]]} {
+                    if {!$forms || ![overlaps [layout::bounds $rects] [layout::bounds $others]]} {
                         continue
                     }
                     set pieces [subtract [pieces $rects $others] [expr {[dict exists $flat_devices $plane] ? [dict get $flat_devices $plane] : {}}]]

@@ -179,20 +179,6 @@ proc ring::instance_geometry {instance layers} {
     return [geometry [dict get $instance file] [dict get $instance transform] $layers]
 }
 
-proc ring::bounds {rects} {
-    set box {}
-    foreach rect $rects {
-        if {![llength $box]} {
-            set box $rect
-            continue
-        }
-        lassign $box x1 y1 x2 y2
-        lassign $rect a1 b1 a2 b2
-        set box [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
-    }
-    return $box
-}
-
 # ---- grid ----------------------------------------------------------------------
 
 # Coordinate-compressed grid of a set of rectangles: cells between the sorted
@@ -272,7 +258,7 @@ proc ring::flood {grid} {
 # Depth of tap from each outer edge inwards, summed by length; the ring width
 # is the depth that runs furthest, the smaller one on a tie
 proc ring::width {rects} {
-    lassign [bounds $rects] x1 y1 x2 y2
+    lassign [layout::bounds $rects] x1 y1 x2 y2
     set grid [grid $rects {} {}]
     set xs [dict get $grid xs]
     set ys [dict get $grid ys]
@@ -351,7 +337,7 @@ proc ring::devices {rects} {
         }
         set groups [lappend kept $joined]
     }
-    set boxes [lmap group $groups {list [bounds $group] $group}]
+    set boxes [lmap group $groups {list [layout::bounds $group] $group}]
     return [lsort -index 0 -command ring::by_position $boxes]
 }
 
@@ -422,7 +408,7 @@ proc ring::gaps {grid reached outer inner} {
             }
         }
         if {$outside && $inside} {
-            lappend found [bounds [lmap key $group {cell_rect $grid {*}[split $key ,]}]]
+            lappend found [layout::bounds [lmap key $group {cell_rect $grid {*}[split $key ,]}]]
         }
     }
     return [lsort -command ring::by_position $found]
@@ -479,7 +465,7 @@ proc ring::judge {tap contacts devices} {
     if {![llength $devices]} {
         fail "the $ring::pair_cell instance holds no transistor gate"
     }
-    set outer [bounds $tap]
+    set outer [layout::bounds $tap]
     lassign $outer x1 y1 x2 y2
     set width [width $tap]
     set inner [list [expr {$x1 + $width}] [expr {$y1 + $width}] [expr {$x2 - $width}] [expr {$y2 - $width}]]
@@ -605,7 +591,7 @@ proc ring::instances_of {instances cell} {
 
 # The file reading must place an instance where Magic does
 proc ring::agrees {instance} {
-    set read [bounds [instance_geometry $instance *]]
+    set read [layout::bounds [instance_geometry $instance *]]
     set seen [magic_box [dict get $instance path]]
     if {$read ne $seen} {
         fail "instance [join [dict get $instance path] /] lies at [where $seen] in Magic but at [where $read] in its file"
