@@ -233,32 +233,30 @@ proc gh::horizontal {layer y x1 x2 {width ""}} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
-# Via 1 with metal-1 and metal-2 pads, centred on x y
+# A square contact centred on x y, with a pad of the given size on the metal
+# below and the metal above
+proc gh::contact {cut below above size pad x y} {
+    block $below $x $y $pad $pad
+    block $above $x $y $pad $pad
+    block $cut $x $y $size $size
+}
+
 proc gh::via1 {x y} {
     variable via1
     variable pad
-    block metal1 $x $y $pad $pad
-    block metal2 $x $y $pad $pad
-    block via1 $x $y $via1 $via1
+    contact via1 metal1 metal2 $via1 $pad $x $y
 }
 
-# Via 2 with metal-2 and metal-3 pads, centred on x y; both pads enclose the
-# contact by 0.09 um all round, which meets the two-sided enclosure rules
+# The via-2 pads enclose the contact by 0.09 um all round, which meets the
+# two-sided enclosure rules, and the via-3 pads by 0.06 um
 proc gh::via2 {x y} {
     variable via2
-    set pad [expr {$via2 + 0.18}]
-    block metal2 $x $y $pad $pad
-    block metal3 $x $y $pad $pad
-    block via2 $x $y $via2 $via2
+    contact via2 metal2 metal3 $via2 [expr {$via2 + 0.18}] $x $y
 }
 
-# Via 3 with metal-3 and metal-4 pads, enclosing the contact by 0.06 um all round
 proc gh::via3 {x y} {
     variable via3
-    set pad [expr {$via3 + 0.12}]
-    block metal3 $x $y $pad $pad
-    block metal4 $x $y $pad $pad
-    block via3 $x $y $via3 $via3
+    contact via3 metal3 metal4 $via3 [expr {$via3 + 0.12}] $x $y
 }
 
 # ---- parameters ----------------------------------------------------------------
