@@ -6,6 +6,7 @@ namespace eval gh::swpair {
     # finger geometry, um
     variable diff_extension 0.29
     variable diff_space     0.27
+    variable side_space     0.50
     variable contact_gap    0.145
     variable strap_width    0.26
     variable line_width     0.23
@@ -19,9 +20,9 @@ namespace eval gh::swpair {
     variable gate_contact   0.46
     variable dummy_contact  0.80
     variable hold_bus       1.20
-    variable input_bus      1.80
+    variable input_bus      3.00
     variable bus_width      0.30
-    variable rail           2.40
+    variable rail           3.60
     variable rail_width     0.30
 }
 
@@ -115,7 +116,34 @@ proc gh::swpair::fingers {parameters} {
         set position [expr {$position + $pitch}]
     }
     lappend placed [list XE2 end $position vss vss vss]
-    return $placed
+    return [spread $placed]
+}
+
+# Open the gap between neighbouring switch fingers of the two sides by
+# side_space, working out from the symmetry axis so that the row stays its
+# own mirror image
+proc gh::swpair::spread {placed} {
+    variable side_space
+    set middle [expr {[llength $placed] / 2}]
+    set right [lrange $placed $middle end]
+    set left  [lreverse [lrange $placed 0 [expr {$middle - 1}]]]
+    set result {}
+    foreach half [list $left $right] sense {-1 1} {
+        set extra 0.0
+        set previous ""
+        set moved {}
+        foreach finger $half {
+            lassign $finger name kind x
+            set side [expr {$kind eq "switch" ? [string index $name 1] : ""}]
+            if {$previous ne "" && $side ne "" && $side ne $previous} {
+                set extra [expr {$extra + $side_space}]
+            }
+            set previous $side
+            lappend moved [lreplace $finger 2 2 [expr {$x + $sense * $extra}]]
+        }
+        lappend result {*}[expr {$sense < 0 ? [lreverse $moved] : $moved}]
+    }
+    return $result
 }
 
 # ---- drawing -------------------------------------------------------------------
@@ -219,8 +247,12 @@ proc gh::swpair::draw {parameters} {
         }
     }
 
-    # hold and input buses, metal 2, side p above and side n below; each pair
-    # spans the straps of both sides, so the two buses are mirror images
+    # hold and input buses, metal 2: outp and inn above, outn and inp below.
+    # Each input leaves the row on the far side from its own hold bus, so the
+    # open switch couples it more into the other hold node than into its own,
+    # and the input bus stands 1.5 um off the hold bus beside it to keep that
+    # cross coupling near the direct one. Each bus spans the straps of both
+    # sides, so the upper and lower pairs are mirror images.
     set reaches {}
     foreach finger $placed {
         lassign $finger name kind x left_net right_net
@@ -233,10 +265,10 @@ proc gh::swpair::draw {parameters} {
         }
     }
     foreach side {p n} sign {1 -1} {
-        foreach {net level} [list out$side $hold_y in$side $input_y] {
+        foreach {net level} [list out$side $hold_y in$side [expr {-$input_y}]] {
             set reach [dict get $reaches [string range $net 0 end-1]]
             set low [expr {$sign * $level}]
-            set high [expr {$sign * ($level + $bus_width)}]
+            set high [expr {$sign * ($level + ($level < 0 ? -$bus_width : $bus_width))}]
             gh::pin $net metal2 -$reach $low $reach $high
         }
     }
@@ -260,12 +292,17 @@ proc gh::swpair::draw {parameters} {
     gh::pin gate_dummy metal1 [expr {$dummy_x - $half_line}] -$reach [expr {$dummy_x + $half_line}] $reach
 }
 
-# Metal-1 strap from a contact to its bus, with via 1 at the bus
+# Metal-1 strap from a contact to its bus, with via 1 at the bus; a hold node
+# goes to its own side of the row and an input to the other
 proc gh::swpair::strap {net centre contact_top hold_y input_y} {
     variable strap_width
     set half [expr {$strap_width / 2.0}]
     set sign [expr {[string index $net end] eq "p" ? 1 : -1}]
-    set level [expr {[string match out* $net] ? $hold_y : $input_y}]
+    set level $hold_y
+    if {[string match in* $net]} {
+        set sign [expr {-$sign}]
+        set level $input_y
+    }
     set via_low  [expr {$level + 0.02}]
     set via_high [expr {$level + 0.28}]
     set reach [expr {$via_high + 0.03}]

@@ -6,8 +6,8 @@ namespace eval gh::th_diff {
     # guard ring around the switch pair; its tap stays 0.3 um clear of the
     # pair's own end taps, over the 0.27 um diffusion spacing
     variable ring_width   0.5
-    variable inner_width  10.3
-    variable inner_height 6.0
+    variable inner_width  11.3
+    variable inner_height 8.4
 
     # placement, um
     variable bus_height   0.8
@@ -89,10 +89,11 @@ proc gh::th_diff::draw {parameters} {
     set mim_top [expr {$mim_y + $mim_height}]
     set top [expr {$axis + ($mim_height / 2.0 + $route_gap) + $top_margin}]
 
-    # gate: via 1 above the pair's gate strip, metal 2 down to the axis and
-    # along it to the driver, with the via's metal-2 pad mirrored below the axis
+    # gate: via 1 below the pair's gate strip, where no input strap runs beside
+    # it, metal 2 up to the axis and along it to the driver, with the via's
+    # metal-2 pad mirrored above the axis
     lassign [gh::terminal $pair gate] gx1 gy1 gx2 gy2
-    set via_y [expr {$axis + 0.62}]
+    set via_y [expr {$axis - 0.62}]
     set gate_x [expr {$gx2 - 0.18}]
     gh::rect metal1 [expr {$gx2 - 0.36}] [expr {$via_y - 0.18}] $gx2 [expr {$via_y + 0.18}]
     gh::via1 $gate_x $via_y
@@ -103,19 +104,17 @@ proc gh::th_diff::draw {parameters} {
     gh::vertical metal2 $driver_gate $py1 [expr {$axis + $wire / 2.0}]
     gh::horizontal metal2 $axis [expr {$driver_gate - $wire / 2.0}] [expr {$gx2 - 0.06}]
 
-    # gate_dummy: via 1 beside the gate's, metal 2 out to a via 2, and metal 3
-    # down to the axis and along it over the gate wire. Its pads are left above
-    # the axis: the gate couples a little more into outp, and because the gate
-    # falls while the dummy gate rises, the two differences cancel in the
-    # pedestal rather than add.
+    # gate_dummy: via 1 beside the gate's, via 2 just beyond it and short of
+    # the nearest outn strap, and metal 3 along the axis over the gate wire,
+    # with the metal-3 pad mirrored above the axis as well
     lassign [gh::terminal $pair gate_dummy] ux1 uy1 ux2 uy2
     set dummy_x [expr {$ux1 + 0.18}]
-    set turn_x [expr {$ux1 + 0.73}]
+    set turn_x [expr {$ux1 + 0.38}]
     gh::rect metal1 $ux1 [expr {$via_y - 0.18}] [expr {$ux1 + 0.36}] [expr {$via_y + 0.18}]
     gh::via1 $dummy_x $via_y
     gh::rect metal2 $ux1 [expr {$via_y - 0.18}] $turn_x [expr {$via_y + 0.18}]
     gh::via2 $turn_x $via_y
-    gh::vertical metal3 $turn_x [expr {$axis - $wire / 2.0}] $via_y $pad
+    gh::vertical metal3 $turn_x [expr {2 * $axis - $via_y + $pad / 2.0}] [expr {$via_y - $pad / 2.0}] $pad
     lassign [gh::terminal $driver gate_dummy] qx1 qy1 qx2 qy2
     set driver_dummy [expr {($qx1 + $qx2) / 2.0}]
     set rise [expr {$qy2 + 0.45}]
@@ -142,11 +141,12 @@ proc gh::th_diff::draw {parameters} {
         gh::rect metal4 [expr {$cap_x - 0.22}] $edge [expr {$cap_x + 0.22}] $route_y
     }
 
-    # inputs: metal 2 from the pair's input buses to the top and bottom edges
+    # inputs: metal 2 from the pair's input buses, inn above and inp below, to
+    # the top and bottom edges
     set in_x [expr {$centre + $input_x}]
-    lassign [gh::terminal $pair inp] x1 y1 x2 y2
-    gh::vertical metal2 $in_x $y1 $top
     lassign [gh::terminal $pair inn] x1 y1 x2 y2
+    gh::vertical metal2 $in_x $y1 $top
+    lassign [gh::terminal $pair inp] x1 y1 x2 y2
     gh::vertical metal2 $in_x 0 $y2
 
     # vss: the pair's rails fill across to the ring, and the ring reaches the
@@ -182,8 +182,8 @@ proc gh::th_diff::draw {parameters} {
 
     # pins, in the order of the schematic
     set half [expr {$wire / 2.0}]
-    gh::pin inp metal2 [expr {$in_x - $half}] [expr {$top - 0.84}] [expr {$in_x + $half}] $top
-    gh::pin inn metal2 [expr {$in_x - $half}] 0 [expr {$in_x + $half}] 0.84
+    gh::pin inp metal2 [expr {$in_x - $half}] 0 [expr {$in_x + $half}] 0.84
+    gh::pin inn metal2 [expr {$in_x - $half}] [expr {$top - 0.84}] [expr {$in_x + $half}] $top
     foreach name {outp outn} {
         gh::pin $name metal4 {*}[gh::terminal $mim $name]
     }
