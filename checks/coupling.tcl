@@ -1,0 +1,323 @@
+# ------------------------------------------------------------------------------
+# coupling.tcl                gate-net coupling onto the hold nodes
+# ------------------------------------------------------------------------------
+
+# Run with tclsh on an extracted netlist. The verdict is the last line; exit 0
+# on PASS, 1 on FAIL, 2 when the netlist cannot be judged (ERROR).
+
+namespace eval coupling {
+    variable limit      0.25
+    variable aggressors {gate gate_dummy phi phid}
+    variable victims    {outp outn}
+    variable scales     {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+}
+
+proc coupling::fail {message} {
+    return -code error -errorcode {COUPLING} $message
+}
+
+proc coupling::usage {} {
+    fail "usage: tclsh checks/coupling.tcl ?-limit FF? ?-aggressors NETS? ?-victims {P N}? NETLIST"
+}
+
+# ---- values --------------------------------------------------------------------
+
+# A capacitance in farads. Only plain numbers and the suffixes f p n u m are
+# taken, so "meg", "mil" or a trailing unit is refused instead of misread.
+proc coupling::farads {text} {
+    variable scales
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)([fpnum]?)$} \
+            $text -> number suffix]} {
+        fail "'$text' is not a number"
+    }
+    set value [expr {[scan $number %g] * [dict get $scales [string tolower $suffix]]}]
+    if {!(abs($value) < 1e300)} {
+        fail "'$text' is out of range"
+    }
+    return $value
+}
+
+# ---- netlist -------------------------------------------------------------------
+
+# Cards of a SPICE file as {line text}, continuation lines joined to the card
+# they continue
+proc coupling::cards {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read the netlist $path"
+    }
+    if {[catch {open $path} channel]} {
+        fail "cannot read the netlist $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set cards {}
+    set open 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {!$open} {
+                fail "$path line $number: continuation line follows no card"
+            }
+            set card [lindex $cards end]
+            lset cards end 1 "[lindex $card 1] [string range $line 1 end]"
+            continue
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            set open 0
+            continue
+        }
+        lappend cards [list $number $line]
+        set open 1
+    }
+    return $cards
+}
+
+# The one subcircuit of a netlist: its name, every net named in it (folded to
+# lower case, as SPICE reads them) and its capacitors as {line a b farads}
+proc coupling::read_netlist {path} {
+    set cards [cards $path]
+    if {![llength [lsearch -all -nocase -regexp -index 1 $cards {^\.subckt(\s|$)}]]} {
+        fail "$path holds no .subckt"
+    }
+
+    set cell ""
+    set inside 0
+    set closed 0
+    set nets {}
+    set capacitors {}
+    foreach card $cards {
+        lassign $card number text
+        set words [regexp -all -inline {\S+} [string tolower $text]]
+        set where "$path line $number"
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$cell ne ""} {
+                    fail "$where: a second .subckt; the check judges a netlist of one subcircuit"
+                }
+                if {[llength $words] < 2} {
+                    fail "$where: .subckt without a name"
+                }
+                set cell [lindex [regexp -all -inline {\S+} $text] 1]
+                set inside 1
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} {
+                        dict set nets $word 1
+                    }
+                }
+            }
+            .ends {
+                if {!$inside} {
+                    fail "$where: .ends outside a subcircuit"
+                }
+                set inside 0
+                set closed 1
+            }
+            .include - .inc - .lib {
+                fail "$where: [lindex $words 0] cannot be followed by this check"
+            }
+            .* {}
+            c* {
+                if {!$inside} {
+                    fail "$where: capacitor outside the subcircuit: '$text'"
+                }
+                if {[llength $words] != 4} {
+                    fail "$where: capacitor with [llength $words] fields, not 4: '$text'"
+                }
+                lassign $words - a b value
+                if {[catch {farads $value} farads]} {
+                    fail "$where: value of '$text': $farads"
+                }
+                if {$farads < 0} {
+                    fail "$where: negative capacitance '$text'"
+                }
+                lappend capacitors [list $number $a $b $farads]
+                dict set nets $a 1
+                dict set nets $b 1
+            }
+            default {
+                if {!$inside} {
+                    continue
+                }
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] < 0} {
+                        dict set nets $word 1
+                    }
+                }
+            }
+        }
+    }
+    if {!$closed} {
+        fail "$path: subcircuit $cell has no .ends"
+    }
+    return [dict create cell $cell nets $nets capacitors $capacitors]
+}
+
+# ---- judgement -----------------------------------------------------------------
+
+# Coupling of each aggressor onto the two victims in fF, every capacitor
+# between the same two nets summed, in either order
+proc coupling::sums {capacitors aggressors victims} {
+    set sums {}
+    foreach aggressor $aggressors {
+        dict set sums $aggressor [list 0.0 0.0]
+    }
+    foreach capacitor $capacitors {
+        lassign $capacitor - a b farads
+        foreach {aggressor victim} [list $a $b $b $a] {
+            set side [lsearch -exact $victims $victim]
+            if {[dict exists $sums $aggressor] && $side >= 0} {
+                set pair [dict get $sums $aggressor]
+                lset pair $side [expr {[lindex $pair $side] + $farads * 1e15}]
+                dict set sums $aggressor $pair
+            }
+        }
+    }
+    return $sums
+}
+
+# Differences are compared after rounding to 1e-6 fF, far below the 0.01 aF
+# that Magic writes, so a difference exactly at the limit passes whatever the
+# binary rounding of the sums.
+proc coupling::past {difference limit} {
+    return [expr {round(abs($difference) * 1e6) > round($limit * 1e6)}]
+}
+
+proc coupling::judge {sums limit} {
+    set total_p 0.0
+    set total_n 0.0
+    set worst ""
+    set worst_difference 0.0
+    set past {}
+    dict for {net pair} $sums {
+        lassign $pair onto_p onto_n
+        set difference [expr {$onto_p - $onto_n}]
+        set total_p [expr {$total_p + $onto_p}]
+        set total_n [expr {$total_n + $onto_n}]
+        if {$worst eq "" || abs($difference) > abs($worst_difference)} {
+            set worst $net
+            set worst_difference $difference
+        }
+        if {[past $difference $limit]} {
+            lappend past [list $net [expr {abs($difference)}]]
+        }
+    }
+    set total [expr {$total_p - $total_n}]
+    set names [lmap item [lsort -real -decreasing -index 1 $past] {lindex $item 0}]
+    if {[past $total $limit]} {
+        set names [linsert $names 0 total]
+    }
+    return [dict create onto_p $total_p onto_n $total_n total $total \
+        worst $worst worst_difference $worst_difference past $names]
+}
+
+# ---- command line --------------------------------------------------------------
+
+proc coupling::options {arguments} {
+    variable limit
+    variable aggressors
+    variable victims
+    set path ""
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            -limit - -aggressors - -victims {
+                if {![llength $arguments]} {
+                    usage
+                }
+                set arguments [lassign $arguments value]
+                set [string range $word 1 end] $value
+            }
+            default {
+                if {[string match -* $word] || $path ne ""} {
+                    usage
+                }
+                set path $word
+            }
+        }
+    }
+    if {$path eq ""} {
+        usage
+    }
+
+    if {![regexp {^\+?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $limit]
+            || !([scan $limit %g] < 1e300)} {
+        fail "-limit '$limit' is not a plain number of fF, zero or more"
+    }
+    set value [scan $limit %g]
+    if {[catch {llength $victims} count] || $count != 2
+            || [string tolower [lindex $victims 0]] eq [string tolower [lindex $victims 1]]} {
+        fail "-victims '$victims' must name two different nets"
+    }
+    if {[catch {llength $aggressors} count] || !$count} {
+        fail "-aggressors '$aggressors' names no net"
+    }
+    set seen {}
+    foreach net $aggressors {
+        set folded [string tolower $net]
+        if {$folded in [string tolower $victims]} {
+            fail "-aggressors names the victim net $net"
+        }
+        if {$folded in $seen} {
+            fail "-aggressors names $net twice"
+        }
+        lappend seen $folded
+    }
+    return [list $path $value $aggressors $victims]
+}
+
+proc coupling::run {arguments} {
+    lassign [options $arguments] path limit aggressors victims
+    set netlist [read_netlist $path]
+
+    foreach net [list {*}$victims {*}$aggressors] {
+        if {![dict exists [dict get $netlist nets] [string tolower $net]]} {
+            fail "net $net appears nowhere in subcircuit [dict get $netlist cell] of $path"
+        }
+    }
+    set sums [sums [dict get $netlist capacitors] \
+        [string tolower $aggressors] [string tolower $victims]]
+    set verdict [judge $sums $limit]
+
+    # Figures
+    lassign $victims victim_p victim_n
+    set width [tcl::mathfunc::max 5 {*}[lmap net $aggressors {string length $net}]]
+    puts "netlist $path, subcircuit [dict get $netlist cell],\
+        [llength [dict get $netlist capacitors]] capacitors, limit $limit fF"
+    puts [format "  %-*s  %10s  %10s  %10s" $width net "$victim_p fF" "$victim_n fF" "diff fF"]
+    foreach net $aggressors {
+        lassign [dict get $sums [string tolower $net]] onto_p onto_n
+        puts [format "  %-*s  %10.5f  %10.5f  %+10.5f" $width $net $onto_p $onto_n [expr {$onto_p - $onto_n}]]
+    }
+    puts [format "  %-*s  %10.5f  %10.5f  %+10.5f" $width total \
+        [dict get $verdict onto_p] [dict get $verdict onto_n] [dict get $verdict total]]
+
+    set worst [lindex $aggressors [lsearch -exact [string tolower $aggressors] [dict get $verdict worst]]]
+    set figures [format "total difference %+.5f fF, worst net %s %+.5f fF, limit %s fF" \
+        [dict get $verdict total] $worst [dict get $verdict worst_difference] $limit]
+    set past [lmap net [dict get $verdict past] {
+        expr {$net eq "total" ? $net : [lindex $aggressors [lsearch -exact [string tolower $aggressors] $net]]}
+    }]
+    if {[llength $past]} {
+        return [list 1 "FAIL $figures (past the limit: [join $past {, }])"]
+    }
+    return [list 0 "PASS $figures"]
+}
+
+proc coupling::main {arguments} {
+    if {[catch {run $arguments} result]} {
+        if {$::errorCode ne "COUPLING"} {
+            puts stderr $::errorInfo
+        }
+        flush stdout
+        puts "coupling: ERROR $result"
+        exit 2
+    }
+    lassign $result code line
+    puts "coupling: $line"
+    exit $code
+}
+
+coupling::main $argv
