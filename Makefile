@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries signoff study-sampling study-clkdrv crossings clean
+.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -62,6 +62,18 @@ $(QUERIES:%=%-check): %-check: build/stamp/gh_th_diff
 	    status=$$?; tail -n 1 build/log/$*.check; \
 	    test $$status -eq 0 && tail -n 1 build/log/$*.check | grep -Eq '$(PASSING)'
 
+# ---- coupling check ------------------------------------------------------------
+
+# Gate-net coupling onto the two hold nodes, from the extracted block
+build/extracted/gh_th_diff.spice: build/stamp/gh_th_diff
+	signoff extract $(CONFIG) gh_th_diff >build/log/gh_th_diff.extract 2>&1 \
+	    || { tail -n 5 build/log/gh_th_diff.extract; exit 1; }
+
+coupling-check: build/extracted/gh_th_diff.spice
+	@$(TCLSH) checks/coupling.tcl $< >build/log/coupling.check 2>&1; \
+	    status=$$?; cat build/log/coupling.check; \
+	    test $$status -eq 0 && tail -n 1 build/log/coupling.check | grep -q '^coupling: PASS'
+
 # ---- tests and sign-off --------------------------------------------------------
 
 unit:
@@ -70,7 +82,7 @@ unit:
 signoff: views
 	signoff run $(CONFIG)
 
-test: views unit queries signoff
+test: views unit queries coupling-check signoff
 
 # ---- studies -------------------------------------------------------------------
 
@@ -85,11 +97,16 @@ study-clkdrv: views
 
 # Shortest testbench of each block at the corners crossed with both passive
 # corners, run once outside CI
+CORNERS   := tt_27,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_hot_high,ff_cold_low,ff_hot_high,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
 crossings: views
 	signoff sim studies/crossings.toml settle --corner $(CROSSINGS)
 	signoff sim studies/crossings.toml supply --corner $(CROSSINGS)
 	signoff sim studies/crossings.toml clkdrv --corner $(CROSSINGS)
+
+# The pedestal rows with 500 mismatch samples at every corner, run outside CI
+mc-full: views
+	signoff sim $(CONFIG) pedestal --samples 500 --corner $(CORNERS)
 
 clean:
 	rm -rf build spec
