@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# th_diff.tcl                 hand figures of the settle and supply benches
+# th_diff.tcl                 hand figures of the gh_th_diff benches
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] clkdrv.tcl]
@@ -71,4 +71,147 @@ proc th_diff::hand_supply {bias frequency supply capacitances} {
     positive {*}$capacitances
     set total [tcl::mathop::+ {*}$capacitances]
     return [expr {2 * $bias + $frequency * $total * $supply}]
+}
+
+# ---- pedestal ------------------------------------------------------------------
+
+# Capacitance between two nets, summed over every capacitor of a netlist that
+# joins them
+proc th_diff::coupling {path first second} {
+    if {$first eq $second} {
+        error "coupling needs two different nets, not '$first' twice"
+    }
+    set text [clkdrv::read_text $path]
+    set total 0.0
+    set seen {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        foreach net [list $first $second] {
+            if {[lsearch -exact [lrange $words 1 end] $net] >= 0} {
+                dict set seen $net 1
+            }
+        }
+        if {![regexp -nocase {^c} [lindex $words 0]] || [llength $words] < 4} {
+            continue
+        }
+        lassign $words name one other value
+        if {[lsort [list $one $other]] ne [lsort [list $first $second]]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value < 0} {
+            error "capacitor $name in $path has the value '$value'"
+        }
+        set total [expr {$total + $value}]
+    }
+    foreach net [list $first $second] {
+        if {![dict exists $seen $net]} {
+            error "net $net is not in $path"
+        }
+    }
+    return $total
+}
+
+# Switch share of one side's pedestal. The gate edge is slow, so the channel
+# charge flows back to the input; only the feed-through of the swing below
+# vin + vth stays on the hold node.
+proc th_diff::hand_switch_share {overlap input threshold capacitance} {
+    positive $overlap $input $threshold $capacitance
+    return [expr {-$overlap * ($input + $threshold) / $capacitance}]
+}
+
+# Dummy share: channel charge and overlap charge drawn from the hold node as
+# the dummy gate rises over the full supply
+proc th_diff::hand_dummy_share {oxide width length supply hold threshold overlap capacitance} {
+    positive $oxide $width $length $supply $hold $threshold $overlap $capacitance
+    set overdrive [expr {$supply - $hold - $threshold}]
+    if {$overdrive <= 0} {
+        error "dummy stays off: supply $supply V less hold $hold V is below its threshold $threshold V"
+    }
+    set charge [expr {$width * $length * $oxide * $overdrive + $overlap * $supply}]
+    return [expr {$charge / $capacitance}]
+}
+
+# A measured and a hand share agree when they have the same sign and neither
+# magnitude exceeds the other by more than the factor
+proc th_diff::share_agrees {measured hand factor} {
+    foreach value [list $measured $hand] {
+        if {![string is double -strict $value] || $value == 0
+                || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "share comparison needs nonzero numbers, not '$value'"
+        }
+    }
+    positive $factor
+    if {($measured > 0) != ($hand > 0)} {
+        return 0
+    }
+    return [clkdrv::agrees [expr {abs($measured)}] [expr {abs($hand)}] $factor]
+}
+
+# ---- lone devices --------------------------------------------------------------
+
+# Operating-point deck of a switch finger and a dummy at the sampled level,
+# and a dummy in strong inversion for the effective oxide capacitance. Sizes
+# are in um as the kit's devices take them.
+proc th_diff::device_deck {library switch dummy input hold supply} {
+    if {[llength $switch] != 2 || [llength $dummy] != 2} {
+        error "device sizes are {W L} in um, not '$switch' and '$dummy'"
+    }
+    lassign $switch switch_w switch_l
+    lassign $dummy dummy_w dummy_l
+    positive $switch_w $switch_l $dummy_w $dummy_l $input $hold $supply
+    if {![file readable $library]} {
+        error "model library $library cannot be read"
+    }
+    set device msky130_fd_pr__nfet_01v8
+    set lines [list \
+        "lone switch finger and dummy of gh_swpair" \
+        ".lib $library tt" \
+        ".temp 27" \
+        "" \
+        "vin     in     0  $input" \
+        "vhold   hold   0  $hold" \
+        "vsupply supply 0  $supply" \
+        "xswitch hold supply in   0 sky130_fd_pr__nfet_01v8 w=$switch_w l=$switch_l" \
+        "xdummy  hold supply hold 0 sky130_fd_pr__nfet_01v8 w=$dummy_w l=$dummy_l" \
+        "xstrong 0    supply 0    0 sky130_fd_pr__nfet_01v8 w=$dummy_w l=$dummy_l" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let vth_switch = @m.xswitch.$device\[vth\]" \
+        "let cov_switch = @m.xswitch.$device\[cgdo\]" \
+        "let vth_dummy = @m.xdummy.$device\[vth\]" \
+        "let cov_dummy = @m.xdummy.$device\[cgso\] + @m.xdummy.$device\[cgdo\]" \
+        "let charge_dummy = -(@m.xdummy.$device\[qd\] + @m.xdummy.$device\[qs\])" \
+        "let charge_strong = -(@m.xstrong.$device\[qd\] + @m.xstrong.$device\[qs\])" \
+        "let vth_strong = @m.xstrong.$device\[vth\]" \
+        "let cox = charge_strong / ($dummy_w * $dummy_l * 1e-12 * ($supply - vth_strong))" \
+        "print vth_switch cov_switch vth_dummy cov_dummy charge_dummy cox" \
+        ".endc" \
+        "" \
+        ".end"]
+    return "[join $lines \n]\n"
+}
+
+# Figures printed by the device deck as "name = value"; each must be there
+# once and positive
+proc th_diff::device_figures {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set figures {}
+    foreach name {vth_switch cov_switch vth_dummy cov_dummy charge_dummy cox} {
+        if {![dict exists $found $name]} {
+            error "device run printed no $name"
+        }
+        set value [dict get $found $name]
+        if {[catch {positive $value}]} {
+            error "device run printed $name = '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
 }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# benches.test                settle and supply benches against hand figures
+# benches.test                gh_th_diff benches against hand figures
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] helpers.tcl]
@@ -9,6 +9,13 @@ set kit_caps [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous p
 set mimpair  [file join $::root cells gh_mimpair.spice]
 set settle_line {settle tt_27: settle_mv=1.87e-09, tau_ns=5.4339, ron_kohm=5.6246}
 set supply_line {supply tt_27: idd=-2.0232e-07, idd_ua=0.20232}
+set library  [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set device_lines {vth_switch = 8.689346e-01
+cov_switch = 1.231567e-16
+vth_dummy = 8.689346e-01
+cov_dummy = 2.463135e-16
+charge_dummy = 2.349736e-16
+cox = 7.588620e-03}
 
 # ---- figures of signoff sim ----------------------------------------------------
 
@@ -83,6 +90,82 @@ test benches-3.5 {agreement within 1.25, just inside and just past, in both orde
         [clkdrv::agrees 2.0 1.0 1.25] [clkdrv::agrees 1.0 2.0 1.25]
 } -result {1 1 0 0 0 0}
 
+# ---- pedestal hand figures -----------------------------------------------------
+
+test benches-5.1 {coupling sums every capacitor between two nets, in either order} -body {
+    set netlist [makeFile "C1 gate outp 1e-16\nC2 outp gate 2e-16\nC3 outp vss 5e-15\nC4 gate vss 1e-15\n" coupling.spice]
+    list [format %.3g [th_diff::coupling $netlist gate outp]] [format %.3g [th_diff::coupling $netlist outp gate]] \
+        [format %.3g [th_diff::coupling $netlist gate vss]]
+} -result {3e-16 3e-16 1e-15}
+
+test benches-5.2 {coupling refuses a missing net, a garbled value or one net twice} -body {
+    set netlist [makeFile "C1 gate outp 1e-16\nC2 gate_dummy outp 3fF\n" garbled.spice]
+    list [catch {th_diff::coupling $netlist gate outn}] [catch {th_diff::coupling $netlist gate_dummy outp}] \
+        [catch {th_diff::coupling $netlist outp outp}] [catch {th_diff::coupling [file join $::root none.spice] gate outp}]
+} -result {1 1 1 1}
+
+test benches-5.3 {switch share is -Cov (vin + vth) / C} -body {
+    format %.4g [th_diff::hand_switch_share 1e-15 0.6 0.9 1e-12]
+} -result -0.0015
+
+test benches-5.4 {switch share refuses a zero, negative or garbled input} -body {
+    list [catch {th_diff::hand_switch_share 0 0.6 0.9 1e-12}] [catch {th_diff::hand_switch_share 1e-15 0.6 -0.9 1e-12}] \
+        [catch {th_diff::hand_switch_share 1e-15 0.6 0.9 1pF}] [catch {th_diff::hand_switch_share 1e-15 {} 0.9 1e-12}]
+} -result {1 1 1 1}
+
+test benches-5.5 {dummy share is (W L Cox (vdd - vhold - vth) + Cov vdd) / C} -body {
+    format %.4g [th_diff::hand_dummy_share 8e-3 0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 1e-12]
+} -result 0.00114
+
+test benches-5.6 {dummy share refuses a dummy that stays off, a zero, negative or garbled input} -body {
+    list [catch {th_diff::hand_dummy_share 8e-3 0.5e-6 0.15e-6 1.8 0.6 1.3 5e-16 1e-12} message] $message \
+        [catch {th_diff::hand_dummy_share 0 0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 1e-12}] \
+        [catch {th_diff::hand_dummy_share 8e-3 -0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 1e-12}] \
+        [catch {th_diff::hand_dummy_share 8e-3 0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 nan}]
+} -result {1 {dummy stays off: supply 1.8 V less hold 0.6 V is below its threshold 1.3 V} 1 1 1}
+
+test benches-5.7 {shares agree within 1.5 with the same sign, just inside and just past, in both orders} -body {
+    list [th_diff::share_agrees 1.49 1.0 1.5] [th_diff::share_agrees 1.0 1.49 1.5] \
+        [th_diff::share_agrees -1.49 -1.0 1.5] [th_diff::share_agrees -1.0 -1.49 1.5] \
+        [th_diff::share_agrees 1.51 1.0 1.5] [th_diff::share_agrees 1.0 1.51 1.5] \
+        [th_diff::share_agrees -2.0 -1.0 1.5] [th_diff::share_agrees -1.0 -2.0 1.5]
+} -result {1 1 1 1 0 0 0 0}
+
+test benches-5.8 {a share of the other sign never agrees, in both orders} -body {
+    list [th_diff::share_agrees -1.0 1.0 1.5] [th_diff::share_agrees 1.0 -1.0 1.5] \
+        [th_diff::share_agrees -1.2 1.0 1.5] [th_diff::share_agrees 1.0 -1.2 1.5]
+} -result {0 0 0 0}
+
+test benches-5.9 {share comparison refuses a zero, missing or garbled share and a zero factor} -body {
+    list [catch {th_diff::share_agrees 0 1.0 1.5}] [catch {th_diff::share_agrees 1.0 {} 1.5}] \
+        [catch {th_diff::share_agrees -nan 1.0 1.5}] [catch {th_diff::share_agrees 1.0 1.0 0}]
+} -result {1 1 1 1}
+
+test benches-5.10 {device deck holds the switch finger and the dummy at the sampled level} -body {
+    set deck [th_diff::device_deck $library {0.5 0.15} {0.42 0.15} 0.6 0.6 1.8]
+    list [regexp -line {^xswitch hold supply in +0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15$} $deck] \
+        [regexp -line {^xdummy +hold supply hold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15$} $deck] \
+        [regexp -line {^set num_threads=1$} $deck] [regexp -line "^\\.lib [string map {. \\.} $library] tt$" $deck]
+} -result {1 1 1 1}
+
+test benches-5.11 {device deck refuses a garbled size, a zero level or a missing library} -body {
+    list [catch {th_diff::device_deck $library {0.5} {0.5 0.15} 0.6 0.6 1.8}] \
+        [catch {th_diff::device_deck $library {0.5 0.15} {0.5 wide} 0.6 0.6 1.8}] \
+        [catch {th_diff::device_deck $library {0.5 0.15} {0.5 0.15} 0.6 0 1.8}] \
+        [catch {th_diff::device_deck [file join $::root none.lib.spice] {0.5 0.15} {0.5 0.15} 0.6 0.6 1.8}]
+} -result {1 1 1 1}
+
+test benches-5.12 {device figures are read from the run's print} -body {
+    set figures [th_diff::device_figures "Circuit: lone devices\n$device_lines\nNote: done"]
+    list [dict get $figures vth_switch] [dict get $figures cov_dummy] [dict get $figures cox]
+} -result {8.689346e-01 2.463135e-16 7.588620e-03}
+
+test benches-5.13 {a missing, garbled or negative device figure is refused} -body {
+    list [catch {th_diff::device_figures [string map {{cox = 7.588620e-03} {}} $device_lines]} message] $message \
+        [catch {th_diff::device_figures [string map {7.588620e-03 nan} $device_lines]}] \
+        [catch {th_diff::device_figures [string map {2.349736e-16 -2.349736e-16} $device_lines]}]
+} -result {1 {device run printed no cox} 1 1}
+
 # ---- the benches at tt_27 ------------------------------------------------------
 
 proc signoff_sim {bench} {
@@ -143,5 +226,118 @@ test benches-4.2 {supply at tt_27 agrees with 2 ibias + f C V within 1.25} -body
         {*}[lmap value $capacitances {expr {$value * 1e15}}] $hand $measured [expr {$measured / $hand}]]
     clkdrv::agrees $measured $hand 1.25
 } -result 1
+
+# ---- droop and pedestal at one corner ------------------------------------------
+
+# Figure of a run at one corner with its --at parameters, which signoff sim
+# prints after the corner's name
+proc sole_figure {figures corner name} {
+    set places [dict keys $figures]
+    if {[llength $places] != 1 || [lindex $places 0 0] ne $corner} {
+        error "wanted one run at $corner, not '$places'"
+    }
+    return [clkdrv::figure $figures [lindex $places 0] $name]
+}
+
+proc droop_still {args} {
+    in_root {
+        set output [exec signoff sim signoff/grainhold.toml droop --corner tt_cold --at step=0 {*}$args 2>@1]
+    }
+    return [sole_figure [clkdrv::figures $output droop] tt_cold droop_mv]
+}
+
+proc side_pedestal {args} {
+    in_root {
+        set output [exec signoff sim signoff/grainhold.toml pedestal --corner tt_27 --samples 0 {*}$args 2>@1]
+    }
+    return [sole_figure [clkdrv::figures $output pedestal] tt_27 side_mv]
+}
+
+test benches-6.1 {a run's figure is taken from its one corner, with --at parameters after the name} -body {
+    set figures [clkdrv::figures {droop tt_cold step=0.0 still=1.0: coarse=0.39969, droop_mv=3.9e-05} droop]
+    list [sole_figure $figures tt_cold droop_mv] \
+        [catch {sole_figure $figures tt_27 droop_mv}] \
+        [catch {sole_figure [clkdrv::figures "droop tt_cold: droop_mv=1e-5\ndroop tt_hot: droop_mv=2e-5" droop] tt_cold droop_mv}]
+} -result {3.9e-05 1 1}
+
+# The window runs from 27 us to 48 us while phid is high from 25.5 us to
+# 49.5 us. With phid held high from the start no dummy edge is near, so equal
+# readings show that the window stays clear of both phid edges.
+test benches-6.2 {droop at tt_cold with the input still reads below 10 uV, and as much with phid held high} -body {
+    set clocked [droop_still]
+    set still [droop_still --at still=1]
+    puts [format "droop_mv %.3g with phid clocked, %.3g with phid held high" $clocked $still]
+    list [expr {$clocked < 0.010}] [expr {$still < 0.010}] [expr {abs($clocked - $still) < 0.010}]
+} -result {1 1 1}
+
+# Device figures of one switch finger and the dummy at tt, 27 C, with source
+# and drain at the 0.6 V common mode and the gate at the supply
+proc lone_devices {} {
+    set instances [instances [file join $::root cells gh_swpair.spice]]
+    set fingers {}
+    set dummies {}
+    foreach instance $instances {
+        lassign $instance name nets model values
+        if {$model ne "sky130_fd_pr__nfet_01v8"} {
+            continue
+        }
+        set size [list [dict get $values w] [dict get $values l]]
+        if {$nets eq {outp gate inp vss} || $nets eq {inp gate outp vss}} {
+            lappend fingers $size
+        } elseif {$nets eq {outp gate_dummy outp vss}} {
+            lappend dummies $size
+        }
+    }
+    if {![llength $fingers] || [llength [lsort -unique $fingers]] != 1 || [llength $dummies] != 1} {
+        error "gh_swpair has switch fingers '$fingers' and dummies '$dummies' on side p"
+    }
+    set deck [makeFile [th_diff::device_deck $::library [lindex $fingers 0] [lindex $dummies 0] 0.6 0.6 1.8] lone.sp]
+    set figures [th_diff::device_figures [exec ngspice -b $deck 2>@1]]
+    return [list [llength $fingers] [lindex $fingers 0] [lindex $dummies 0] $figures]
+}
+
+# side_mv is read 2 us after phi falls, after the dummy has turned on. With
+# t_no = 4 us phid rises at 29 us, 79 us and 129 us, 2 us after each reading,
+# so that run holds the switch share alone, and the readings stay 2 us from
+# every edge of phi and phid. Both shares add the gate nets' extracted wiring
+# to the hold node to the device overlap.
+test benches-6.3 {pedestal of side p at tt_27: switch and dummy shares agree with hand figures within 1.5 and in sign} -body {
+    set net_mv [side_pedestal]
+    set switch_mv [side_pedestal --at t_no=4u]
+    set dummy_mv [expr {$net_mv - $switch_mv}]
+    in_root {
+        exec signoff extract signoff/grainhold.toml gh_th_diff 2>@1
+    }
+    set netlist [file join $::root build extracted gh_th_diff.spice]
+    lassign [lone_devices] count finger dummy devices
+    dict with devices {}
+
+    set wiring [clkdrv::net_capacitance $netlist outp]
+    set capacitance [expr {[th_diff::mim_capacitance $mimpair $kit_caps] + $wiring}]
+    set gate_wiring [th_diff::coupling $netlist gate outp]
+    set dummy_wiring [th_diff::coupling $netlist gate_dummy outp]
+    set switch_overlap [expr {$count * $cov_switch + $gate_wiring}]
+    set dummy_overlap [expr {$cov_dummy + $dummy_wiring}]
+    lassign $dummy dummy_w dummy_l
+    set switch_hand [expr {[th_diff::hand_switch_share $switch_overlap 0.6 $vth_switch $capacitance] * 1e3}]
+    set dummy_hand [expr {[th_diff::hand_dummy_share $cox [expr {$dummy_w * 1e-6}] [expr {$dummy_l * 1e-6}] \
+        1.8 0.6 $vth_dummy $dummy_overlap $capacitance] * 1e3}]
+
+    puts [format "devices: %d fingers %s and dummy %s um, vth %.4f V and %.4f V, Cov %.4f fF a finger and %.4f fF the dummy, Cox %.3f fF/um2, dummy channel %.4f fC" \
+        $count [join $finger /] [join $dummy /] $vth_switch $vth_dummy [expr {$cov_switch * 1e15}] \
+        [expr {$cov_dummy * 1e15}] [expr {$cox * 1e3}] [expr {$charge_dummy * 1e15}]]
+    puts [format "hold node %.4f pF (wiring %.2f fF), gate wiring %.4f fF, dummy gate wiring %.4f fF" \
+        [expr {$capacitance * 1e12}] [expr {$wiring * 1e15}] [expr {$gate_wiring * 1e15}] [expr {$dummy_wiring * 1e15}]]
+    set switch_alone [expr {[th_diff::hand_switch_share [expr {$count * $cov_switch}] 0.6 $vth_switch $capacitance] * 1e3}]
+    set dummy_alone [expr {[th_diff::hand_dummy_share $cox [expr {$dummy_w * 1e-6}] [expr {$dummy_l * 1e-6}] \
+        1.8 0.6 $vth_dummy $cov_dummy $capacitance] * 1e3}]
+    foreach share {switch dummy} hand [list $switch_hand $dummy_hand] alone [list $switch_alone $dummy_alone] \
+            bench [list $switch_mv $dummy_mv] {
+        puts [format "%s share: hand %.4f mV (device overlap alone %.4f mV)  bench %.4f mV  ratio %.3f" \
+            $share $hand $alone $bench [expr {$bench / $hand}]]
+    }
+    puts [format "net: hand %.4f mV  bench %.4f mV" [expr {$switch_hand + $dummy_hand}] $net_mv]
+    list [th_diff::share_agrees $switch_mv $switch_hand 1.5] [th_diff::share_agrees $dummy_mv $dummy_hand 1.5]
+} -result {1 1}
 
 cleanupTests
