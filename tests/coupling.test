@@ -279,4 +279,39 @@ test coupling-8.1 {each net's figures agree with an ngspice AC run within 1 %} -
     set results
 } -result {1 gate {0.770 0.410 +0.360} 1 1 1 gate_dummy {0.210 0.500 -0.290} 1 1 1 phi {0.080 0.200 -0.120} 1 1 1 phid {0.300 0.120 +0.180} 1 1 1}
 
+# ---- pedestal at zero input ----------------------------------------------------
+
+source [file join $::root benches th_diff.tcl]
+
+# At 0 V both sides hold the same voltage, so the nominal differential pedestal
+# comes from the layout's asymmetry alone. The dummy gate rises by the supply
+# after the switch has opened and the gate falls by it, so the pedestal is the
+# two nets' differences times 1.8 V, of opposite signs, over the hold node. The
+# switch conducts through the first third of the gate's fall, which makes the
+# gate's hand share a little large.
+test coupling-9.1 {the pedestal at 0 V, tt_27, agrees with the coupling differences within 1.25 and in sign} -body {
+    set here [pwd]
+    cd $::root
+    try {
+        exec signoff extract signoff/grainhold.toml gh_th_diff 2>@1
+        set output [exec tclsh checks/coupling.tcl build/extracted/gh_th_diff.spice 2>@1]
+        set runs [exec signoff sim signoff/grainhold.toml pedestal --samples 0 --corner tt_27 \
+            --out build/tests/coupling-pedestal 2>@1]
+    } finally {
+        cd $here
+    }
+    set differences [figures $output]
+    set gate  [expr {[lindex [dict get $differences gate] 2] * 1e-15}]
+    set dummy [expr {[lindex [dict get $differences gate_dummy] 2] * 1e-15}]
+    set netlist [file join $::root build extracted gh_th_diff.spice]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_nom.spice]
+    set wiring [expr {([clkdrv::net_capacitance $netlist outp] + [clkdrv::net_capacitance $netlist outn]) / 2}]
+    set hold [expr {[th_diff::mim_capacitance [file join $::root cells gh_mimpair.spice] $kit] + $wiring}]
+    set hand [expr {($dummy - $gate) * 1.8 / $hold * 1e3}]
+    set measured [clkdrv::figure [clkdrv::figures $runs pedestal] tt_27 ped_zero_mv]
+    puts [format "gate %+.4f fF  gate_dummy %+.4f fF  hold %.4f pF  hand %+.4f mV  ped_zero_mv %+.4f mV" \
+        [expr {$gate * 1e15}] [expr {$dummy * 1e15}] [expr {$hold * 1e12}] $hand $measured]
+    list [expr {$hand * $measured > 0}] [clkdrv::agrees [expr {abs($measured)}] [expr {abs($hand)}] 1.25]
+} -result {1 1}
+
 cleanupTests
