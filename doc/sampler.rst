@@ -30,7 +30,7 @@ metal in the top cell and appears in lef/gh_th_diff.lef.
    * - inp, inn
      - input
      - metal 2
-     - differential input, at the top and bottom edges
+     - differential input, inp at the bottom edge and inn at the top
    * - outp, outn
      - output
      - metal 4
@@ -65,20 +65,27 @@ The switch pair, its guard ring and the MiM array share one horizontal
 symmetry axis, with outp above it and outn below. The drivers sit at the lower
 left. Both gate nets reach the switch row along the axis, gate on metal 2 and
 gate_dummy on metal 3 above it, so that each runs beside the two hold nodes
-alike. The hold-node routes leave the row at its right end on metal 2, pass
-above and below the MiM array and drop onto its top-plate strips through via 2
-and via 3. They are mirror images about the axis, and so are the two metal-3
-vss straps that they cross at the left edge of the array. The inputs leave the
-row on metal 2 to the top and bottom edges, clear of the hold-node routes.
-Inside the switch row the gate wire runs on the axis, 1.05 um from the outp
-bus above it and from the outn bus below it. Outside the row no gate net runs
-beside a hold-node route, so no vss shield is drawn, and the extracted
-coupling of Section 3 is the measure of what remains. The
-guard ring is inside-sized 10.3 um by 6.0 um, so that its tap stays 0.3 um
-from the row's own end taps.
+alike. Their vias to the row's gate wires sit just below the axis, where no
+input strap runs, and the pad of each via is mirrored above the axis. The
+hold-node routes leave the row at its right end on metal 2, pass above and
+below the MiM array and drop onto its top-plate strips through via 2 and
+via 3. They are mirror images about the axis, and so are the two metal-3 vss
+straps that they cross at the left edge of the array.
 
-The cell measures 108.96 um by 33.28 um (lef/gh_th_diff.lef), and sign-off's
-lvs gives an area of 3626.2 um2 against the stretch limit of 10 000 um2.
+Inside the switch row each input strap leaves on the far side from its own
+hold bus, so the buses of outp and inn lie above the axis and those of outn
+and inp below it. The inputs then run on metal 2 to the edge on their own
+side, inn to the top and inp to the bottom, clear of the hold-node routes.
+Switch fingers of the two sides stand 0.5 um further apart than fingers of
+one side, and each input bus stands 1.5 um off the hold bus beside it. The
+gate wire runs on the axis, 1.05 um from the outp bus above it and from the
+outn bus below it. Outside the row no gate net runs beside a hold-node route,
+so no vss shield is drawn, and the extracted coupling of Section 3 is the
+measure of what remains. The guard ring is inside-sized 11.3 um by 8.4 um, so
+that its tap stays 0.3 um from the row's own end taps and rails.
+
+The cell measures 109.96 um by 33.28 um (lef/gh_th_diff.lef), and sign-off's
+lvs gives an area of 3659.5 um2 against the stretch limit of 10 000 um2.
 
 
 3. Extracted Coupling
@@ -86,7 +93,7 @@ lvs gives an area of 3626.2 um2 against the stretch limit of 10 000 um2.
 
 The figures below come from ``signoff extract signoff/grainhold.toml
 gh_th_diff``, with the capacitors between each pair of nets summed. The
-extraction holds 25.0 fF of wiring on outp and 25.1 fF on outn, and
+extraction holds 24.76 fF of wiring on outp and 24.99 fF on outn, and
 tests/th_diff.test holds the two within 1 %.
 
 .. list-table:: Coupling onto the hold nodes, fF
@@ -98,30 +105,45 @@ tests/th_diff.test holds the two within 1 %.
      - outn
      - Difference
    * - gate
-     - 0.388
-     - 0.336
-     - 0.052
+     - 0.425
+     - 0.396
+     - +0.029
    * - gate_dummy
-     - 0.318
-     - 0.281
-     - 0.037
+     - 0.294
+     - 0.371
+     - -0.077
    * - inp
-     - 0.986
-     - 0.144
+     - 0.182
+     - 0.650
      -
    * - inn
-     - 0.002
-     - 0.987
+     - 0.462
+     - 0.180
      -
 
-The gate-net difference sums to 0.089 fF against the layout share of 0.25 fF
-in the pedestal budget. The gate's part of it is larger because the via that
-reaches the gate strip sits above the axis, next to outp. Its metal-2 pad is
-mirrored below the axis, and the dummy gate's pads are not: the gate falls
-while the dummy gate rises, so the two differences move the held difference in
-opposite directions. Mirroring the dummy gate's pads as well was tried and gave
-0.319 fF and 0.362 fF, which balances the sum but makes the two edges add.
+``make coupling-check`` runs checks/coupling.tcl on this netlist in make test.
+It fails when the coupling of gate, gate_dummy, phi or phid onto outp differs
+from that onto outn by more than 0.25 fF, for any one of these nets or for
+their sum. The sum is -0.048 fF, and phi and phid reach neither hold node.
+gate_dummy couples more into outn because the outn straps of the inner
+fingers run down beside the gate wires on the axis, while the inner input
+straps above them belong to inn.
+
+The two nets move the held difference in the same direction, because the gate
+falls and the dummy gate rises. With both swings taken as 1.8 V over the
+1.025 pF hold node they give -0.187 mV, and the pedestal testbench reads
+-0.182 mV at 0 V input and tt_27, where the two sides are otherwise alike
+(test coupling-9.1).
 
 The input coupling across the open switch sets the feed-through that the
-droop testbench reads. inp reaches outn through 0.144 fF inside the switch row,
-where inn reaches outp through 0.002 fF.
+droop testbench reads. A differential input step moves the held difference in
+proportion to inp-outp plus inn-outn less inp-outn and inn-outp, which is
+0.362 fF less 1.112 fF, or -0.750 fF. In the layout of commit 9fafa27 both
+straps of each finger ran side by side to buses on the same side of the row,
+and the sum was +1.827 fF. The droop testbench, run on that layout with
+``signoff sim`` at the eleven corners, read 0.78 mV to 1.008 mV and missed its
+1 mV limit at the four hot corners, which carry the low MiM corner. With the present row it reads 0.31 mV to 0.40 mV (benches
+document, Section 6). inp couples more into outn than inn into outp, because
+each inp strap runs down beside the outn strap of the neighbouring finger.
+Extractions of the block with and without the extra 0.5 um between fingers
+of the two sides gave 0.761 fF and 0.650 fF for that pair.
