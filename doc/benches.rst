@@ -1,15 +1,15 @@
-==========================================
-grainhold Settling and Supply Testbenches
-==========================================
+=============================
+grainhold Sampler Testbenches
+=============================
 
-The settle and supply testbenches hold gh_th_diff to the settling and
-supply-current rows of the specification. Both are plain ngspice decks that
-place one gh_th_diff fed from {vdd}, sink 100 nA from ibias to vss and take
-phi and phid from gh_nonoverlap with t_no = 0.5 us. The inputs sit around a
-0.6 V common mode and never leave 0.4 V to 0.8 V. Each deck also prints the
-figures of one hand calculation, which the tests in tests/benches.test
-compare with the bench at tt_27. The figures below are from the extracted
-gh_th_diff.
+The settle, supply, pedestal and droop testbenches hold gh_th_diff to the
+settling, supply-current, pedestal and droop rows of the specification. All
+are plain ngspice decks that place one gh_th_diff fed from {vdd}, sink
+100 nA from ibias to vss and take phi and phid from gh_nonoverlap with
+t_no = 0.5 us. The inputs sit around a 0.6 V common mode and never leave
+0.4 V to 0.8 V. Each deck also prints the figures of one hand calculation,
+which the tests in tests/benches.test compare with the bench at tt_27. The
+figures below are from the extracted gh_th_diff.
 
 
 1. Settle Testbench
@@ -90,7 +90,7 @@ the extracted gh_th_diff. The error of about 1e-7 mV is the floor of the
 solver. A single pole from a 0.8 V step leaves less than 1e-20 mV after
 1.9 us at every corner. The hand time constant is ron_kohm times the hold
 capacitance of the corner, which is four MiM units of the kit's continuous
-model, ca (11.03 um + dw)^2 each, plus the 25.07 fF of extracted wiring on
+model, ca (11.03 um + dw)^2 each, plus the 24.99 fF of extracted wiring on
 outn.
 
 .. list-table:: Settle testbench on the extracted gh_th_diff
@@ -105,77 +105,77 @@ outn.
      - R C, ns
      - Ratio
    * - tt_27
-     - 2.79e-08
-     - 5.58
+     - 5.25e-08
+     - 5.59
      - 5.62
      - 1.025
      - 5.77
      - 0.969
    * - tt_cold
-     - 3.93e-09
+     - 2.75e-08
      - 6.57
      - 6.69
      - 1.025
      - 6.86
-     - 0.958
+     - 0.959
    * - tt_hot
-     - 2.47e-08
+     - 5.30e-08
      - 5.33
      - 5.27
      - 1.025
      - 5.40
      - 0.986
    * - ss_cold
-     - 2.28e-09
+     - 5.94e-08
      - 15.19
      - 13.86
      - 1.159
      - 16.06
      - 0.945
    * - ss_hot
-     - 4.17e-08
+     - 6.36e-09
      - 7.41
      - 8.42
      - 0.900
      - 7.58
-     - 0.978
+     - 0.977
    * - ff_cold
-     - 2.10e-08
+     - 2.33e-08
      - 4.72
      - 4.23
      - 1.159
      - 4.90
      - 0.964
    * - ff_hot
-     - 4.35e-09
+     - 3.84e-08
      - 3.40
      - 3.83
      - 0.900
-     - 3.44
+     - 3.45
      - 0.988
    * - sf_cold
-     - 9.31e-09
+     - 4.42e-09
      - 3.45
      - 3.03
      - 1.159
      - 3.51
      - 0.984
    * - sf_hot
-     - 4.12e-09
+     - 1.69e-08
      - 2.90
      - 3.26
      - 0.900
      - 2.93
      - 0.990
    * - fs_cold
-     - 8.85e-09
+     - 3.80e-10
      - 29.81
      - 27.71
      - 1.159
      - 32.11
      - 0.928
    * - fs_hot
-     - 8.46e-08
+     - 3.47e-08
      - 9.80
      - 11.26
      - 0.900
@@ -237,7 +237,7 @@ as 0.253 uA at ff_hot.
    * - tt_hot
      - 0.2127
    * - ss_cold
-     - 0.2015
+     - 0.2016
    * - ss_hot
      - 0.2046
    * - ff_cold
@@ -269,7 +269,322 @@ missing or doubled bias branch. The comparison holds at tt_27 only, because
 the leakage at ff_hot takes the measurement 27 % above the hand value.
 
 
-3. Run Times
+3. Pedestal Testbench
+=====================
+
+3.1 Method
+----------
+
+benches/pedestal.sp tracks three DC inputs in three consecutive periods,
+-0.4 V, 0 V and +0.4 V differential, which are held when phi falls at 25 us,
+75 us and 125 us. Each new input is applied in the middle of a hold, 12.5 us
+before phi rises. The pedestal is the held differential voltage less the
+differential input, read 2 us after phi falls, which is 1.5 us after phid
+rises and the dummy has drawn its charge. The deck prints the figures in the
+table below.
+
+.. list-table:: Figures of the pedestal testbench
+   :header-rows: 1
+   :widths: 14 54 12
+
+   * - Figure
+     - Meaning
+     - Unit
+   * - ped_neg_mv
+     - pedestal at -0.4 V, read at 27 us
+     - mV
+   * - ped_zero_mv
+     - pedestal at 0 V, read at 77 us
+     - mV
+   * - ped_pos_mv
+     - pedestal at +0.4 V, read at 127 us
+     - mV
+   * - ped_max_mv
+     - largest magnitude of the three
+     - mV
+   * - side_mv
+     - v(outp) - v(inp) at 77 us, the pedestal of side p alone, for the hand
+       check
+     - mV
+
+The three signed figures carry the rows pedestal_neg, pedestal_zero and
+pedestal_pos, which signoff runs with 40 fixed-seed mismatch samples at each
+of the eleven corners and judges by abs(mean) + 3 sigma. ped_max_mv carries
+pedestal_corners, without mismatch.
+
+3.2 Results
+-----------
+
+The tables below were made by the whole ``signoff run
+signoff/grainhold.toml`` on the extracted gh_th_diff, and the nominal figures
+by ``signoff sim signoff/grainhold.toml pedestal --samples 0`` at the eleven
+corners. The pedestal falls with the input, because the switch's overlap
+feed-through grows with vin + Vth while the dummy draws less channel charge
+from a higher hold node. At 0 V both sides hold the same voltage, and the
+-0.16 mV to -0.21 mV left there is the gate-net coupling of the layout
+(sampler document, Section 3).
+
+.. list-table:: Nominal pedestal, mV
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14
+
+   * - Corner
+     - ped_neg_mv
+     - ped_zero_mv
+     - ped_pos_mv
+     - ped_max_mv
+     - side_mv
+   * - tt_27
+     - +0.329
+     - -0.182
+     - -0.686
+     - 0.686
+     - -0.070
+   * - tt_cold
+     - +0.289
+     - -0.183
+     - -0.654
+     - 0.654
+     - -0.127
+   * - tt_hot
+     - +0.352
+     - -0.181
+     - -0.709
+     - 0.709
+     - -0.028
+   * - ss_cold
+     - +0.163
+     - -0.163
+     - -0.486
+     - 0.486
+     - -0.159
+   * - ss_hot
+     - +0.331
+     - -0.207
+     - -0.737
+     - 0.737
+     - -0.094
+   * - ff_cold
+     - +0.298
+     - -0.161
+     - -0.615
+     - 0.615
+     - -0.061
+   * - ff_hot
+     - +0.467
+     - -0.203
+     - -0.878
+     - 0.878
+     - +0.075
+   * - sf_cold
+     - +0.352
+     - -0.160
+     - -0.668
+     - 0.668
+     - +0.003
+   * - sf_hot
+     - +0.521
+     - -0.202
+     - -0.918
+     - 0.918
+     - +0.148
+   * - fs_cold
+     - +0.113
+     - -0.164
+     - -0.434
+     - 0.434
+     - -0.189
+   * - fs_hot
+     - +0.288
+     - -0.208
+     - -0.699
+     - 0.699
+     - -0.145
+
+The 40 mismatch samples of each corner give the spans below, mean - 3 sigma
+to mean + 3 sigma. Sigma lies between 0.030 mV and 0.073 mV. Each row's
+figure is the end of its span further from zero, and the worst over the
+corners is 0.693 mV for pedestal_neg, -0.432 mV for pedestal_zero and
+-1.074 mV for pedestal_pos, all at a hot corner with the low MiM corner.
+
+.. list-table:: Mismatch spans over 40 samples, mV
+   :header-rows: 1
+   :widths: 14 20 20 20
+
+   * - Corner
+     - pedestal_neg
+     - pedestal_zero
+     - pedestal_pos
+   * - tt_27
+     - +0.151 to +0.491
+     - -0.364 to -0.016
+     - -0.850 to -0.520
+   * - tt_cold
+     - +0.102 to +0.466
+     - -0.358 to -0.025
+     - -0.827 to -0.472
+   * - tt_hot
+     - +0.185 to +0.505
+     - -0.367 to -0.012
+     - -0.858 to -0.559
+   * - ss_cold
+     - -0.011 to +0.328
+     - -0.270 to -0.064
+     - -0.655 to -0.316
+   * - ss_hot
+     - +0.135 to +0.513
+     - -0.394 to -0.037
+     - -0.915 to -0.568
+   * - ff_cold
+     - +0.135 to +0.449
+     - -0.337 to -0.004
+     - -0.760 to -0.466
+   * - ff_hot
+     - +0.283 to +0.638
+     - -0.432 to +0.006
+     - -1.032 to -0.710
+   * - sf_cold
+     - +0.194 to +0.500
+     - -0.348 to +0.010
+     - -0.809 to -0.525
+   * - sf_hot
+     - +0.323 to +0.693
+     - -0.431 to +0.008
+     - -1.074 to -0.757
+   * - fs_cold
+     - -0.055 to +0.275
+     - -0.254 to -0.077
+     - -0.605 to -0.273
+   * - fs_hot
+     - +0.092 to +0.462
+     - -0.378 to -0.053
+     - -0.877 to -0.510
+
+3.3 Hand Check
+--------------
+
+The test benches-6.3 splits the pedestal of side p at 0 V and tt_27 into the
+switch's share and the dummy's share and compares each with a hand figure. A
+second run with t_no = 4 us lets the dummy turn on only after the 77 us
+reading, so it gives the switch's share alone, and the dummy's share is the
+difference of the two runs. The hand figures take the threshold voltage,
+the overlap capacitance and the oxide capacitance from a run of lone
+nfet_01v8 devices of the switch's and the dummy's size at tt, 27 C, which
+gave Vth = 0.869 V at 0.6 V source-bulk voltage, 0.123 fF of overlap on each
+side of a 0.5 um finger and 7.59 fF/um2. Because the gate edge is slow, the
+switch's channel charge returns to the input, and only the fall of the gate
+below vin + Vth couples through the overlap and the extracted gate-to-outp
+wiring. The dummy draws its channel charge W L Cox (Vdd - vhold - Vth) and
+its overlap charge over the whole supply. Both are divided by the 1.025 pF
+hold node.
+
+.. list-table:: Pedestal shares of side p at 0 V and tt_27, mV
+   :header-rows: 1
+   :widths: 20 16 16 16
+
+   * - Share
+     - Hand
+     - Bench
+     - Ratio
+   * - switch
+     - -0.963
+     - -1.246
+     - 1.294
+   * - dummy
+     - +1.133
+     - +1.176
+     - 1.038
+   * - net
+     - +0.170
+     - -0.070
+     -
+
+Each share passes while the two agree in sign and within a factor of 1.5.
+The switch's share reads 29 % above the hand figure, because with a 100 ns
+edge on 1 pF the switch is not fully in the slow regime and some of its
+channel charge still reaches the hold node. The net pedestal is the small
+difference of the two shares, so the hand figure does not hold its sign, and
+it is printed but not tested.
+
+
+4. Droop Testbench
+==================
+
+4.1 Method
+----------
+
+benches/droop.sp holds +0.4 V when phi falls at 25 us and swings the input
+to -0.4 V at 37.5 us. droop_mv is the magnitude of the change of the held
+difference from 27 us to 48 us, scaled from that 21 us window to the 25 us
+hold. The window opens 1.5 us after phid rises and closes 1.5 us before phid
+falls. ngspice places gmin across every junction, and at its default of
+1e-12 S the four junctions on a hold node drain 0.8 V by 3 uV/us, more than
+the junctions' own leakage at any corner. The deck therefore sets gmin to
+1e-15 S. Both readings are taken as residues about a first coarse reading,
+because meas keeps seven digits. The parameter step = 0 holds the input
+still, and still = 1 holds phid high from the start.
+
+droop_mv is listed in the bench's as_printed, because with a still input it
+lies several decades below its limit.
+
+4.2 Results
+-----------
+
+The table below was made by the whole ``signoff run signoff/grainhold.toml``,
+and the still-input column by ``signoff sim signoff/grainhold.toml droop
+--at step=0`` at the eleven corners. With the step the reading is the
+feed-through of the input across the open switches, set by the -0.750 fF
+of the sampler document's Section 3. It is largest at the hot corners, whose
+MiM is smallest. With the input still the reading stays below 0.25 uV at
+every corner, so the junction leakage is too small to resolve.
+
+.. list-table:: Droop testbench on the extracted gh_th_diff, mV
+   :header-rows: 1
+   :widths: 16 20 20
+
+   * - Corner
+     - droop_mv, step
+     - droop_mv, still input
+   * - tt_27
+     - 0.347
+     - 5.9e-05
+   * - tt_cold
+     - 0.347
+     - 4.5e-05
+   * - tt_hot
+     - 0.347
+     - 2.8e-05
+   * - ss_cold
+     - 0.307
+     - 8.3e-05
+   * - ss_hot
+     - 0.394
+     - 2.1e-04
+   * - ff_cold
+     - 0.307
+     - 8.4e-06
+   * - ff_hot
+     - 0.395
+     - 3.8e-06
+   * - sf_cold
+     - 0.307
+     - 3.5e-05
+   * - sf_hot
+     - 0.395
+     - 4.0e-05
+   * - fs_cold
+     - 0.307
+     - 1.7e-04
+   * - fs_hot
+     - 0.395
+     - 8.7e-05
+
+The test benches-6.2 runs the bench at tt_cold with the input still, once
+as it stands and once with phid held high. Both read below 10 uV and agree
+within 10 uV, so the window stays clear of both phid edges.
+
+
+5. Run Times
 ============
 
 The wall times below were measured on this machine with one ngspice thread
@@ -296,7 +611,7 @@ The tests in tests/benches.test took 13.7 s, including one run of each bench,
 a run of the gateload bench and the extraction of gh_th_diff and gh_clkdrv.
 
 
-4. Crossings
+6. Crossings
 ============
 
 The specification pairs cold with the high passive corner and hot with the

@@ -143,7 +143,7 @@ straps of each finger ran side by side to buses on the same side of the row,
 and the sum was +1.827 fF. The droop testbench, run on that layout with
 ``signoff sim`` at the eleven corners, read 0.78 mV to 1.008 mV and missed its
 1 mV limit at the four hot corners, which carry the low MiM corner. With the present row it reads 0.31 mV to 0.40 mV (benches
-document, Section 6). inp couples more into outn than inn into outp, because
+document, Section 4). inp couples more into outn than inn into outp, because
 each inp strap runs down beside the outn strap of the neighbouring finger.
 Extractions of the block with and without the extra 0.5 um between fingers
 of the two sides gave 0.761 fF and 0.650 fF for that pair.
