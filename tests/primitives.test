@@ -4,6 +4,50 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 
+namespace eval ::layout {variable library 1}
+source [file join $::root checks layout.tcl]
+
+# ---- the switch pair as the cases place it -------------------------------------
+
+# Rectangles (um) of some layers of the built gh_swpair, from left to right, in
+# the coordinates of a block that puts the pair's lower-left corner at the origin
+proc pair_rects {layers} {
+    set mag [layout::read_mag [file join $::root build mag gh_swpair.mag]]
+    lassign [dict get $mag scale] multiplier divisor
+    set unit [expr {0.01 * $multiplier / $divisor}]
+    set paint [dict remove [dict get $mag paint] {*}$layout::plain_sections]
+    lassign [layout::bounds [concat {*}[dict values $paint]]] left bottom
+    set rects {}
+    dict for {layer found} $paint {
+        if {$layer ni $layers} {
+            continue
+        }
+        foreach rect $found {
+            lassign $rect x1 y1 x2 y2
+            lappend rects [list [expr {($x1 - $left) * $unit}] [expr {($y1 - $bottom) * $unit}] \
+                [expr {($x2 - $left) * $unit}] [expr {($y2 - $bottom) * $unit}]]
+        }
+    }
+    return [lsort -real -index 0 $rects]
+}
+
+proc um {args} {
+    return [lmap value $args {format %.3f $value}]
+}
+
+proc at {x1 y1 x2 y2} {
+    return "([um $x1 $y1 $x2 $y2])"
+}
+
+# Diffusion and gates of the placed pair. A block wire runs along the row from
+# the gap beside the left end tap to the gap beside the right one.
+lassign [layout::bounds [pair_rects {ndiff ndiffc nmos}]] diff_x1 diff_y1 diff_x2 diff_y2
+lassign [layout::bounds [pair_rects nmos]] gate_x1 gate_y1 gate_x2 gate_y2
+
+proc along {layer y1 y2} {
+    return [list $layer {*}[um [expr {$::diff_x1 - 0.18}] $y1 [expr {$::diff_x2 + 0.21}] $y2]]
+}
+
 # ---- clean blocks --------------------------------------------------------------
 
 test primitives-1.1 {a block of the product's primitives and a wire passes} -body {
@@ -28,13 +72,13 @@ test primitives-1.4 {the built product block passes} -body {
 
 test primitives-1.5 {a block poly wire over field oxide only, or a metal wire over diffusion, passes} -body {
     lassign [query primitives [case_layout wire {GH_RECT {poly 0.5 1.0 9.2 1.15}}]] code verdict
-    lassign [query primitives [case_layout wire {GH_RECT {metal1 0.5 2.4 9.2 3.0}}]] code2 verdict2
+    lassign [query primitives [case_layout wire [list GH_RECT [along metal1 [expr {$diff_y1 - 0.05}] [expr {$diff_y2 + 0.05}]]]]] code2 verdict2
     list $code [regexp {^primitives: PASS gh_case: every device is inside a primitive .* the 79 device shapes of the flattened layout are the primitives' own\)$} $verdict] \
         $code2 [regexp {^primitives: PASS gh_case:} $verdict2]
 } -result {0 1 0 1}
 
 test primitives-1.6 {a block poly wire that ends on the edge of the diffusion passes} -body {
-    lassign [query primitives [case_layout wire {GH_RECT {poly 0.5 2.3 9.2 2.45}}]] code verdict
+    lassign [query primitives [case_layout wire [list GH_RECT [along poly [expr {$diff_y1 - 0.15}] $diff_y1]]]] code verdict
     list $code [regexp {^primitives: PASS gh_case:} $verdict]
 } -result {0 1}
 
@@ -144,25 +188,33 @@ test primitives-4.1 {the primitives are the Makefile's list} -setup {
 # ---- devices formed across cells -----------------------------------------------
 
 test primitives-5.1 {a block poly wire across the diffusion of gh_swpair fails, with its cell and place} -body {
-    query primitives [case_layout wire {GH_RECT {poly 0.5 2.45 9.2 2.51}}]
-} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (0.680 2.450 8.990 2.510) um from gh_case, gh_swpair (16 shapes)}}
+    query primitives [case_layout wire [list GH_RECT [along poly $diff_y1 [expr {$diff_y1 + 0.06}]]]]
+} -result [list 1 "primitives: FAIL gh_case: devices formed across cells: nmos at [at $diff_x1 $diff_y1 $diff_x2 [expr {$diff_y1 + 0.06}]] um from gh_case, gh_swpair (16 shapes)"]
 
 test primitives-5.2 {a block poly wire one grid step over the diffusion edge fails} -body {
-    query primitives [case_layout wire {GH_RECT {poly 0.5 2.3 9.2 2.455}}]
-} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (0.680 2.450 8.990 2.455) um from gh_case, gh_swpair (16 shapes)}}
+    query primitives [case_layout wire [list GH_RECT [along poly [expr {$diff_y1 - 0.15}] [expr {$diff_y1 + 0.005}]]]]
+} -result [list 1 "primitives: FAIL gh_case: devices formed across cells: nmos at [at $diff_x1 $diff_y1 $diff_x2 [expr {$diff_y1 + 0.005}]] um from gh_case, gh_swpair (16 shapes)"]
 
 test primitives-5.3 {a block diffusion strip under the poly of gh_swpair fails} -body {
-    query primitives [case_layout wire {GH_RECT {ndiff 0.5 2.975 9.2 3.075}}]
-} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (0.970 2.975 8.700 3.075) um from gh_case, gh_swpair (8 shapes)}}
+    query primitives [case_layout wire [list GH_RECT [along ndiff [expr {$diff_y2 + 0.025}] [expr {$diff_y2 + 0.125}]]]]
+} -result [list 1 "primitives: FAIL gh_case: devices formed across cells: nmos at [at $gate_x1 [expr {$diff_y2 + 0.025}] $gate_x2 [expr {$diff_y2 + 0.125}]] um from gh_case, gh_swpair (8 shapes)"]
 
 test primitives-5.4 {a poly wire in a cell below the block names that cell} -body {
-    lassign [query primitives [case_layout sub_wire {GH_RECT {poly 0.5 2.45 9.2 2.51}}]] code verdict
-    list $code [regexp {devices formed across cells: nmos at \(0.680 2.450 8.990 2.510\) um from gh_extra, gh_swpair} $verdict]
+    lassign [query primitives [case_layout sub_wire [list GH_RECT [along poly $diff_y1 [expr {$diff_y1 + 0.06}]]]]] code verdict
+    set place [at $diff_x1 $diff_y1 $diff_x2 [expr {$diff_y1 + 0.06}]]
+    list $code [string match "*devices formed across cells: nmos at $place um from gh_extra, gh_swpair*" $verdict]
 } -result {1 1}
 
+# The case turns the pair a quarter turn with its lower-left corner kept at the
+# origin, so the row runs up the y axis from 0. The row is its own mirror
+# image, so the gate nearest the bottom ends where the first gate of the
+# unturned pair does, and the wire starts 0.12 um inside that gate.
+set first_gate_edge [lindex [pair_rects nmos] 0 2]
+
 test primitives-5.5 {a poly wire across a turned primitive fails at the turned diffusion} -body {
-    query primitives [case_layout turned {GH_RECT {poly 0.5 1.0 9.2 1.15}}]
-} -result {1 {primitives: FAIL gh_case: devices formed across cells: nmos at (2.450 1.120 2.950 1.150) um from gh_case, gh_swpair}}
+    set wire [list poly 0.5 {*}[um [expr {$first_gate_edge - 0.12}]] 9.2 {*}[um [expr {$first_gate_edge + 0.03}]]]
+    query primitives [case_layout turned [list GH_RECT $wire]]
+} -result [list 1 "primitives: FAIL gh_case: devices formed across cells: nmos at [at $diff_y1 $first_gate_edge $diff_y2 [expr {$first_gate_edge + 0.03}]] um from gh_case, gh_swpair"]
 
 test primitives-5.6 {two overlapping primitives fail} -body {
     lassign [query primitives [case_layout overlap]] code verdict
@@ -171,18 +223,29 @@ test primitives-5.6 {two overlapping primitives fail} -body {
 } -result {1 1 1}
 
 test primitives-5.7 {a device layer painted in a block over a primitive's devices fails, naming the block} -body {
-    query primitives [case_layout wire {GH_RECT {nmos 0.5 2.3 9.2 2.455}}]
-} -result {1 {primitives: FAIL gh_case: device layers outside any primitive: nmos in gh_case at (0.500 2.300 9.200 2.455) um}}
+    query primitives [case_layout wire [list GH_RECT [along nmos [expr {$diff_y1 - 0.15}] [expr {$diff_y1 + 0.005}]]]]
+} -result [list 1 "primitives: FAIL gh_case: device layers outside any primitive: nmos in gh_case at ([lrange [along nmos [expr {$diff_y1 - 0.15}] [expr {$diff_y1 + 0.005}]] 1 end]) um"]
+
+# The wire lies inside the first diffusion contact of the row
+proc contact_wire {} {
+    lassign [lindex [pair_rects ndiffc] 0] x1 y1 x2 y2
+    return [list poly {*}[um [expr {$x1 + 0.02}] [expr {$y1 + 0.04}] [expr {$x2 - 0.02}] [expr {$y2 - 0.04}]]]
+}
 
 test primitives-5.8 {a block poly wire that ends on a diffusion contact of gh_swpair fails} -body {
-    query primitives [case_layout wire {GH_RECT {poly 0.76 2.55 0.89 2.85}}]
-} -result {1 {primitives: FAIL gh_case: devices formed across cells: poly of gh_case on ndiffc of gh_swpair at (0.760 2.550 0.890 2.850) um, where the flat layout shows no device}}
+    query primitives [case_layout wire [list GH_RECT [contact_wire]]]
+} -result [list 1 "primitives: FAIL gh_case: devices formed across cells: poly of gh_case on ndiffc of gh_swpair at ([lrange [contact_wire] 1 end]) um, where the flat layout shows no device"]
 
 # ---- wells ---------------------------------------------------------------------
 
+# A block well over the whole row, from 0.45 um below its diffusion to 0.55 um above
+proc row_well {layer} {
+    return [along $layer [expr {$::diff_y1 - 0.45}] [expr {$::diff_y2 + 0.55}]]
+}
+
 test primitives-6.1 {a block n-well over the transistors of gh_swpair fails, with its cell and place} -body {
-    query primitives [case_layout wire {GH_RECT {nwell 0.5 2.0 9.2 3.5}}]
-} -result {1 {primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at (0.970 2.450 8.700 2.950) um (8 shapes)}}
+    query primitives [case_layout wire [list GH_RECT [row_well nwell]]]
+} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at [at $gate_x1 $gate_y1 $gate_x2 $gate_y2] um (8 shapes)"]
 
 test primitives-6.2 {a block n-well over field only passes} -body {
     lassign [query primitives [case_layout wire {GH_RECT {nwell -5 -5 -1 -1}}]] code verdict
@@ -190,21 +253,24 @@ test primitives-6.2 {a block n-well over field only passes} -body {
 } -result {0 1}
 
 test primitives-6.3 {a block n-well that ends on the gates' edge passes, one grid step over fails} -body {
-    lassign [query primitives [case_layout wire {GH_RECT {nwell 0.5 2.0 9.2 2.45}}]] code verdict
-    lassign [query primitives [case_layout wire {GH_RECT {nwell 0.5 2.0 9.2 2.455}}]] code2 verdict2
+    set below [expr {$diff_y1 - 0.45}]
+    lassign [query primitives [case_layout wire [list GH_RECT [along nwell $below $gate_y1]]]] code verdict
+    lassign [query primitives [case_layout wire [list GH_RECT [along nwell $below [expr {$gate_y1 + 0.005}]]]]] code2 verdict2
     list $code [regexp {^primitives: PASS gh_case:} $verdict] $code2 $verdict2
-} -result {0 1 1 {primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at (0.970 2.450 8.700 2.455) um (8 shapes)}}
+} -result [list 0 1 1 "primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at [at $gate_x1 $gate_y1 $gate_x2 [expr {$gate_y1 + 0.005}]] um (8 shapes)"]
 
 test primitives-6.4 {an n-well in a cell below the block, or a deep n-well, over gh_swpair fails} -body {
-    lassign [query primitives [case_layout sub_wire {GH_RECT {nwell 0.5 2.0 9.2 3.5}}]] code verdict
-    lassign [query primitives [case_layout wire {GH_RECT {dnwell 0.5 2.0 9.2 3.5}}]] code2 verdict2
-    list $code [regexp {under wells of other cells: nmos of gh_swpair under nwell of gh_extra at \(0.970 2.450 8.700 2.950\) um} $verdict] \
+    lassign [query primitives [case_layout sub_wire [list GH_RECT [row_well nwell]]]] code verdict
+    lassign [query primitives [case_layout wire [list GH_RECT [row_well dnwell]]]] code2 verdict2
+    set place [at $gate_x1 $gate_y1 $gate_x2 $gate_y2]
+    list $code [string match "*under wells of other cells: nmos of gh_swpair under nwell of gh_extra at $place um*" $verdict] \
         $code2 [regexp {under wells of other cells: nmos of gh_swpair under dnwell of gh_case at} $verdict2]
 } -result {1 1 1 1}
 
+# gh_pmirror at 20 0 has its n-well from y = 0; the pair's gates reach 0.2 um into it
 test primitives-6.5 {the n-well of one primitive over the transistors of another fails} -body {
-    query primitives [case_layout well_over]
-} -result {1 {primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_pmirror at (21.970 0.000 29.700 0.200) um (8 shapes)}}
+    query primitives [case_layout well_over [list GH_PAIR [list 21.0 [expr {0.2 - $gate_y2}]]]]
+} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_pmirror at [at [expr {21.0 + $gate_x1}] 0 [expr {21.0 + $gate_x2}] 0.2] um (8 shapes)"]
 
 test primitives-6.6 {a block n-well over pfets that sit in their own well fails} -body {
     query primitives [case_layout wire {GH_RECT {nwell 20.0 0.0 32.55 2.13}}]

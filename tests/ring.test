@@ -9,9 +9,11 @@ source [file join $::root checks ring.tcl]
 
 # ---- test layouts --------------------------------------------------------------
 
-# A gh_ringp 10 x 6 um inside and 0.5 um wide, corner at the origin, holds the
-# default gh_swpair with its origin at the ring's centre, 5.5 3.5. The ring's
-# size is given, because gh_th_diff registers its own defaults for it.
+# A gh_ringp 10 x 6 um inside and 0.5 um wide, corner at the origin, has the
+# default gh_swpair with its origin at the ring's centre, 5.5 3.5. The pair's
+# gates lie inside the ring, while its end taps and rails run onto the ring's
+# tap. The ring's size is given, because gh_th_diff registers its own defaults
+# for it.
 proc primitives {} {
     if {[info exists ::primitives]} {
         return $::primitives
@@ -62,6 +64,35 @@ proc ring_query {layout} {
     return [list $code $last]
 }
 
+# Outline (um) of a built primitive of the cases, in its own coordinates
+proc outline {cell} {
+    set mag [ring::read_mag [file join [primitives] $cell.mag]]
+    set unit [expr {$ring::unit * [dict get $mag scale]}]
+    set rects [concat {*}[dict values [dict get $mag layers]]]
+    return [lmap value [layout::bounds $rects] {expr {$value * $unit}}]
+}
+
+# Gates (um) of the built gh_swpair from left to right, in its own coordinates
+proc pair_gates {} {
+    set mag [ring::read_mag [file join [primitives] gh_swpair.mag]]
+    set unit [expr {$ring::unit * [dict get $mag scale]}]
+    set gates [lmap rect [dict get $mag layers nmos] {
+        lmap value $rect {expr {$value * $unit}}
+    }]
+    return [lsort -real -index 0 $gates]
+}
+
+# Outline (um) of the default case cell: the ring from the origin and the pair
+# centred on it
+proc case_outline {} {
+    lassign [outline gh_ringp] - - width height
+    lassign [outline gh_swpair] x1 y1 x2 y2
+    set x [expr {$width / 2.0}]
+    set y [expr {$height / 2.0}]
+    return [layout::bounds [list [list 0 0 $width $height] \
+        [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]]
+}
+
 # Bottom side of the default ring: psc runs from x 0.535 to 10.465 um, and the
 # side between the corners from 0.5 to 10.5 um
 proc cut_psc {from} {
@@ -84,16 +115,29 @@ test ring-2.1 {a gap of one grid across the bottom side is found and placed} -bo
     ring_query [ring_layout gap {edits {{erase {psd psc} 5.0 0 5.005 0.5}}}]
 } -result {1 {guard ring open: gap in the tap at x 5.000 to 5.005 um, y 0.000 to 0.500 um}}
 
+# The wrapping cell flips the case about a vertical line and puts the lower-left
+# corner of the case's outline at 5 -10, so the gap of ring-2.1 lands at a place
+# set by that outline, which the pair's rails reach below the ring.
 test ring-2.2 {a gap in a flipped cell is placed in the top's coordinates} -body {
     ring_query [ring_layout gap_flipped {edits {{erase {psd psc} 5.0 0 5.005 0.5}} wrap h} ring_wrap]
-} -result {1 {guard ring open: gap in the tap at x 10.995 to 11.000 um, y -10.000 to -9.500 um}}
+} -result [apply {{} {
+    lassign [case_outline] x1 y1 x2 y2
+    set left  [expr {5.0 + $x2 - 5.005}]
+    set right [expr {5.0 + $x2 - 5.0}]
+    set low   [expr {-10.0 - $y1}]
+    list 1 [format "guard ring open: gap in the tap at x %.3f to %.3f um, y %.3f to %.3f um" \
+        $left $right $low [expr {$low + 0.5}]]
+}}]
 
 test ring-2.3 {a notch that leaves one grid of tap keeps the ring closed} -body {
     ring_query [ring_layout notch {edits {{erase {psd psc} 0 3.0 0.495 3.5}}}]
 } -result {0 {guard ring closed}}
 
+# The pair's second gate from the left reaches 0.135 um into the ring's left
+# side, and its first lies wholly outside the ring.
 test ring-2.4 {a pair placed partly outside the ring is refused device by device} -body {
-    ring_query [ring_layout outside {pair {3.0 3.5}}]
+    set x [expr {0.135 - [lindex [pair_gates] 1 0]}]
+    ring_query [ring_layout outside [list pair [list $x 3.5]]]
 } -result {1 {guard ring open: device at x -0.865 to -0.715 um, y 3.250 to 3.750 um lies outside the ring; device at x 0.135 to 0.285 um, y 3.250 to 3.750 um overlaps the ring's tap}}
 
 # ---- contact strips ------------------------------------------------------------

@@ -12,10 +12,23 @@ test th_diff-1.1 {the block refuses to draw without its built primitives and lea
     list $code [regexp {the primitive gh_clkdrv is not built} $output] [outputs $folder]
 } -result {1 1 {}}
 
+# The size the block registers for gh_ringp, read from its generator in an
+# interpreter of its own
+proc ring_request {} {
+    set generator [interp create]
+    $generator eval [list source [file join $::root layout gh.tcl]]
+    $generator eval [list source [file join $::root layout gh_th_diff.tcl]]
+    set request [lindex [$generator eval {gh::generator_of gh_ringp}] 1]
+    interp delete $generator
+    return $request
+}
+
 test th_diff-1.2 {the guard ring is drawn to the size the block asks for} -body {
     set text [read_file [file join $::root cells gh_ringp.spice]]
-    list [regexp {inner_width\s+10\.3\n} $text] [regexp {inner_height\s+6\.0\n} $text] \
-        [regexp {ring_width\s+0\.5\n} $text]
+    set request [ring_request]
+    lmap name {inner_width inner_height ring_width} {
+        expr {[regexp -line "^\\*\\s+$name\\s+(\\S+)$" $text -> value] && $value == [dict get $request $name]}
+    }
 } -result {1 1 1}
 
 # ---- extraction ----------------------------------------------------------------

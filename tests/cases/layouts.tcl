@@ -5,7 +5,8 @@
 # Run inside Magic with GH_CASE naming the case and GH_FOLDER a folder that
 # already holds the built primitives; writes gh_case.mag there, and for the
 # row cases a stand-in gh_nmirror or gh_mimpair drawn from GH_ROWS. GH_RECT
-# is the layer and corners (um) of the extra shape of the wire cases.
+# is the layer and corners (um) of the extra shape of the wire cases, and
+# GH_PAIR the lower-left corner (um) of gh_swpair in the well_over case.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout gh.tcl]
@@ -176,7 +177,7 @@ switch -- $case {
     well_over {
         start gh_case
         place gh_pmirror 20 0
-        place gh_swpair 21.0 -2.75
+        place gh_swpair {*}$::env(GH_PAIR)
         finish gh_case
     }
     turned {
