@@ -13,17 +13,16 @@ when its test exists and passes.
 At this stage the library core, the primitives (gh_swpair, gh_mimpair,
 gh_ringp, gh_pmirror, gh_nmirror, gh_inv, gh_tgate and gh_ringn), the gate
 drivers gh_clkdrv, the product block gh_th_diff, the XSPICE non-overlap clock
-and the sign-off configuration are built. The settle and supply testbenches
-hold gh_th_diff to its settling and current rows, the layout queries of the
-guard ring, the primitives and the dummies run in make test, and the
-sampling-instant study of Section 3 exists. In the signoff run of make test
-every built cell passes drc, pex and lef, and every cell with devices passes
-lvs. signoff's lvs refuses the two guard rings, whose schematics hold no
-device, so their rows stay open as tool items and a Magic extraction in each
-ring's tests stands in. The model, the fft, pedestal, noise and droop
-testbenches, the coupling check and the other studies are later parts of the
-work, so every finding whose test belongs to one of them stays open until
-that test exists.
+and the sign-off configuration are built. The settle, supply, pedestal and
+droop testbenches hold gh_th_diff to their rows, the layout queries of the
+guard ring, the primitives and the dummies and the coupling check run in make
+test, and the sampling-instant study of Section 3 exists. In the signoff run
+of make test every built cell passes drc, pex and lef, and every cell with
+devices passes lvs. signoff's lvs refuses the two guard rings, whose
+schematics hold no device, so their rows stay open as tool items and a Magic
+extraction in each ring's tests stands in. The model, the fft and noise
+testbenches and the studies are later parts of the work, so every finding
+whose test belongs to one of them stays open until that test exists.
 
 1. Findings of the Design Review
 ================================
@@ -86,9 +85,13 @@ equations are those of the sample-and-hold thesis.
        declared as_printed.
      - The droop bench at tt_cold with the input held still must read below
        10 uV, and a second run with phid held high must agree.
-     - Open. The droop bench is a later part of the work. The settle
-       testbench already reads its final value 1 us before phi falls and
-       lists settle_mv in as_printed.
+
+       benches-6.2 in tests/benches.test runs benches/droop.sp at tt_cold
+       with the input still. It read 0.045 uV with phid clocked and
+       0.039 uV with phid held high.
+     - Closed. The pedestal testbench reads 2 us after phi falls, the
+       settle testbench reads its final value 1 us before phi falls, and
+       both droop_mv and settle_mv are in as_printed.
    * - DR4
      - medium
      - The locked open list held pex and lef rows for only three cells. A
@@ -133,10 +136,16 @@ equations are those of the sample-and-hold thesis.
        from the gate nets to outp and to outn differs by more than 0.25 fF,
        with tcltest cases just past the limit and in both orders. The
        pedestal rows at ff_hot remain the binding proof.
-     - Open. The coupling check is a later part of the work. gh_th_diff is
-       built with both gate nets on the axis and mirrored hold-node routes.
-       Its extraction gives coupling differences of 0.052 fF from gate and
-       0.037 fF from gate_dummy (sampler document, Section 3).
+     - Closed. make coupling-check runs checks/coupling.tcl in make test,
+       and tests/coupling.test holds cases just inside and just past
+       0.25 fF for the total and for one net, each in both orders. On the
+       extracted gh_th_diff the differences are +0.029 fF from gate and
+       -0.077 fF from gate_dummy (sampler document, Section 3), and
+       coupling-9.1 finds the pedestal at 0 V and tt_27 within 3 % of
+       those differences times 1.8 V over the hold node. The pedestal rows
+       are met at every corner, at worst -1.074 mV for pedestal_pos at
+       sf_hot. No vss shield is drawn, because outside the switch row no
+       gate net runs beside a hold-node route.
    * - DR7
      - low
      - The mismatch rows ran at 3 of the 11 corners, so no corner with the
