@@ -103,6 +103,8 @@ crossings: views
 	signoff sim studies/crossings.toml settle --corner $(CROSSINGS)
 	signoff sim studies/crossings.toml supply --corner $(CROSSINGS)
 	signoff sim studies/crossings.toml clkdrv --corner $(CROSSINGS)
+	signoff sim studies/crossings.toml droop --corner $(CROSSINGS)
+	signoff sim studies/crossings.toml pedestal --samples 0 --corner $(CROSSINGS)
 
 # The pedestal rows with 500 mismatch samples at every corner, run outside CI
 mc-full: views

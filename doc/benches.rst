@@ -632,67 +632,71 @@ the table below.
      - ron_kohm
      - idd_ua
    * - tt_cold_low
-     - 1.3e-08
+     - 3.4e-08
      - 5.78
      - 6.69
-     - 0.2017
+     - 0.2018
    * - tt_cold_high
-     - 9.0e-10
+     - 3.1e-08
      - 7.51
      - 6.69
      - 0.2018
    * - tt_hot_low
-     - 1.7e-08
+     - 1.5e-08
      - 4.67
      - 5.27
      - 0.2127
    * - tt_hot_high
-     - 6.9e-10
+     - 9.1e-08
      - 5.99
      - 5.27
-     - 0.2126
+     - 0.2127
    * - ss_cold_low
-     - 4.7e-08
+     - 5.1e-08
      - 11.74
      - 13.86
-     - 0.2015
+     - 0.2016
    * - ss_hot_high
-     - 1.1e-10
-     - 9.44
+     - 2.5e-08
+     - 9.43
      - 8.42
      - 0.2046
    * - ff_cold_low
-     - 4.7e-09
-     - 3.71
+     - 3.3e-09
+     - 3.70
      - 4.23
      - 0.2021
    * - ff_hot_high
-     - 1.6e-09
+     - 1.3e-08
      - 4.36
      - 3.83
      - 0.2542
    * - sf_cold_low
-     - 7.8e-09
+     - 2.8e-08
      - 2.68
      - 3.03
      - 0.2017
    * - sf_hot_high
-     - 8.0e-10
+     - 1.0e-08
      - 3.70
      - 3.26
      - 0.2050
    * - fs_cold_low
-     - 4.6e-08
+     - 1.6e-07
      - 23.18
      - 27.71
      - 0.2019
    * - fs_hot_high
-     - 1.0e-08
-     - 12.53
+     - 1.9e-08
+     - 12.54
      - 11.26
      - 0.2394
 
 The drivers met their own rows at the same twelve corners, with
 clkdrv_bias from 0.201 uA to 0.253 uA (ff_hot_high), clkdrv_edge from
-85.0 ns to 95.6 ns and clkdrv_edge_dummy from 78.6 ns to 87.1 ns. Each of
-the three runs over the twelve corners took 7 s to 8 s on eight cores.
+89.1 ns to 99.9 ns and clkdrv_edge_dummy from 82.2 ns to 91.6 ns. make
+crossings also runs the droop testbench and the pedestal testbench without
+mismatch at the twelve corners. droop_mv read 0.307 mV to 0.395 mV, at worst
+at ff_cold_low, and ped_max_mv read 0.509 mV to 0.888 mV, at worst at
+sf_cold_low. The settle, supply and clkdrv runs took 24 s on eight cores
+together, and the droop and pedestal runs took about 10 s each.

@@ -255,15 +255,15 @@ track phase.
    * - clkdrv_edge
      - fall_gate_ns, switch gate net
      - 70 to 130 ns
-     - 85.0 to 95.6 ns
+     - 89.1 to 99.9 ns
    * - clkdrv_edge_dummy
      - fall_dummy_ns, dummy gate net
      - 70 to 130 ns
-     - 78.6 to 87.1 ns
+     - 82.2 to 91.6 ns
 
 The measured range comes from `signoff sim signoff/grainhold.toml clkdrv`,
-run on the committed design. At tt_27 the switch gate falls in 87.7 ns and
-the dummy gate in 79.3 ns. The rises are faster, 46 ns to 56 ns, because the
+run on the committed design. At tt_27 the switch gate falls in 91.8 ns and
+the dummy gate in 83.9 ns. The rises are faster, 48 ns to 57 ns, because the
 pfet starving transistors mirror a diode of two fingers.
 
 2.4 Edge Time against ibias
@@ -272,10 +272,9 @@ pfet starving transistors mirror a diode of two fingers.
 The fall time is inversely proportional to ibias over the range below, as
 the table shows. It was made by `make study-clkdrv`, which runs the clkdrv
 bench on the extracted netlists at three corners and six bias currents. At
-20 nA and ff_hot the fall slows to 843 ns, because the leakage of the hot,
+20 nA and ff_hot the fall slows to 885 ns, because the leakage of the hot,
 fast devices takes a large share of a starving current of 27 nA.
 
-tclsh studies/clkdrv_edge.tcl
 .. list-table:: Fall time of the gate nets, 90 % to 10 % scaled to full swing, in ns
    :header-rows: 1
 
@@ -287,47 +286,47 @@ tclsh studies/clkdrv_edge.tcl
      - ff_hot gate
      - ff_hot dummy
    * - 20 nA
-     - 441.6
-     - 401.4
-     - 441.0
-     - 412.1
-     - 843.3
-     - 606.9
+     - 461.6
+     - 425.2
+     - 461.9
+     - 435.6
+     - 884.6
+     - 624.4
    * - 50 nA
-     - 175.9
-     - 159.3
-     - 175.8
-     - 163.8
-     - 205.6
-     - 189.8
+     - 184.1
+     - 170.5
+     - 184.3
+     - 173.6
+     - 214.3
+     - 198.4
    * - 100 nA
-     - 87.7
-     - 79.3
-     - 87.3
-     - 81.5
-     - 95.6
-     - 87.1
+     - 91.8
+     - 83.9
+     - 91.4
+     - 86.1
+     - 99.9
+     - 90.1
    * - 200 nA
-     - 43.5
-     - 39.0
-     - 43.3
-     - 40.2
-     - 45.8
-     - 42.0
+     - 45.6
+     - 41.6
+     - 45.6
+     - 42.8
+     - 48.0
+     - 43.2
    * - 500 nA
-     - 17.4
-     - 15.7
-     - 16.8
-     - 15.7
-     - 17.1
-     - 16.5
+     - 18.3
+     - 16.7
+     - 17.9
+     - 17.0
+     - 18.0
+     - 17.3
    * - 1 uA
-     - 8.4
-     - 7.6
-     - 8.3
-     - 7.9
-     - 9.0
-     - 7.7
+     - 8.9
+     - 8.2
+     - 8.7
+     - 8.0
+     - 9.2
+     - 8.8
 
 2.5 Hand Check
 --------------
@@ -350,14 +349,14 @@ expected to be low.
      - Measured
      - Ratio
    * - gate
-     - 5.41 fF
-     - 73.0 ns
-     - 87.7 ns
+     - 5.68 fF
+     - 76.7 ns
+     - 91.8 ns
      - 1.20
    * - gate_dummy
-     - 4.98 fF
-     - 67.3 ns
-     - 79.3 ns
+     - 5.29 fF
+     - 71.4 ns
+     - 83.9 ns
      - 1.18
 
 The test passes while the two agree within a factor of 1.5 in either
@@ -369,7 +368,7 @@ direction, which catches a factor of 2 in the measurement or a swapped edge.
 The two gate nets are coupled by about 1.3 fF, and during the hold the
 switch gate net is held low only through its starving transistor. The bench
 prints gate_lift_mv, the highest level of the switch gate net from 26 us to
-49 us, which includes the rise of phid. It reads 0.15 mV at tt_27 and 7.2 mV
-at ff_hot with 100 nA, and 38 mV at ff_hot with 20 nA (`signoff sim
+49 us, which includes the rise of phid. It reads 0.17 mV at tt_27 and 7.2 mV
+at ff_hot with 100 nA, and 41 mV at ff_hot with 20 nA (`signoff sim
 signoff/grainhold.toml clkdrv --corner tt_27,ff_hot,ss_cold --at
 ibias=20n,100n`). These levels are far below the threshold of the switch.
