@@ -507,6 +507,73 @@ difference of the two shares, so the hand figure does not hold its sign, and
 it is printed but not tested.
 
 
+3.4 Five Hundred Mismatch Samples
+---------------------------------
+
+``make mc-full`` runs the three mismatch rows with 500 fixed-seed samples at
+each of the eleven corners, outside CI. It ran once, on 25 December 2026 from
+07:44 UTC, as ``signoff sim signoff/grainhold.toml pedestal --samples 500
+--corner`` followed by the eleven corners. Its 5511 runs took 37 min on eight
+cores, which other simulations shared for the first part of the run. No run
+failed and every row was met. The worst figures were 0.668 mV for
+pedestal_neg and -1.070 mV for pedestal_pos, both at sf_hot, and -0.403 mV for
+pedestal_zero at ff_hot, each within 0.03 mV of the 40-sample figure. Sigma
+lies between 0.029 mV and 0.065 mV. The spans are given below.
+
+.. list-table:: Mismatch spans over 500 samples, mean - 3 sigma to mean + 3 sigma, mV
+   :header-rows: 1
+   :widths: 14 20 20 20
+
+   * - Corner
+     - pedestal_neg
+     - pedestal_zero
+     - pedestal_pos
+   * - tt_27
+     - +0.171 to +0.482
+     - -0.342 to -0.030
+     - -0.845 to -0.527
+   * - tt_cold
+     - +0.118 to +0.461
+     - -0.338 to -0.035
+     - -0.827 to -0.477
+   * - tt_hot
+     - +0.206 to +0.492
+     - -0.343 to -0.027
+     - -0.856 to -0.560
+   * - ss_cold
+     - -0.000 to +0.329
+     - -0.261 to -0.067
+     - -0.658 to -0.318
+   * - ss_hot
+     - +0.157 to +0.502
+     - -0.370 to -0.052
+     - -0.918 to -0.566
+   * - ff_cold
+     - +0.152 to +0.441
+     - -0.314 to -0.016
+     - -0.761 to -0.466
+   * - ff_hot
+     - +0.313 to +0.617
+     - -0.403 to -0.013
+     - -1.027 to -0.714
+   * - sf_cold
+     - +0.213 to +0.490
+     - -0.323 to -0.005
+     - -0.808 to -0.529
+   * - sf_hot
+     - +0.356 to +0.668
+     - -0.402 to -0.011
+     - -1.070 to -0.756
+   * - fs_cold
+     - -0.045 to +0.278
+     - -0.251 to -0.076
+     - -0.608 to -0.274
+   * - fs_hot
+     - +0.110 to +0.457
+     - -0.357 to -0.065
+     - -0.875 to -0.517
+
+
 4. Droop Testbench
 ==================
 
@@ -699,4 +766,4 @@ crossings also runs the droop testbench and the pedestal testbench without
 mismatch at the twelve corners. droop_mv read 0.307 mV to 0.395 mV, at worst
 at ff_cold_low, and ped_max_mv read 0.509 mV to 0.888 mV, at worst at
 sf_cold_low. The settle, supply and clkdrv runs took 24 s on eight cores
-together, and the droop and pedestal runs took about 10 s each.
+together, the droop runs 3.7 s and the pedestal runs 6.8 s.

@@ -155,7 +155,13 @@ equations are those of the sample-and-hold thesis.
        and not 440.
      - The whole signoff run in CI (440 mismatch runs), and make mc-full with
        500 samples outside CI.
-     - Open. The pedestal bench and gh_th_diff are later parts of the work.
+
+       In the signoff run of make test the three rows are met at all eleven
+       corners, at worst -1.074 mV for pedestal_pos at sf_hot. make mc-full
+       ran once outside CI and met every row, at worst -1.070 mV (benches
+       document, Section 3.4). The wide_switch fault is caught by
+       pedestal_corners at every corner.
+     - Closed.
    * - DR8
      - low
      - Sized from .noise alone, the trnoise sources give held noise below
