@@ -26,6 +26,14 @@ carries its contacts along every side), `make primitives-check` (every device
 sits in a primitive) and `make dummies-check` (every matched row ends in
 dummies).
 
+`make coupling-check` runs checks/coupling.tcl on the extracted gh_th_diff: the
+coupling of the gate nets and the phases onto outp and onto outn may differ by
+at most 0.25 fF. It runs in `make test`.
+
+`make crossings` runs the shorter testbenches at the corners crossed with both
+passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
+samples at every corner. Both run outside CI.
+
 ## Contents
 
 | Folder | What it holds |
@@ -35,11 +43,11 @@ dummies).
 | lef/ | each cell's LEF view, written by Magic from the built layout |
 | clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
 | benches/ | testbench decks of the sign-off and their post scripts |
-| checks/ | the layout queries, Magic Tcl scripts run by `make queries` |
+| checks/ | the layout queries, Magic Tcl scripts run by `make queries`, and the coupling check on the extracted netlist |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
 | studies/ | the sampling-instant study of the design review (`make study-sampling`) and the driver edge against ibias (`make study-clkdrv`) |
-| doc/ | the design review, the clock and driver datasheet and the sampler's pins, floorplan and coupling |
+| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, and the sampler testbenches |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
