@@ -75,42 +75,6 @@ proc th_diff::hand_supply {bias frequency supply capacitances} {
 
 # ---- pedestal ------------------------------------------------------------------
 
-# Capacitance between two nets, summed over every capacitor of a netlist that
-# joins them
-proc th_diff::coupling {path first second} {
-    if {$first eq $second} {
-        error "coupling needs two different nets, not '$first' twice"
-    }
-    set text [clkdrv::read_text $path]
-    set total 0.0
-    set seen {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        foreach net [list $first $second] {
-            if {[lsearch -exact [lrange $words 1 end] $net] >= 0} {
-                dict set seen $net 1
-            }
-        }
-        if {![regexp -nocase {^c} [lindex $words 0]] || [llength $words] < 4} {
-            continue
-        }
-        lassign $words name one other value
-        if {[lsort [list $one $other]] ne [lsort [list $first $second]]} {
-            continue
-        }
-        if {![string is double -strict $value] || $value < 0} {
-            error "capacitor $name in $path has the value '$value'"
-        }
-        set total [expr {$total + $value}]
-    }
-    foreach net [list $first $second] {
-        if {![dict exists $seen $net]} {
-            error "net $net is not in $path"
-        }
-    }
-    return $total
-}
-
 # Switch share of one side's pedestal. The gate edge is slow, so the channel
 # charge flows back to the input; only the feed-through of the swing below
 # vin + vth stays on the hold node.

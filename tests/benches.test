@@ -92,75 +92,63 @@ test benches-3.5 {agreement within 1.25, just inside and just past, in both orde
 
 # ---- pedestal hand figures -----------------------------------------------------
 
-test benches-5.1 {coupling sums every capacitor between two nets, in either order} -body {
-    set netlist [makeFile "C1 gate outp 1e-16\nC2 outp gate 2e-16\nC3 outp vss 5e-15\nC4 gate vss 1e-15\n" coupling.spice]
-    list [format %.3g [th_diff::coupling $netlist gate outp]] [format %.3g [th_diff::coupling $netlist outp gate]] \
-        [format %.3g [th_diff::coupling $netlist gate vss]]
-} -result {3e-16 3e-16 1e-15}
-
-test benches-5.2 {coupling refuses a missing net, a garbled value or one net twice} -body {
-    set netlist [makeFile "C1 gate outp 1e-16\nC2 gate_dummy outp 3fF\n" garbled.spice]
-    list [catch {th_diff::coupling $netlist gate outn}] [catch {th_diff::coupling $netlist gate_dummy outp}] \
-        [catch {th_diff::coupling $netlist outp outp}] [catch {th_diff::coupling [file join $::root none.spice] gate outp}]
-} -result {1 1 1 1}
-
-test benches-5.3 {switch share is -Cov (vin + vth) / C} -body {
+test benches-5.1 {switch share is -Cov (vin + vth) / C} -body {
     format %.4g [th_diff::hand_switch_share 1e-15 0.6 0.9 1e-12]
 } -result -0.0015
 
-test benches-5.4 {switch share refuses a zero, negative or garbled input} -body {
+test benches-5.2 {switch share refuses a zero, negative or garbled input} -body {
     list [catch {th_diff::hand_switch_share 0 0.6 0.9 1e-12}] [catch {th_diff::hand_switch_share 1e-15 0.6 -0.9 1e-12}] \
         [catch {th_diff::hand_switch_share 1e-15 0.6 0.9 1pF}] [catch {th_diff::hand_switch_share 1e-15 {} 0.9 1e-12}]
 } -result {1 1 1 1}
 
-test benches-5.5 {dummy share is (W L Cox (vdd - vhold - vth) + Cov vdd) / C} -body {
+test benches-5.3 {dummy share is (W L Cox (vdd - vhold - vth) + Cov vdd) / C} -body {
     format %.4g [th_diff::hand_dummy_share 8e-3 0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 1e-12]
 } -result 0.00114
 
-test benches-5.6 {dummy share refuses a dummy that stays off, a zero, negative or garbled input} -body {
+test benches-5.4 {dummy share refuses a dummy that stays off, a zero, negative or garbled input} -body {
     list [catch {th_diff::hand_dummy_share 8e-3 0.5e-6 0.15e-6 1.8 0.6 1.3 5e-16 1e-12} message] $message \
         [catch {th_diff::hand_dummy_share 0 0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 1e-12}] \
         [catch {th_diff::hand_dummy_share 8e-3 -0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 1e-12}] \
         [catch {th_diff::hand_dummy_share 8e-3 0.5e-6 0.15e-6 1.8 0.6 0.8 5e-16 nan}]
 } -result {1 {dummy stays off: supply 1.8 V less hold 0.6 V is below its threshold 1.3 V} 1 1 1}
 
-test benches-5.7 {shares agree within 1.5 with the same sign, just inside and just past, in both orders} -body {
+test benches-5.5 {shares agree within 1.5 with the same sign, just inside and just past, in both orders} -body {
     list [th_diff::share_agrees 1.49 1.0 1.5] [th_diff::share_agrees 1.0 1.49 1.5] \
         [th_diff::share_agrees -1.49 -1.0 1.5] [th_diff::share_agrees -1.0 -1.49 1.5] \
         [th_diff::share_agrees 1.51 1.0 1.5] [th_diff::share_agrees 1.0 1.51 1.5] \
         [th_diff::share_agrees -2.0 -1.0 1.5] [th_diff::share_agrees -1.0 -2.0 1.5]
 } -result {1 1 1 1 0 0 0 0}
 
-test benches-5.8 {a share of the other sign never agrees, in both orders} -body {
+test benches-5.6 {a share of the other sign never agrees, in both orders} -body {
     list [th_diff::share_agrees -1.0 1.0 1.5] [th_diff::share_agrees 1.0 -1.0 1.5] \
         [th_diff::share_agrees -1.2 1.0 1.5] [th_diff::share_agrees 1.0 -1.2 1.5]
 } -result {0 0 0 0}
 
-test benches-5.9 {share comparison refuses a zero, missing or garbled share and a zero factor} -body {
+test benches-5.7 {share comparison refuses a zero, missing or garbled share and a zero factor} -body {
     list [catch {th_diff::share_agrees 0 1.0 1.5}] [catch {th_diff::share_agrees 1.0 {} 1.5}] \
         [catch {th_diff::share_agrees -nan 1.0 1.5}] [catch {th_diff::share_agrees 1.0 1.0 0}]
 } -result {1 1 1 1}
 
-test benches-5.10 {device deck holds the switch finger and the dummy at the sampled level} -body {
+test benches-5.8 {device deck holds the switch finger and the dummy at the sampled level} -body {
     set deck [th_diff::device_deck $library {0.5 0.15} {0.42 0.15} 0.6 0.6 1.8]
     list [regexp -line {^xswitch hold supply in +0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15$} $deck] \
         [regexp -line {^xdummy +hold supply hold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15$} $deck] \
         [regexp -line {^set num_threads=1$} $deck] [regexp -line "^\\.lib [string map {. \\.} $library] tt$" $deck]
 } -result {1 1 1 1}
 
-test benches-5.11 {device deck refuses a garbled size, a zero level or a missing library} -body {
+test benches-5.9 {device deck refuses a garbled size, a zero level or a missing library} -body {
     list [catch {th_diff::device_deck $library {0.5} {0.5 0.15} 0.6 0.6 1.8}] \
         [catch {th_diff::device_deck $library {0.5 0.15} {0.5 wide} 0.6 0.6 1.8}] \
         [catch {th_diff::device_deck $library {0.5 0.15} {0.5 0.15} 0.6 0 1.8}] \
         [catch {th_diff::device_deck [file join $::root none.lib.spice] {0.5 0.15} {0.5 0.15} 0.6 0.6 1.8}]
 } -result {1 1 1 1}
 
-test benches-5.12 {device figures are read from the run's print} -body {
+test benches-5.10 {device figures are read from the run's print} -body {
     set figures [th_diff::device_figures "Circuit: lone devices\n$device_lines\nNote: done"]
     list [dict get $figures vth_switch] [dict get $figures cov_dummy] [dict get $figures cox]
 } -result {8.689346e-01 2.463135e-16 7.588620e-03}
 
-test benches-5.13 {a missing, garbled or negative device figure is refused} -body {
+test benches-5.11 {a missing, garbled or negative device figure is refused} -body {
     list [catch {th_diff::device_figures [string map {{cox = 7.588620e-03} {}} $device_lines]} message] $message \
         [catch {th_diff::device_figures [string map {7.588620e-03 nan} $device_lines]}] \
         [catch {th_diff::device_figures [string map {2.349736e-16 -2.349736e-16} $device_lines]}]
@@ -296,6 +284,16 @@ proc lone_devices {} {
     return [list [llength $fingers] [lindex $fingers 0] [lindex $dummies 0] $figures]
 }
 
+# Wiring capacitance from a gate net onto outp, as the coupling check prints it
+proc onto_outp {netlist net} {
+    set output [exec tclsh [file join $::root checks coupling.tcl] $netlist 2>@1]
+    if {![regexp -line "^\\s+$net\\s+(\\S+)\\s+\\S+\\s+\\S+\$" $output -> value]
+            || ![string is double -strict $value]} {
+        error "the coupling check printed no figure of $net: $output"
+    }
+    return [expr {$value * 1e-15}]
+}
+
 # side_mv is read 2 us after phi falls, after the dummy has turned on. With
 # t_no = 4 us phid rises at 29 us, 79 us and 129 us, 2 us after each reading,
 # so that run holds the switch share alone, and the readings stay 2 us from
@@ -314,8 +312,8 @@ test benches-6.3 {pedestal of side p at tt_27: switch and dummy shares agree wit
 
     set wiring [clkdrv::net_capacitance $netlist outp]
     set capacitance [expr {[th_diff::mim_capacitance $mimpair $kit_caps] + $wiring}]
-    set gate_wiring [th_diff::coupling $netlist gate outp]
-    set dummy_wiring [th_diff::coupling $netlist gate_dummy outp]
+    set gate_wiring [onto_outp $netlist gate]
+    set dummy_wiring [onto_outp $netlist gate_dummy]
     set switch_overlap [expr {$count * $cov_switch + $gate_wiring}]
     set dummy_overlap [expr {$cov_dummy + $dummy_wiring}]
     lassign $dummy dummy_w dummy_l
