@@ -32,7 +32,15 @@ build/stamp/%: $(GENERATORS)
 	    || { tail -n 5 build/log/$*.magic; exit 1; }
 	@touch $@
 
-build/gds/%.gds build/mag/%.mag build/lef/%.lef build/cells/%.spice: build/stamp/%
+# Each view has its own rule, so make never expects a netlist of a block, whose
+# schematic is written by hand in cells/.
+build/gds/%.gds: build/stamp/%
+	@test -f $@
+build/mag/%.mag: build/stamp/%
+	@test -f $@
+build/lef/%.lef: build/stamp/%
+	@test -f $@
+$(PRIMITIVES:%=build/cells/%.spice): build/cells/%.spice: build/stamp/%
 	@test -f $@
 
 # ---- blocks --------------------------------------------------------------------
@@ -96,15 +104,17 @@ study-clkdrv: views
 	$(TCLSH) studies/clkdrv_edge.tcl
 
 # Shortest testbench of each block at the corners crossed with both passive
-# corners, run once outside CI
+# corners, and ff_hot and ss_cold at 1.62 V, run once outside CI
 CORNERS   := tt_27,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot
-CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_hot_high,ff_cold_low,ff_hot_high,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
+CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_hot_high,ff_cold_low,ff_hot_high,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_hot_1v62,ss_cold_1v62
+# Every bench runs even after one misses a row; the target fails at the end.
 crossings: views
-	signoff sim studies/crossings.toml settle --corner $(CROSSINGS)
-	signoff sim studies/crossings.toml supply --corner $(CROSSINGS)
-	signoff sim studies/crossings.toml clkdrv --corner $(CROSSINGS)
-	signoff sim studies/crossings.toml droop --corner $(CROSSINGS)
-	signoff sim studies/crossings.toml pedestal --samples 0 --corner $(CROSSINGS)
+	@status=0; \
+	for bench in settle supply clkdrv droop; do \
+	    signoff sim studies/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
+	done; \
+	signoff sim studies/crossings.toml pedestal --samples 0 --corner $(CROSSINGS) || status=1; \
+	exit $$status
 
 # The pedestal rows with 500 mismatch samples at every corner, run outside CI
 mc-full: views

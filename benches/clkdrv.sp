@@ -16,7 +16,7 @@ clock drivers into the gate load of the switch pair
 vdd   vdd   0  {vdd}
 vin   in    0  {vcm}
 isink ibias 0  {ibias}
-xclk  phi phid gh_nonoverlap t_no={t_no}
+xclk  phi phid gh_nonoverlap t_no={t_no} supply={vdd}
 
 * ---- device under test ---------------------------------------------------------
 xdut  phi phid ibias gate gate_dummy vdd 0 gh_clkdrv

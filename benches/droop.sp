@@ -22,7 +22,7 @@ vdd   vdd   0  {vdd}
 vinp  inp   0  pwl(0 {vcm + swing} 37.5u {vcm + swing} 37.501u {vcm + swing - 2 * step * swing})
 vinn  inn   0  pwl(0 {vcm - swing} 37.5u {vcm - swing} 37.501u {vcm - swing + 2 * step * swing})
 isink ibias 0  {ibias}
-xclk  phi clocked gh_nonoverlap t_no={t_no}
+xclk  phi clocked gh_nonoverlap t_no={t_no} supply={vdd}
 bphid phid  0  v = {still} * {vdd} + (1 - {still}) * v(clocked)
 
 * ---- device under test ---------------------------------------------------------

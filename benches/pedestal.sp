@@ -22,7 +22,7 @@ vinp  inp   0  pwl(0 {vcm - swing} 37.5u {vcm - swing} 37.501u {vcm}
 vinn  inn   0  pwl(0 {vcm + swing} 37.5u {vcm + swing} 37.501u {vcm}
 +                 87.5u {vcm} 87.501u {vcm - swing})
 isink ibias 0  {ibias}
-xclk  phi phid gh_nonoverlap t_no={t_no}
+xclk  phi phid gh_nonoverlap t_no={t_no} supply={vdd}
 
 * ---- device under test ---------------------------------------------------------
 xdut  inp inn outp outn phi phid ibias vdd 0 gh_th_diff

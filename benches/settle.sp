@@ -26,7 +26,7 @@ vinn  inn   0  pwl(0 {vcm + swing} 8u {vcm + swing} 8.0001u {vcm + swing - nudge
 +                 16u {vcm + swing - nudge} 16.0001u {vcm + swing}
 +                 37.5u {vcm + swing} 37.501u {vcm - swing})
 isink ibias 0  {ibias}
-xclk  phi phid gh_nonoverlap t_no={t_no}
+xclk  phi phid gh_nonoverlap t_no={t_no} supply={vdd}
 
 * The test current is zero in the transient and is swept only in the DC run.
 itest outn  0  dc 0

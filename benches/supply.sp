@@ -19,7 +19,7 @@ vdd   vdd   0  {vdd}
 vinp  inp   0  sin({vcm} {swing} {fin})
 vinn  inn   0  sin({vcm} {-swing} {fin})
 isink ibias 0  {ibias}
-xclk  phi phid gh_nonoverlap t_no={t_no}
+xclk  phi phid gh_nonoverlap t_no={t_no} supply={vdd}
 
 * ---- device under test ---------------------------------------------------------
 xdut  inp inn outp outn phi phid ibias vdd 0 gh_th_diff

@@ -9,6 +9,7 @@ namespace eval coupling {
     variable limit      0.25
     variable aggressors {gate gate_dummy phi phid}
     variable victims    {outp outn}
+    variable block      gh_th_diff
     variable scales     {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
 }
 
@@ -17,7 +18,7 @@ proc coupling::fail {message} {
 }
 
 proc coupling::usage {} {
-    fail "usage: tclsh checks/coupling.tcl ?-limit FF? ?-aggressors NETS? ?-victims {P N}? NETLIST"
+    fail "usage: tclsh checks/coupling.tcl ?-limit FF? ?-aggressors NETS? ?-victims {P N}? ?-subckt NAME? NETLIST"
 }
 
 # ---- values --------------------------------------------------------------------
@@ -39,8 +40,24 @@ proc coupling::farads {text} {
 
 # ---- netlist -------------------------------------------------------------------
 
-# Cards of a SPICE file as {line text}, continuation lines joined to the card
-# they continue
+# A line without its end-of-line comment, cut as ngspice 45 cuts it: at a
+# semicolon, at two slashes, or at a dollar sign that follows a blank or a
+# comma. A dollar sign inside a word belongs to the word.
+proc coupling::uncomment {line} {
+    if {[regexp -indices {;|//|[ \t,]\$} $line where]} {
+        lassign $where first
+        if {[string index $line $first] ni {; /}} {
+            incr first
+        }
+        set line [string range $line 0 [expr {$first - 1}]]
+    }
+    return [string trimright $line]
+}
+
+# Cards of a SPICE file as {line text}, comments removed and continuation
+# lines joined to the card they continue. As in ngspice, blank lines and
+# lines opened by *, $ or // lie between a card and its continuation without
+# ending it, while a line opened by ; takes the continuation into the comment.
 proc coupling::cards {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read the netlist $path"
@@ -52,76 +69,144 @@ proc coupling::cards {path} {
     close $channel
 
     set cards {}
-    set open 0
+    set open none
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {[string index $line 0] eq "+"} {
-            if {!$open} {
-                fail "$path line $number: continuation line follows no card"
-            }
-            set card [lindex $cards end]
-            lset cards end 1 "[lindex $card 1] [string range $line 1 end]"
+        if {$line eq "" || [string index $line 0] in {* $} || [string match //* $line]} {
             continue
         }
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            set open 0
+        if {[string index $line 0] eq ";"} {
+            set open comment
+            continue
+        }
+        set line [uncomment $line]
+        if {[string index $line 0] eq "+"} {
+            switch -- $open {
+                none {
+                    fail "$path line $number: continuation line follows no card"
+                }
+                comment {
+                    fail "$path line $number: continuation line after a ; comment line, which ngspice joins to the comment"
+                }
+            }
+            set card [lindex $cards end]
+            lset cards end 1 "[lindex $card 1] [string trimleft [string range $line 1 end]]"
             continue
         }
         lappend cards [list $number $line]
-        set open 1
+        set open card
     }
     return $cards
 }
 
-# The one subcircuit of a netlist: its name, every net named in it (folded to
-# lower case, as SPICE reads them) and its capacitors as {line a b farads}
-proc coupling::read_netlist {path} {
+# Subcircuit definitions of a list of cards, keyed by the folded name, each
+# as {name line index} with the line and card index of its .subckt
+proc coupling::definitions {path cards} {
+    set definitions {}
+    set open {}
+    set index -1
+    foreach card $cards {
+        incr index
+        lassign $card number text
+        set words [regexp -all -inline {\S+} $text]
+        set where "$path line $number"
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {[llength $open]} {
+                    fail "$where: .subckt inside subcircuit [lindex $open 0]; nested definitions are not read"
+                }
+                if {[llength $words] < 2} {
+                    fail "$where: .subckt without a name"
+                }
+                set name [lindex $words 1]
+                set folded [string tolower $name]
+                if {[dict exists $definitions $folded]} {
+                    fail "$where: a second subcircuit named $name, the first being at line\
+                        [lindex [dict get $definitions $folded] 1]"
+                }
+                set open [list $name $number $index]
+            }
+            .ends {
+                if {![llength $open]} {
+                    fail "$where: .ends outside a subcircuit"
+                }
+                dict set definitions [string tolower [lindex $open 0]] $open
+                set open {}
+            }
+        }
+    }
+    if {[llength $open]} {
+        fail "$path: subcircuit [lindex $open 0] has no .ends"
+    }
+    return $definitions
+}
+
+# The subcircuit to judge: the one named by the caller, else the only one,
+# else the one named gh_th_diff
+proc coupling::choose {path definitions wanted} {
+    variable block
+    if {$wanted ne ""} {
+        if {![dict exists $definitions [string tolower $wanted]]} {
+            fail "$path holds no subcircuit $wanted"
+        }
+        return [string tolower $wanted]
+    }
+    if {[dict size $definitions] == 1} {
+        return [lindex [dict keys $definitions] 0]
+    }
+    if {![dict exists $definitions [string tolower $block]]} {
+        fail "$path holds [dict size $definitions] subcircuits and none named $block;\
+            name the one to judge with -subckt"
+    }
+    return [string tolower $block]
+}
+
+# One subcircuit of a netlist, the others ignored: its name, every net named
+# in it (folded to lower case, as SPICE reads them) and its capacitors as
+# {line a b farads}
+proc coupling::read_netlist {path {wanted ""}} {
     set cards [cards $path]
     if {![llength [lsearch -all -nocase -regexp -index 1 $cards {^\.subckt(\s|$)}]]} {
         fail "$path holds no .subckt"
     }
+    set definitions [definitions $path $cards]
+    lassign [dict get $definitions [choose $path $definitions $wanted]] cell - first
 
-    set cell ""
-    set inside 0
-    set closed 0
     set nets {}
     set capacitors {}
+    set index -1
+    set inside ""
     foreach card $cards {
+        incr index
         lassign $card number text
         set words [regexp -all -inline {\S+} [string tolower $text]]
         set where "$path line $number"
         switch -glob -- [lindex $words 0] {
             .subckt {
-                if {$cell ne ""} {
-                    fail "$where: a second .subckt; the check judges a netlist of one subcircuit"
-                }
-                if {[llength $words] < 2} {
-                    fail "$where: .subckt without a name"
-                }
-                set cell [lindex [regexp -all -inline {\S+} $text] 1]
-                set inside 1
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] < 0} {
-                        dict set nets $word 1
+                set inside [expr {$index == $first ? "judged" : "other"}]
+                if {$inside eq "judged"} {
+                    foreach word [lrange $words 2 end] {
+                        if {[string first = $word] < 0} {
+                            dict set nets $word 1
+                        }
                     }
                 }
             }
             .ends {
-                if {!$inside} {
-                    fail "$where: .ends outside a subcircuit"
-                }
-                set inside 0
-                set closed 1
+                set inside ""
             }
             .include - .inc - .lib {
                 fail "$where: [lindex $words 0] cannot be followed by this check"
             }
             .* {}
             c* {
-                if {!$inside} {
-                    fail "$where: capacitor outside the subcircuit: '$text'"
+                if {$inside eq ""} {
+                    fail "$where: capacitor outside a subcircuit: '$text'"
+                }
+                if {$inside ne "judged"} {
+                    continue
                 }
                 if {[llength $words] != 4} {
                     fail "$where: capacitor with [llength $words] fields, not 4: '$text'"
@@ -138,19 +223,27 @@ proc coupling::read_netlist {path} {
                 dict set nets $b 1
             }
             default {
-                if {!$inside} {
+                if {$inside ne "judged"} {
                     continue
                 }
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] < 0} {
-                        dict set nets $word 1
-                    }
+                set named [lmap word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0 || $word eq "params:"} continue
+                    set word
+                }]
+                foreach word $named {
+                    dict set nets $word 1
+                }
+
+                # A call into another subcircuit of the file hides its
+                # capacitors from this sum, so it is refused, not skipped
+                if {[string match x* [lindex $words 0]] && [llength $named]
+                        && [dict exists $definitions [lindex $named end]]} {
+                    fail "$where: [lindex [regexp -all -inline {\S+} $text] 0] calls subcircuit\
+                        [lindex [dict get $definitions [lindex $named end]] 0] of this netlist,\
+                        whose capacitors the check does not add in"
                 }
             }
         }
-    }
-    if {!$closed} {
-        fail "$path: subcircuit $cell has no .ends"
     }
     return [dict create cell $cell nets $nets capacitors $capacitors]
 }
@@ -220,15 +313,20 @@ proc coupling::options {arguments} {
     variable aggressors
     variable victims
     set path ""
+    set subckt ""
+    set named 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -limit - -aggressors - -victims {
+            -limit - -aggressors - -victims - -subckt {
                 if {![llength $arguments]} {
                     usage
                 }
                 set arguments [lassign $arguments value]
                 set [string range $word 1 end] $value
+                if {$word eq "-subckt"} {
+                    set named 1
+                }
             }
             default {
                 if {[string match -* $word] || $path ne ""} {
@@ -254,6 +352,9 @@ proc coupling::options {arguments} {
     if {[catch {llength $aggressors} count] || !$count} {
         fail "-aggressors '$aggressors' names no net"
     }
+    if {$named && ![regexp {^\S+$} $subckt]} {
+        fail "-subckt '$subckt' is not one subcircuit name"
+    }
     set seen {}
     foreach net $aggressors {
         set folded [string tolower $net]
@@ -265,12 +366,12 @@ proc coupling::options {arguments} {
         }
         lappend seen $folded
     }
-    return [list $path $value $aggressors $victims]
+    return [list $path $value $aggressors $victims $subckt]
 }
 
 proc coupling::run {arguments} {
-    lassign [options $arguments] path limit aggressors victims
-    set netlist [read_netlist $path]
+    lassign [options $arguments] path limit aggressors victims subckt
+    set netlist [read_netlist $path $subckt]
 
     foreach net [list {*}$victims {*}$aggressors] {
         if {![dict exists [dict get $netlist nets] [string tolower $net]]} {

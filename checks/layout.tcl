@@ -125,6 +125,77 @@ proc layout::well_devices {planes} {
     return [list [dict keys $wells] [dict keys $layers]]
 }
 
+# Taps and device terminals as {taps terminals}, names canonical, each with
+# the contacts that stand on it. A tap is a layer that the connect section
+# joins to a well. A terminal is a layer that a device record with a well for
+# its body names, such as a transistor's source and drain diffusion; taps and
+# device layers are left out.
+proc layout::taps_and_terminals {planes layers residues} {
+    lassign [well_devices $planes] well_planes
+    set section 0
+    set taps {}
+    foreach line [split [read_text [tech filename]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 1 && [lindex $words 0] in {connect end}} {
+            set section [expr {[lindex $words 0] eq "connect"}]
+            continue
+        }
+        if {!$section || [llength $words] < 2 || [string match #* [lindex $words 0]]} {
+            continue
+        }
+        set names [split [string map {* ""} [join [lrange $words 0 1] ,]] ,]
+        set wells [lmap name $names {
+            expr {[dict exists $planes $name] && [dict get $planes $name] in $well_planes ? $name : [continue]}
+        }]
+        if {![llength $wells]} {
+            continue
+        }
+        foreach name $names {
+            if {[dict exists $planes $name] && [dict get $planes $name] ni $well_planes} {
+                set layer [lindex [canonical $name] 0]
+                if {$layer ni $layers} {
+                    dict set taps $layer 1
+                }
+            }
+        }
+    }
+    if {![dict size $taps]} {
+        fail "the connect section of [tech filename] ties no tap to a well"
+    }
+
+    set terminals {}
+    foreach record [device_records] {
+        lassign $record devices others
+        set bodies [lmap name $others {
+            expr {[dict exists $planes $name] && [dict get $planes $name] in $well_planes ? $name : [continue]}
+        }]
+        if {![llength $bodies]} {
+            continue
+        }
+        foreach name $others {
+            if {![dict exists $planes $name] || [dict get $planes $name] in $well_planes} {
+                continue
+            }
+            set layer [lindex [canonical $name] 0]
+            if {$layer ni $layers && ![dict exists $taps $layer]} {
+                dict set terminals $layer 1
+            }
+        }
+    }
+
+    # contacts standing on either
+    dict for {contact parts} $residues {
+        foreach part $parts {
+            foreach kind {taps terminals} {
+                if {[dict exists [set $kind] $part]} {
+                    dict set $kind $contact 1
+                }
+            }
+        }
+    }
+    return [list [dict keys $taps] [dict keys $terminals]]
+}
+
 # Plane of every name and alias in the technology file's types section
 proc layout::planes {} {
     set inside 0

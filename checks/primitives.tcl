@@ -306,20 +306,28 @@ proc primitives::compare_flat {top placed layers scratch} {
     # Magic neither turns a device into another across cells nor keeps one
     # well type where another is painted in a second cell, so wells are
     # compared between the instances.
-    lassign [well_faults $units $planes $names $well_planes $well_layers] covered cut
+    set compositions [layout::compositions $layers]
+    lassign [layout::taps_and_terminals $planes $layers [dict get $compositions residues]] taps terminals
+    lassign [well_faults $units $planes $names $well_planes [concat $well_layers $terminals]] covered cut
+
+    # Magic drops poly of one cell where it is flattened over a tap of
+    # another and keeps the tap, so the flat layout shows nothing; taps are
+    # compared between the instances too.
+    set tapped [tap_faults $units $planes $names $taps [dict get $compositions residues]]
 
     # Magic keeps a contact or a tap when poly is flattened over it, so a pair
     # of layers from two instances that would form a device is looked for
     # apart, wherever the flat layout shows no device.
-    set unseen [composed_apart $units $planes $names $flat_paint $device_sections [layout::compositions $layers]]
+    set unseen [composed_apart $units $planes $names $flat_paint $device_sections $compositions]
     set overlapping [shared_devices $units $planes $device_sections]
-    return [list [concat $formed $unseen] $altered $overlapping $count $covered $cut]
+    return [list [concat $formed $unseen] $altered $overlapping $count $covered $cut $tapped]
 }
 
 # Well paint of other cells against each primitive instance: over one of its
-# devices that take their body from a well, or over its own well with another
-# layer of the same plane, such as a block's pwell over a primitive's nwell.
-# A pair of primitives whose wells clash is named once.
+# devices that take their body from a well or over their terminals, such as an
+# nfet's source and drain, or over its own well with another layer of the same
+# plane, such as a block's pwell over a primitive's nwell. A pair of primitives
+# whose wells clash is named once.
 proc primitives::well_faults {units planes names well_planes well_layers} {
     set covered {}
     set cut {}
@@ -357,6 +365,46 @@ proc primitives::well_faults {units planes names well_planes well_layers} {
         }
     }
     return [list [report $covered] [report $cut]]
+}
+
+# Paint of other cells over a tap of each primitive instance, on the tap's
+# plane and of another layer; the tap's own layer and the contacts that stand
+# on it or that it stands on are left out. Two primitives whose taps overlap
+# are named once.
+proc primitives::tap_faults {units planes names taps residues} {
+    set found {}
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        set holder [lindex $units $i]
+        if {[dict get $holder kind] ne "primitive"} {
+            continue
+        }
+        for {set j 0} {$j < [llength $units]} {incr j} {
+            set other [lindex $units $j]
+            if {$j == $i} {
+                continue
+            }
+            dict for {section rects} [dict get $holder paint] {
+                set tap [dict get $names $section]
+                if {$tap ni $taps} {
+                    continue
+                }
+                dict for {layer others} [dict get $other paint] {
+                    set name [dict get $names $layer]
+                    if {[dict get $planes $layer] ne [dict get $planes $section] || $name eq $tap
+                            || ([dict exists $residues $name] && $tap in [dict get $residues $name])
+                            || ([dict exists $residues $tap] && $name in [dict get $residues $tap])
+                            || ($name in $taps && $j < $i && [dict get $other kind] eq "primitive")} {
+                        continue
+                    }
+                    set pieces [pieces $rects $others]
+                    if {[llength $pieces]} {
+                        dict lappend found "$section of [dict get $holder cell] under $layer of [dict get $other cell]" {*}$pieces
+                    }
+                }
+            }
+        }
+    }
+    return [report $found]
 }
 
 # Overlaps of two sets of rectangles
@@ -520,7 +568,7 @@ proc primitives::main {} {
         layout::fail "no scratch folder for the flattened layout: $message"
     }
     try {
-        lassign [compare_flat $top [lsort $placed] $layers $scratch] formed altered overlapping count covered cut
+        lassign [compare_flat $top [lsort $placed] $layers $scratch] formed altered overlapping count covered cut tapped
     } finally {
         file delete -force $scratch
     }
@@ -531,7 +579,8 @@ proc primitives::main {} {
             "primitive devices altered by other cells" $altered \
             "devices of two instances overlapping" $overlapping \
             "primitive devices under wells of other cells" $covered \
-            "primitive wells cut by other cells" $cut] {
+            "primitive wells cut by other cells" $cut \
+            "primitive taps under paint of other cells" $tapped] {
         if {[llength $list]} {
             lappend faults "$title: [join $list {; }]"
         }

@@ -1,19 +1,36 @@
 # ------------------------------------------------------------------------------
-# ring.tcl                    guard ring around the switch pair
+# ring.tcl                    guard rings of the switch pair and drivers
 # ------------------------------------------------------------------------------
 
 # Run inside Magic: GH_LAYOUT=build/mag/gh_th_diff.mag magic -dnull -noconsole
-# -norcfile checks/ring.tcl. The verdict is the last line; exit 0 when the ring
-# is closed, 1 when it is open, 2 when the layout cannot be judged.
+# -norcfile checks/ring.tcl. The verdict is the last line; exit 0 when both
+# rings are closed, 1 when one is open, 2 when the layout cannot be judged.
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 namespace eval ring {
     variable unit      0.005
     variable coverage  80
-    variable ring_cell gh_ringp
-    variable pair_cell gh_swpair
-    variable tap_layers     {psubdiff psubdiffcont}
+
+    # Rings judged, one instance of each: the tap and its name, the contact
+    # strips by name, a well that must close as well, and the cell whose
+    # gates the ring must hold. The n-well ring is the one of gh_clkdrv.
+    variable rings {
+        gh_ringp {
+            tap      {psubdiff psubdiffcont}
+            kind     "p+ tap"
+            contacts {psc psubdiffcont mcon viali}
+            well     {}
+            holds    gh_swpair
+        }
+        gh_ringn {
+            tap      {nsubdiff nsubdiffcont}
+            kind     "n+ tap"
+            contacts {nsc nsubdiffcont mcon viali}
+            well     {nwell n-well}
+            holds    {}
+        }
+    }
     variable device_layers {
         nmos scnmos npd npass nnmos mvnmos mvnnmos mvnmosesd nmoslvt sramnvar
         pmos scpmos scpmoshvt ppu mvpmos mvpmosesd pmoslvt pmosmvt pmoshvt srampvar
@@ -456,33 +473,26 @@ proc ring::coverage {outer width rects} {
     return $result
 }
 
-# Problems of one ring and its pairs as {open problems summary}
-proc ring::judge {tap contacts devices} {
-    variable coverage
-    if {![llength $tap]} {
-        fail "the $ring::ring_cell instance holds no p+ tap"
-    }
-    if {![llength $devices]} {
-        fail "the $ring::pair_cell instance holds no transistor gate"
-    }
-    set outer [layout::bounds $tap]
+# Closure of one loop of rectangles, named what, as {problems outer width
+# inner grid reached inside_reached}; the grid also holds the edges of the
+# devices, so that each can be placed against the loop
+proc ring::closure {name what rects devices} {
+    set outer [layout::bounds $rects]
     lassign $outer x1 y1 x2 y2
-    set width [width $tap]
+    set width [width $rects]
     set inner [list [expr {$x1 + $width}] [expr {$y1 + $width}] [expr {$x2 - $width}] [expr {$y2 - $width}]]
     lassign $inner n1 m1 n2 m2
-    set problems {}
     if {$n1 >= $n2 || $m1 >= $m2} {
-        return [list 1 [list "the tap at [where $outer] has no inside"] {}]
+        return [list [list "the $what of $name at [where $outer] has no inside"] $outer $width $inner {} {} 1]
     }
 
-    # flood from outside the ring
-    set grid [grid $tap [concat [list [expr {$x1 - 1}] [expr {$x2 + 1}] $n1 $n2] [device_edges $devices 0]] \
+    # flood from outside the loop
+    set grid [grid $rects [concat [list [expr {$x1 - 1}] [expr {$x2 + 1}] $n1 $n2] [device_edges $devices 0]] \
         [concat [list [expr {$y1 - 1}] [expr {$y2 + 1}] $m1 $m2] [device_edges $devices 1]]]
     set reached [flood $grid]
-    set marked [dict get $grid marked]
-
+    set problems {}
     foreach gap [gaps $grid $reached $outer $inner] {
-        lappend problems "gap in the tap at [where $gap]"
+        lappend problems "gap in the $what of $name at [where $gap]"
     }
     lassign [span $grid $inner] i1 j1 i2 j2
     set inside_reached 0
@@ -495,8 +505,35 @@ proc ring::judge {tap contacts devices} {
         }
     }
     if {$inside_reached && ![llength $problems]} {
-        lappend problems "the inside of the tap at [where $outer] is reached from outside"
+        lappend problems "the inside of the $what of $name at [where $outer] is reached from outside"
     }
+    return [list $problems $outer $width $inner $grid $reached $inside_reached]
+}
+
+# Problems of one ring as {open problems summary}: its tap, and its well if it
+# has one, closed, the gates it holds inside and clear of the tap, and each
+# contact strip along every side of the tap
+proc ring::judge {name tap contacts devices {well {}}} {
+    variable coverage
+    variable rings
+    set entry [dict get $rings $name]
+    set holds [dict get $entry holds]
+    lassign [dict get $entry well] well_layer well_name
+    if {![llength $tap]} {
+        fail "the $name instance holds no [dict get $entry kind]"
+    }
+    if {$holds ne "" && ![llength $devices]} {
+        fail "the $holds instance holds no transistor gate"
+    }
+    if {$well_layer ne "" && ![llength $well]} {
+        fail "the $name instance holds no $well_name"
+    }
+
+    lassign [closure $name tap $tap $devices] problems outer width inner grid reached inside_reached
+    if {![llength $grid]} {
+        return [list 1 $problems {}]
+    }
+    set marked [dict get $grid marked]
 
     # every gate inside, clear of the tap
     if {!$inside_reached} {
@@ -517,11 +554,15 @@ proc ring::judge {tap contacts devices} {
                 }
             }
             if {$outside} {
-                lappend problems "device at [where $box] lies outside the ring"
+                lappend problems "device at [where $box] lies outside $name"
             } elseif {$crossing} {
-                lappend problems "device at [where $box] overlaps the ring's tap"
+                lappend problems "device at [where $box] overlaps the tap of $name"
             }
         }
+    }
+
+    if {$well_layer ne ""} {
+        lappend problems {*}[lindex [closure $name $well_name $well {}] 0]
     }
 
     # contact strips along every side
@@ -532,18 +573,23 @@ proc ring::judge {tap contacts devices} {
             # shares are rounded down, so that a short side never reads 80.00 %
             set share [expr {floor(10000.0 * $covered / $length) / 100.0}]
             if {$covered * 100 < $coverage * $length} {
-                lappend problems [format "%s side at %s: %s covers %.2f %% of its %s um, below %d %%" \
-                    $side [where $strip] $layer $share [um $length] $coverage]
+                lappend problems [format "%s %s side at %s: %s covers %.2f %% of its %s um, below %d %%" \
+                    $name $side [where $strip] $layer $share [um $length] $coverage]
             }
             if {![dict exists $least $layer] || $share < [dict get $least $layer]} {
                 dict set least $layer $share
             }
         }
     }
-    set summary [list "tap at [where $outer], [um $width] um wide" \
-        "[llength $devices] gates of $ring::pair_cell"]
+    set summary [list "$name: tap at [where $outer], [um $width] um wide"]
+    if {$holds ne ""} {
+        lappend summary "$name: [llength $devices] gates of $holds"
+    }
+    if {$well_layer ne ""} {
+        lappend summary "$name: $well_name at [where [layout::bounds $well]]"
+    }
     dict for {layer share} $least {
-        lappend summary [format "%s covers at least %.2f %% of every side" $layer $share]
+        lappend summary [format "%s: %s covers at least %.2f %% of every side" $name $layer $share]
     }
     return [list [expr {[llength $problems] > 0}] $problems $summary]
 }
@@ -599,9 +645,7 @@ proc ring::agrees {instance} {
 }
 
 proc ring::run {layout} {
-    variable ring_cell
-    variable pair_cell
-    variable tap_layers
+    variable rings
     variable device_layers
     if {$layout eq ""} {
         fail "GH_LAYOUT does not name a layout"
@@ -624,27 +668,55 @@ proc ring::run {layout} {
         fail "Magic did not load $cell"
     }
 
-    set rings [instances_of $instances $ring_cell]
-    if {[llength $rings] > 1} {
-        fail "the layout holds [llength $rings] $ring_cell instances, [join [lmap r $rings {join [dict get $r path] /}] {, }], and the check judges one"
+    # one instance of each ring, and every instance of the cells they hold
+    set found {}
+    set held {}
+    dict for {name entry} $rings {
+        set list [instances_of $instances $name]
+        if {[llength $list] > 1} {
+            fail "the layout holds [llength $list] $name instances, [join [lmap r $list {join [dict get $r path] /}] {, }], and the check judges one"
+        }
+        dict set found $name [lindex $list 0]
+        set holds [dict get $entry holds]
+        if {$holds ne ""} {
+            dict set held $name [instances_of $instances $holds]
+        }
     }
-    set ring [lindex $rings 0]
-    set pairs [instances_of $instances $pair_cell]
-    foreach instance [list $ring {*}$pairs] {
+    set judged [dict values $found]
+    foreach list [dict values $held] {
+        lappend judged {*}$list
+    }
+    foreach instance $judged {
         agrees $instance
     }
 
-    set tap [instance_geometry $ring $tap_layers]
-    set contacts [dict create \
-        psc  [instance_geometry $ring {psubdiffcont}] \
-        mcon [instance_geometry $ring {viali}]]
-    set gates {}
-    foreach pair $pairs {
-        lappend gates {*}[instance_geometry $pair $device_layers]
+    set open 0
+    set problems {}
+    set summary [list "instances [join [lmap instance $judged {join [dict get $instance path] /}] {, }]"]
+    dict for {name ring} $found {
+        set entry [dict get $rings $name]
+        set tap [instance_geometry $ring [dict get $entry tap]]
+        set contacts {}
+        foreach {label layer} [dict get $entry contacts] {
+            dict set contacts $label [instance_geometry $ring [list $layer]]
+        }
+        set well {}
+        set well_layer [lindex [dict get $entry well] 0]
+        if {$well_layer ne ""} {
+            set well [instance_geometry $ring [list $well_layer]]
+        }
+        set gates {}
+        if {[dict exists $held $name]} {
+            foreach instance [dict get $held $name] {
+                lappend gates {*}[instance_geometry $instance $device_layers]
+            }
+        }
+        lassign [judge $name $tap $contacts [devices $gates] $well] ring_open lines ring_summary
+        set open [expr {$open || $ring_open}]
+        lappend problems {*}$lines
+        lappend summary {*}$ring_summary
     }
-    lassign [judge $tap $contacts [devices $gates]] open lines summary
-    set names [join [lmap instance [list $ring {*}$pairs] {join [dict get $instance path] /}] ", "]
-    return [list $open $lines [linsert $summary 0 "instances $names"]]
+    return [list $open $problems $summary]
 }
 
 proc ring::main {} {

@@ -3,11 +3,11 @@
 * ------------------------------------------------------------------------------
 
 * phi is high from 0 to 25 us of every 50 us period and phid is high from
-* 25 us + t_no to 50 us - t_no, whatever t_no. Both are referred to node 0.
+* 25 us + t_no to 50 us - t_no, whatever t_no. Both swing from node 0 to supply.
 * t_no must lie between 0 and 12.5 us, because XSPICE refuses a zero delay and
 * phid vanishes at 12.5 us.
 
-.subckt gh_nonoverlap phi phid params: t_no=0.5u
+.subckt gh_nonoverlap phi phid params: t_no=0.5u supply=1.8
 
 * ---- clock -------------------------------------------------------------------
 * The d_osc of ngspice-45 loses a clock that starts high and pulls a first rise
@@ -29,6 +29,6 @@ abridge [phi_logic phid_logic] [phi phid] gh_bridge
 +                           init_phase={360 * t_no / 50u}
 .model gh_lag    d_inverter rise_delay={t_no} fall_delay={t_no}
 .model gh_and    d_and      rise_delay=1e-12 fall_delay=1e-12
-.model gh_bridge dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
+.model gh_bridge dac_bridge out_low=0 out_high={supply} t_rise=1n t_fall=1n
 
 .ends gh_nonoverlap

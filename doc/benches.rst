@@ -683,11 +683,15 @@ a run of the gateload bench and the extraction of gh_th_diff and gh_clkdrv.
 
 The specification pairs cold with the high passive corner and hot with the
 low one. studies/crossings.toml adds the other pairings, and typical
-processes with both passive corners, as twelve more corners. `make
-crossings` runs the shortest testbenches of both blocks at them, once and
-outside CI: settle and supply for gh_th_diff and clkdrv for gh_clkdrv, on
-the extracted netlists. Every row was met at all twelve, with the figures in
-the table below.
+processes with both passive corners, as twelve more corners. It also runs
+ff_hot and ss_cold at 1.62 V, 10 % below 1.8 V and the low end of the kit's
+1.8 V devices, where the phases of the testbench clock swing to the same
+supply. `make crossings` runs the shortest testbenches of both blocks at
+the fourteen corners, once and outside CI: settle and supply for gh_th_diff
+and clkdrv for gh_clkdrv, on the extracted netlists. The figures are in the
+table below, made by the run of `make crossings` on 2026-12-25. Every row
+was met at the twelve corners at 1.8 V. At ss_cold_1v62 the settling row is
+missed (Section 6.1).
 
 .. list-table:: Figures at the crossings, extracted gh_th_diff
    :header-rows: 1
@@ -758,12 +762,39 @@ the table below.
      - 12.54
      - 11.26
      - 0.2394
+   * - ff_hot_1v62
+     - 1.7e-07
+     - 13.20
+     - 15.47
+     - 0.2401
+   * - ss_cold_1v62
+     - 1.979
+     - 529.4
+     - 920.9
+     - 0.2008
 
-The drivers met their own rows at the same twelve corners, with
-clkdrv_bias from 0.201 uA to 0.253 uA (ff_hot_high), clkdrv_edge from
-89.1 ns to 99.9 ns and clkdrv_edge_dummy from 82.2 ns to 91.6 ns. make
-crossings also runs the droop testbench and the pedestal testbench without
-mismatch at the twelve corners. droop_mv read 0.307 mV to 0.395 mV, at worst
-at ff_cold_low, and ped_max_mv read 0.509 mV to 0.888 mV, at worst at
-sf_cold_low. The settle, supply and clkdrv runs took 24 s on eight cores
-together, the droop runs 3.7 s and the pedestal runs 6.8 s.
+The drivers met their own rows at all fourteen corners, with clkdrv_bias
+from 0.200 uA to 0.253 uA (ff_hot_high), clkdrv_edge from 81.6 ns
+(ss_cold_1v62) to 99.9 ns and clkdrv_edge_dummy from 77.3 ns (ss_cold_1v62)
+to 91.6 ns. make crossings also runs the droop testbench and the pedestal
+testbench without mismatch at the fourteen corners. droop_mv read 0.306 mV
+to 0.395 mV, at worst at ff_cold_low, and ped_max_mv read 0.259 mV to
+0.888 mV, at worst at sf_cold_low. At 1.62 V droop_mv read 0.395 mV
+(ff_hot_1v62) and 0.306 mV (ss_cold_1v62), and ped_max_mv 0.620 mV and
+0.259 mV. Every bench runs even after another misses a row, and the target
+fails at its end while any row is missed.
+
+6.1 Settling at Low Supply
+--------------------------
+
+At ss_cold_1v62 the switch is nearly off at the top of the input range.
+The settle testbench measures 921 kOhm at 0.8 V, against 13.9 kOhm at
+ss_cold_low with the full supply, so the time constant grows from 11.7 ns
+to 529 ns and 2 us leave 1.979 mV of the step, against a limit of 0.2 mV.
+The gate drive is vdd less the input, and 0.18 V less supply takes most of
+the overdrive that the switch has at 0.8 V on the slow process at -40 C.
+The row needs a time constant below 241 ns, so a switch about four times
+wider would meet it at about four times the channel charge. That change
+was neither made nor simulated, and the row stays on the open list as a
+crossing row with its figure. A bootstrapped switch, planned for the next
+release, removes the dependence on the input.

@@ -7,7 +7,9 @@ the non-overlap logic that every testbench includes. It is a testbench model
 and has no layout. A 20 kHz d_osc clock feeds two d_inverter stages, each
 delaying its edges by t_no, and a d_and gate. Two dac_bridge models turn the
 results into the analog phases phi and phid, which switch between 0 V and
-1.8 V with 1 ns ramps and are referred to node 0.
+the supply parameter with 1 ns ramps and are referred to node 0. Every
+testbench sets that parameter to its own {vdd}, so the phases follow the
+supply at the low-supply crossings.
 
 
 1. Phases and Timing
@@ -34,6 +36,9 @@ The subcircuit has the pins and the parameter below.
    * - t_no
      - parameter
      - non-overlap time, 0.5 us by default and below 12.5 us
+   * - supply
+     - parameter
+     - high level of both phases, 1.8 V by default
 
 A testbench includes the deck and places one instance, for example from
 benches/.
@@ -41,7 +46,7 @@ benches/.
 .. code-block:: spice
 
    .include ../clock/nonoverlap.sp
-   xclock phi phid gh_nonoverlap t_no=0.5u
+   xclock phi phid gh_nonoverlap t_no=0.5u supply={vdd}
 
 1.2 Edges
 ---------

@@ -74,10 +74,12 @@ proc gh::clkdrv::draw {parameters} {
         gh::within $placement [inside] "the inside of the ring"
     }
 
-    # n-well bridge between the stages, which are both on vdd
+    # n-well bridge between the stages, which are both on vdd. gh_inv's pfet
+    # diffusion sits 0.18 um inside its well, so the bridge overlaps each
+    # stage's well by 0.1 um and stays clear of the diffusion.
     lassign [gh::map $phi [dict get $phi view well]] x1 y1 x2 y2
     lassign [gh::map $phid [dict get $phid view well]] a1 b1 a2 b2
-    gh::rect nwell [expr {$x2 - 0.2}] $y1 [expr {$a1 + 0.2}] $y2
+    gh::rect nwell [expr {$x2 - 0.1}] $y1 [expr {$a1 + 0.1}] $y2
 
     # nbias: a metal-2 plate joins the source output's bus to the sink diode's
     # bus, and metal 2 rises from it through the sink to each stage

@@ -122,6 +122,38 @@ test coupling-4.2 {a capacitor continued on a second line is read whole} -body {
     list $code [dict get [figures $output] gate]
 } -result {1 {0.40000 0.10000 +0.30000}}
 
+# Hand sums: gate 0.62 + 0.15 onto outp and 0.41 onto outn, gate_dummy 0.21
+# and 0.50, phi 0.08 and 0.20, phid 0.30 and 0.12. A comment misread as a
+# card or a value adds 1 fF somewhere.
+test coupling-4.3 {end-of-line comments are cut where ngspice cuts them} -body {
+    lassign [run_check [case inline_comment]] code output
+    regexp {(\d+) capacitors} $output -> count
+    list $code $count [figures $output]
+} -result {1 12 {gate {0.77000 0.41000 +0.36000} gate_dummy {0.21000 0.50000 -0.29000} phi {0.08000 0.20000 -0.12000} phid {0.30000 0.12000 +0.18000} total {1.36000 1.23000 +0.13000}}}
+
+test coupling-4.4 {a continuation line joins the card before blank and comment lines} -body {
+    lassign [run_check [case continuation_comment]] code output
+    list $code [figures $output]
+} -result {1 {gate {0.77000 0.41000 +0.36000} gate_dummy {0.21000 0.50000 -0.29000} phi {0.08000 0.20000 -0.12000} phid {0.30000 0.12000 +0.18000} total {1.36000 1.23000 +0.13000}}}
+
+test coupling-4.5 {gh_th_diff is read and other subcircuits ignored, before it or after it} -body {
+    lassign [run_check [case subckt_between]] code output
+    list [verdict [case two_subckt]] $code [figures $output]
+} -result {{0 {coupling: PASS total difference +0.00000 fF, worst net gate +0.00000 fF, limit 0.25 fF}} 1 {gate {0.77000 0.41000 +0.36000} gate_dummy {0.21000 0.50000 -0.29000} phi {0.08000 0.20000 -0.12000} phid {0.30000 0.12000 +0.18000} total {1.36000 1.23000 +0.13000}}}
+
+test coupling-4.6 {-subckt names the subcircuit read, first, last or the only one, in any case} -body {
+    set readings {}
+    foreach {name aggressors netlist} {
+        gh_before  gate        subckt_between
+        gh_after   gate_dummy  subckt_between
+        gh_other   gate        two_subckt
+    } {
+        lassign [run_check -subckt $name -aggressors $aggressors [case $netlist]] code output
+        lappend readings $code [figures $output]
+    }
+    list {*}$readings [verdict -subckt GH_TH_DIFF [case two_subckt]] [verdict -subckt gh_th_diff [case pass]]
+} -result {1 {gate {1.00000 0.00000 +1.00000} total {1.00000 0.00000 +1.00000}} 1 {gate_dummy {0.00000 2.00000 -2.00000} total {0.00000 2.00000 -2.00000}} 1 {gate {1.00000 0.00000 +1.00000} total {1.00000 0.00000 +1.00000}} {0 {coupling: PASS total difference +0.00000 fF, worst net gate +0.00000 fF, limit 0.25 fF}} {0 {coupling: PASS total difference -0.01500 fF, worst net gate_dummy -0.03000 fF, limit 0.25 fF}}}
+
 # ---- inputs that cannot be judged ----------------------------------------------
 
 test coupling-5.1 {a missing netlist fails} -body {
@@ -164,21 +196,51 @@ test coupling-5.10 {a subcircuit cut off before its .ends fails} -body {
     verdict [case no_ends]
 } -match regexp -result {^2 \{coupling: ERROR .*no_ends\.spice: subcircuit gh_th_diff has no \.ends\}$}
 
-test coupling-5.11 {a second subcircuit fails} -body {
-    verdict [case two_subckt]
-} -match regexp -result {^2 \{coupling: ERROR .*two_subckt\.spice line 8: a second \.subckt; the check judges a netlist of one subcircuit\}$}
+test coupling-5.11 {two subcircuits of the same name fail, whatever their case} -body {
+    verdict [case two_same_name]
+} -match regexp -result {^2 \{coupling: ERROR .*two_same_name\.spice line 8: a second subcircuit named GH_TH_DIFF, the first being at line 2\}$}
 
 test coupling-5.12 {an include inside the subcircuit fails} -body {
     verdict [case include]
 } -match regexp -result {^2 \{coupling: ERROR .*include\.spice line 4: \.include cannot be followed by this check\}$}
 
-test coupling-5.13 {a continuation line after a comment fails} -body {
+# ngspice joins the value to C2 across the comment and keeps the last value
+test coupling-5.13 {a continuation line after a comment joins the card before it, and a fifth field fails} -body {
     verdict [case stray_continuation]
-} -match regexp -result {^2 \{coupling: ERROR .*stray_continuation\.spice line 6: continuation line follows no card\}$}
+} -match regexp -result {^2 \{coupling: ERROR .*stray_continuation\.spice line 4: capacitor with 5 fields, not 4: 'C2 outn gate 0\.40f 0\.10f'\}$}
 
 test coupling-5.14 {an empty netlist fails} -body {
     verdict [makeFile "" coupling_empty.spice]
 } -match regexp -result {^2 \{coupling: ERROR .*coupling_empty\.spice holds no \.subckt\}$}
+
+test coupling-5.15 {a continuation line before any card fails} -body {
+    verdict [case continuation_first]
+} -match regexp -result {^2 \{coupling: ERROR .*continuation_first\.spice line 2: continuation line follows no card\}$}
+
+# ngspice takes the value into the comment and drops C2 with a warning
+test coupling-5.16 {a continuation line after a ; comment line fails} -body {
+    verdict [case semicolon_continuation]
+} -match regexp -result {^2 \{coupling: ERROR .*semicolon_continuation\.spice line 6: continuation line after a ; comment line, which ngspice joins to the comment\}$}
+
+test coupling-5.17 {a dollar sign inside a value is no comment, and the value fails} -body {
+    verdict [case dollar_glued]
+} -match regexp -result {^2 \{coupling: ERROR .*dollar_glued\.spice line 4: value of 'C2 outn gate 0\.40f\$0\.10f': '0\.40f\$0\.10f' is not a number\}$}
+
+test coupling-5.18 {a subcircuit defined inside another fails} -body {
+    verdict [case nested_subckt]
+} -match regexp -result {^2 \{coupling: ERROR .*nested_subckt\.spice line 5: \.subckt inside subcircuit gh_th_diff; nested definitions are not read\}$}
+
+test coupling-5.19 {a call into another subcircuit of the netlist fails} -body {
+    verdict [case calls_subckt]
+} -match regexp -result {^2 \{coupling: ERROR .*calls_subckt\.spice line 10: X1 calls subcircuit gh_part of this netlist, whose capacitors the check does not add in\}$}
+
+test coupling-5.20 {several subcircuits without gh_th_diff fail until one is named} -body {
+    list [verdict [case no_default]] [verdict -subckt gh_right [case no_default]] [verdict -subckt gh_left [case no_default]]
+} -match regexp -result {^\{2 \{coupling: ERROR .*no_default\.spice holds 2 subcircuits and none named gh_th_diff; name the one to judge with -subckt\}\} \{1 \{coupling: FAIL total difference \+0\.30000 fF, worst net gate \+0\.30000 fF, limit 0\.25 fF \(past the limit: total, gate\)\}\} \{0 \{coupling: PASS total difference \+0\.00000 fF, worst net gate \+0\.00000 fF, limit 0\.25 fF\}\}$}
+
+test coupling-5.21 {a subcircuit named with -subckt that the netlist lacks fails} -body {
+    verdict -subckt gh_none [case pass]
+} -match regexp -result {^2 \{coupling: ERROR .*pass\.spice holds no subcircuit gh_none\}$}
 
 # ---- command line --------------------------------------------------------------
 
@@ -205,6 +267,13 @@ test coupling-6.3 {garbled options and argument counts are refused} -body {
         list $code [lindex [regexp -inline {^coupling: ERROR (\S+)} $line] 1]
     }
 } -result {{2 usage:} {2 usage:} {2 usage:} {2 usage:} {2 -limit} {2 -limit} {2 -limit} {2 -victims} {2 -victims} {2 -aggressors} {2 -aggressors} {2 -aggressors}}
+
+test coupling-6.4 {-subckt without a name, with an empty one or with two is refused} -body {
+    lmap arguments [list -subckt [list -subckt {} [case pass]] [list -subckt {gh_th_diff gh_other} [case pass]]] {
+        lassign [verdict {*}$arguments] code line
+        list $code [lindex [regexp -inline {^coupling: ERROR (\S+)} $line] 1]
+    }
+} -result {{2 usage:} {2 -subckt} {2 -subckt}}
 
 # ---- extracted gh_th_diff ------------------------------------------------------
 
@@ -234,10 +303,13 @@ test coupling-7.1 {the extracted gh_th_diff passes} -body {
 # Capacitance from one aggressor onto outp and onto outn in fF: a 1 V, 1 MHz
 # AC source on the aggressor, 0 V sources on outp and outn whose currents give
 # C = |I| / (2 pi f), every other net grounded
-proc by_ngspice {netlist cell aggressor} {
+proc by_ngspice {netlist cell aggressor {ports {}}} {
     set folder [makeDirectory coupling_ac_[clock microseconds]]
     set driven [dict create $aggressor drive outp p outn n]
-    set nodes [lmap port [subckt_ports $netlist $cell] {
+    if {![llength $ports]} {
+        set ports [subckt_ports $netlist $cell]
+    }
+    set nodes [lmap port $ports {
         expr {[dict exists $driven $port] ? [dict get $driven $port] : 0}
     }]
     set deck [makeFile [join [list \
@@ -278,6 +350,29 @@ test coupling-8.1 {each net's figures agree with an ngspice AC run within 1 %} -
     }
     set results
 } -result {1 gate {0.770 0.410 +0.360} 1 1 1 gate_dummy {0.210 0.500 -0.290} 1 1 1 phi {0.080 0.200 -0.120} 1 1 1 phid {0.300 0.120 +0.180} 1 1 1}
+
+# The ports of coupling_inline are given here, because its .subckt line
+# carries a comment that the port reader of the helpers would take for ports.
+test coupling-8.2 {the cases with comments, joined lines and three subcircuits agree with ngspice within 1 %} -body {
+    set results {}
+    foreach {name cell ports} {
+        inline_comment        coupling_inline  {outp outn gate gate_dummy phi phid vss}
+        continuation_comment  coupling_joined  {}
+        subckt_between        gh_th_diff       {}
+    } {
+        set netlist [case $name]
+        lassign [run_check $netlist] code output
+        set printed [figures $output]
+        lappend results $name $code
+        foreach aggressor {gate gate_dummy phi phid} {
+            lassign [by_ngspice $netlist $cell $aggressor $ports] onto_p onto_n
+            lassign [dict get $printed $aggressor] printed_p printed_n printed_difference
+            lappend results [format "%.3f %.3f" $onto_p $onto_n] [expr {[within $printed_p $onto_p]
+                && [within $printed_n $onto_n] && [within $printed_difference [expr {$onto_p - $onto_n}]]}]
+        }
+    }
+    set results
+} -result {inline_comment 1 {0.770 0.410} 1 {0.210 0.500} 1 {0.080 0.200} 1 {0.300 0.120} 1 continuation_comment 1 {0.770 0.410} 1 {0.210 0.500} 1 {0.080 0.200} 1 {0.300 0.120} 1 subckt_between 1 {0.770 0.410} 1 {0.210 0.500} 1 {0.080 0.200} 1 {0.300 0.120} 1}
 
 # ---- pedestal at zero input ----------------------------------------------------
 

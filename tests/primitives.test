@@ -144,7 +144,7 @@ test primitives-3.3 {a truncated, a garbled or a foreign layout fails, saying wh
             "hello\n$text" {the first line is not 'magic'} \
             [regsub {rect (-?\d+)} $text {rect x}] {line \d+ is garbled: 'x' is not a whole number} \
             [regsub {<< metal1 >>} $text {<< shiny >>}] {layer 'shiny' is not a layer of sky130A} \
-            [regsub {tech sky130A} $text {tech gf180mcuD}] {is not a sky130A layout}] {
+            [regsub {tech sky130A} $text {tech nokit}] {is not a sky130A layout}] {
         set channel [open $layout w]
         puts -nonewline $channel $garbled
         close $channel
@@ -243,9 +243,15 @@ proc row_well {layer} {
     return [along $layer [expr {$::diff_y1 - 0.45}] [expr {$::diff_y2 + 0.55}]]
 }
 
+# Bounds of the pair's diffusion contacts
+lassign [layout::bounds [pair_rects ndiffc]] contact_x1 contact_y1 contact_x2 contact_y2
+
 test primitives-6.1 {a block n-well over the transistors of gh_swpair fails, with its cell and place} -body {
     query primitives [case_layout wire [list GH_RECT [row_well nwell]]]
-} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at [at $gate_x1 $gate_y1 $gate_x2 $gate_y2] um (8 shapes)"]
+} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells:\
+    nmos of gh_swpair under nwell of gh_case at [at $gate_x1 $gate_y1 $gate_x2 $gate_y2] um (8 shapes);\
+    ndiff of gh_swpair under nwell of gh_case at [at $diff_x1 $diff_y1 $diff_x2 $diff_y2] um (64 shapes);\
+    ndiffc of gh_swpair under nwell of gh_case at [at $contact_x1 $contact_y1 $contact_x2 $contact_y2] um (16 shapes)"]
 
 test primitives-6.2 {a block n-well over field only passes} -body {
     lassign [query primitives [case_layout wire {GH_RECT {nwell -5 -5 -1 -1}}]] code verdict
@@ -257,7 +263,9 @@ test primitives-6.3 {a block n-well that ends on the gates' edge passes, one gri
     lassign [query primitives [case_layout wire [list GH_RECT [along nwell $below $gate_y1]]]] code verdict
     lassign [query primitives [case_layout wire [list GH_RECT [along nwell $below [expr {$gate_y1 + 0.005}]]]]] code2 verdict2
     list $code [regexp {^primitives: PASS gh_case:} $verdict] $code2 $verdict2
-} -result [list 0 1 1 "primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_case at [at $gate_x1 $gate_y1 $gate_x2 [expr {$gate_y1 + 0.005}]] um (8 shapes)"]
+} -result [list 0 1 1 "primitives: FAIL gh_case: primitive devices under wells of other cells:\
+    nmos of gh_swpair under nwell of gh_case at [at $gate_x1 $gate_y1 $gate_x2 [expr {$gate_y1 + 0.005}]] um (8 shapes);\
+    ndiff of gh_swpair under nwell of gh_case at [at $diff_x1 $diff_y1 $diff_x2 [expr {$diff_y1 + 0.005}]] um (16 shapes)"]
 
 test primitives-6.4 {an n-well in a cell below the block, or a deep n-well, over gh_swpair fails} -body {
     lassign [query primitives [case_layout sub_wire [list GH_RECT [row_well nwell]]]] code verdict
@@ -267,18 +275,28 @@ test primitives-6.4 {an n-well in a cell below the block, or a deep n-well, over
         $code2 [regexp {under wells of other cells: nmos of gh_swpair under dnwell of gh_case at} $verdict2]
 } -result {1 1 1 1}
 
-# gh_pmirror at 20 0 has its n-well from y = 0; the pair's gates reach 0.2 um into it
+# gh_pmirror at 20 0 has its n-well from y = 0; the pair's gates reach 0.2 um
+# into it, and the pair's end taps run on up through the pfet row
 test primitives-6.5 {the n-well of one primitive over the transistors of another fails} -body {
-    query primitives [case_layout well_over [list GH_PAIR [list 21.0 [expr {0.2 - $gate_y2}]]]]
-} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells: nmos of gh_swpair under nwell of gh_pmirror at [at [expr {21.0 + $gate_x1}] 0 [expr {21.0 + $gate_x2}] 0.2] um (8 shapes)"]
+    lassign [query primitives [case_layout well_over [list GH_PAIR [list 21.0 [expr {0.2 - $gate_y2}]]]]] code verdict
+    set gates "nmos of gh_swpair under nwell of gh_pmirror at [at [expr {21.0 + $gate_x1}] 0 [expr {21.0 + $gate_x2}] 0.2] um (8 shapes);"
+    list $code [string first "primitives: FAIL gh_case: primitive devices under wells of other cells: $gates" $verdict] \
+        [regexp {; ndiff of gh_swpair under nwell of gh_pmirror at [^;]*; ndiffc of gh_swpair under nwell of gh_pmirror at } $verdict] \
+        [regexp {; primitive taps under paint of other cells: psubdiff of gh_swpair under pmos of gh_pmirror at } $verdict]
+} -result {1 0 1 1}
 
 test primitives-6.6 {a block n-well over pfets that sit in their own well fails} -body {
     query primitives [case_layout wire {GH_RECT {nwell 20.0 0.0 32.55 2.13}}]
-} -result {1 {primitives: FAIL gh_case: primitive devices under wells of other cells: pmos of gh_pmirror under nwell of gh_case at (21.150 1.030 31.400 1.530) um (6 shapes)}}
+} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells:\
+    pmos of gh_pmirror under nwell of gh_case at (21.150 1.030 31.400 1.530) um (6 shapes);\
+    pdiff of gh_pmirror under nwell of gh_case at (20.860 1.030 31.690 1.530) um (48 shapes);\
+    pdiffc of gh_pmirror under nwell of gh_case at (20.920 1.090 31.630 1.470) um (12 shapes)"]
 
+# The strip runs between the n+ tap of gh_pmirror, which ends at x 20.59 um,
+# and the diffusion of its first pfet, which starts at 20.86 um
 test primitives-6.7 {a block p-well across the n-well of gh_pmirror, clear of its pfets, fails} -body {
-    query primitives [case_layout wire {GH_RECT {pwell 20.7 -1 21.0 3}}]
-} -result {1 {primitives: FAIL gh_case: primitive wells cut by other cells: nwell of gh_pmirror cut by pwell of gh_case at (20.700 0.000 21.000 2.130) um}}
+    query primitives [case_layout wire {GH_RECT {pwell 20.6 -1 20.8 3}}]
+} -result {1 {primitives: FAIL gh_case: primitive wells cut by other cells: nwell of gh_pmirror cut by pwell of gh_case at (20.600 0.000 20.800 2.130) um}}
 
 test primitives-6.8 {the driver block paints an n-well bridge of its own and passes} -body {
     set text [read_file [file join $::root build mag gh_clkdrv.mag]]
@@ -298,5 +316,114 @@ test primitives-6.9 {clashing wells of two primitives are named once, in either 
     list [primitives::well_faults [list $first $second] $planes $names {well} {ntransistor}] \
         [primitives::well_faults [list $second $first] $planes $names {well} {ntransistor}]
 } -result {{{{nmos of gh_b under nwell of gh_a at (4.000 1.000 4.500 1.500) um}} {{nwell of gh_a cut by pwell of gh_b at (2.500 0.000 5.000 5.000) um}}} {{{nmos of gh_b under nwell of gh_a at (4.000 1.000 4.500 1.500) um}} {{pwell of gh_b cut by nwell of gh_a at (2.500 0.000 5.000 5.000) um}}}}
+
+# The first and second gates from the left; the diffusion between them holds
+# the drain of the first finger and the source of the second, each on its own
+# island with one contact
+lassign [lrange [pair_rects nmos] 0 1] first_gate second_gate
+set drain_x  [lindex $first_gate 2]
+set source_x [lindex $second_gate 0]
+lassign [layout::bounds [lrange [pair_rects ndiffc] 1 2]] between_x1 between_y1 between_x2 between_y2
+
+test primitives-6.10 {a block n-well over the source and drain of gh_swpair, clear of its gates, fails} -body {
+    query primitives [case_layout wire [list GH_RECT [list nwell {*}[um $drain_x [expr {$diff_y1 - 0.45}] $source_x [expr {$diff_y2 + 0.55}]]]]]
+} -result [list 1 "primitives: FAIL gh_case: primitive devices under wells of other cells:\
+    ndiff of gh_swpair under nwell of gh_case at [at $drain_x $diff_y1 $source_x $diff_y2] um (8 shapes);\
+    ndiffc of gh_swpair under nwell of gh_case at [at $between_x1 $between_y1 $between_x2 $between_y2] um (2 shapes)"]
+
+# Edges of the field between the first finger's island and the second's: the
+# right edge of the first island and the left edge of the second
+proc island_edges {} {
+    set middle [expr {($::drain_x + $::source_x) / 2.0}]
+    set right $::drain_x
+    set left $::source_x
+    foreach rect [pair_rects ndiff] {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 >= $::drain_x && $x2 <= $middle} {
+            set right [expr {max($right, $x2)}]
+        } elseif {$x1 >= $middle && $x2 <= $::source_x} {
+            set left [expr {min($left, $x1)}]
+        }
+    }
+    return [list $right $left]
+}
+
+test primitives-6.11 {a block n-well on the field between two islands passes, one grid step onto either fails} -body {
+    lassign [island_edges] right left
+    set results {}
+    foreach {x1 x2} [list $right $left [expr {$right - 0.005}] $left $right [expr {$left + 0.005}]] {
+        set well [list nwell {*}[um $x1 [expr {$diff_y1 - 0.45}] $x2 [expr {$diff_y2 + 0.55}]]]
+        lassign [query primitives [case_layout wire [list GH_RECT $well]]] code verdict
+        lappend results $code [regexp {primitive devices under wells of other cells: ndiff of gh_swpair under nwell of gh_case at \(([0-9.]+) [0-9.]+ ([0-9.]+) [0-9.]+\) um} $verdict -> a b]
+        if {$code} {
+            lappend results [expr {abs($b - $a - 0.005) < 1e-9}]
+        }
+    }
+    set results
+} -result {0 0 1 1 1 1 1 1}
+
+# ---- taps ----------------------------------------------------------------------
+
+# The tap at the left end of gh_swpair and its contact strip
+lassign [layout::bounds [pair_rects psubdiff]] tap_x1
+lassign [lindex [pair_rects psubdiffcont] 0] tap_contact_x1
+
+test primitives-7.1 {a block poly wire that ends on the p+ tap of gh_swpair fails, with its cell and place} -body {
+    set end [expr {$tap_contact_x1 - 0.02}]
+    query primitives [case_layout wire [list GH_RECT [list poly -0.5 1.0 {*}[um $end] 1.15]]]
+} -result [list 1 "primitives: FAIL gh_case: primitive taps under paint of other cells: psubdiff of gh_swpair under poly of gh_case at [at $tap_x1 1.0 [expr {$tap_contact_x1 - 0.02}] 1.15] um"]
+
+test primitives-7.2 {a block poly wire that ends on the tap's edge passes, one grid step over fails} -body {
+    lassign [query primitives [case_layout wire [list GH_RECT [list poly -0.5 1.0 {*}[um $tap_x1] 1.15]]]] code verdict
+    lassign [query primitives [case_layout wire [list GH_RECT [list poly -0.5 1.0 {*}[um [expr {$tap_x1 + 0.005}]] 1.15]]]] code2 verdict2
+    list $code [regexp {^primitives: PASS gh_case:} $verdict] $code2 $verdict2
+} -result [list 0 1 1 "primitives: FAIL gh_case: primitive taps under paint of other cells: psubdiff of gh_swpair under poly of gh_case at [at $tap_x1 1.0 [expr {$tap_x1 + 0.005}] 1.15] um"]
+
+test primitives-7.3 {a block poly wire across the tap and its contacts fails on both} -body {
+    query primitives [case_layout wire [list GH_RECT {poly -0.5 1.0 0.5 1.15}]]
+} -match regexp -result {^1 \{primitives: FAIL gh_case: primitive taps under paint of other cells: psubdiff of gh_swpair under poly of gh_case at [^;]*; psubdiffcont of gh_swpair under poly of gh_case at \(0\.120 1\.000 0\.290 1\.150\) um\}$}
+
+test primitives-7.4 {clashing taps of two primitives are named once, in either order; a contact on a tap is no fault} -setup {
+    namespace eval ::layout {variable library 1}
+    source [file join $::root checks primitives.tcl]
+    set primitives::unit 0.005
+    set planes {psubdiff active nsubdiff active poly active psubdiffcont active}
+    set names {psubdiff psubstratepdiff nsubdiff nsubstratendiff poly polysilicon psubdiffcont psubstratepcontact}
+    set taps {psubstratepdiff nsubstratendiff psubstratepcontact}
+    set residues {psubstratepcontact {psubstratepdiff locali}}
+    set first [dict create cell gh_a kind primitive paint {psubdiff {{0 0 1000 1000}}}]
+    set second [dict create cell gh_b kind primitive paint {nsubdiff {{800 0 2000 1000}} poly {{100 100 200 300}}}]
+    set block [dict create cell gh_case kind block paint {psubdiffcont {{300 300 400 400}}}]
+} -body {
+    list [primitives::tap_faults [list $first $second $block] $planes $names $taps $residues] \
+        [primitives::tap_faults [list $block $second $first] $planes $names $taps $residues]
+} -result {{{psubdiff of gh_a under nsubdiff of gh_b at (4.000 0.000 5.000 5.000) um} {psubdiff of gh_a under poly of gh_b at (0.500 0.500 1.000 1.500) um}} {{nsubdiff of gh_b under psubdiff of gh_a at (4.000 0.000 5.000 5.000) um} {psubdiff of gh_a under poly of gh_b at (0.500 0.500 1.000 1.500) um}}}
+
+# Run inside Magic: the taps and the terminals the query reads from the kit
+test primitives-7.5 {taps and device terminals come from the kit's technology file} -body {
+    set script [makeFile [join [list \
+        "namespace eval ::layout {variable library 1}" \
+        "source [list [file join $::root checks layout.tcl]]" \
+        "layout::kit" \
+        "set layers \[layout::device_layers\]" \
+        "set planes \[layout::planes\]" \
+        "set residues \[dict get \[layout::compositions \$layers\] residues\]" \
+        "puts \"kinds \[list {*}\[layout::taps_and_terminals \$planes \$layers \$residues\]\]\"" \
+        "quit -noprompt"] \n] kinds_[clock microseconds].tcl]
+    set output [exec magic -dnull -noconsole -norcfile $script </dev/null 2>@1]
+    regexp -line {^kinds (.*)$} $output -> kinds
+    lassign $kinds taps terminals
+    set results {}
+    foreach name {psubstratepdiff psubstratepcontact nsubstratendiff nsubstratencontact} {
+        lappend results [expr {$name in $taps}] [expr {$name in $terminals}]
+    }
+    foreach name {ndiffusion ndcontact pdiffusion pdcontact} {
+        lappend results [expr {$name in $taps}] [expr {$name in $terminals}]
+    }
+    foreach name {ntransistor ptransistor polysilicon nwell} {
+        lappend results [expr {$name in $taps || $name in $terminals}]
+    }
+    set results
+} -result {1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 0 0 0}
 
 cleanupTests

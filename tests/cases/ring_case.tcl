@@ -3,10 +3,14 @@
 # ------------------------------------------------------------------------------
 
 # Run inside Magic with GH_CASE (folder written), GH_CASE_PRIMITIVES (folder of
-# the built gh_ringp.mag and gh_swpair.mag) and GH_CASE_SPEC, a dictionary:
+# gh_ringp.mag, gh_swpair.mag, gh_clkdrv.mag and the cells gh_clkdrv places)
+# and GH_CASE_SPEC, a dictionary:
 #   edits   {{erase|paint LAYERS x1 y1 x2 y2} ...} on gh_ringp, um from its corner
+#   nedits  the same on the gh_ringn of gh_clkdrv, um from its corner
 #   pair    {x y} of the switch pair's centre in ring coordinates, or none
 #   ring    1, or 0 to leave the ring out
+#   drivers {{x y} ...} lower-left corners of gh_clkdrv instances in ring
+#           coordinates
 #   wrap    orientation of a wrapping cell (0, 90, 180, 270, h, v) or none
 # The top cell ring_case.mag, or ring_wrap.mag with wrap, goes in GH_CASE.
 
@@ -37,17 +41,28 @@ proc keep {cell folder} {
     save
 }
 
-# Edit gh_ringp and copy both primitives into the case's folder
-proc primitives {spec folder} {
-    load gh_ringp -silent
+# Erase or paint on a cell, um from its origin
+proc edit {cell edits} {
+    load $cell -silent
     snap internal
-    foreach edit [dict get $spec edits] {
+    foreach edit $edits {
         lassign $edit action layers x1 y1 x2 y2
         box values [gh::internal $x1] [gh::internal $y1] [gh::internal $x2] [gh::internal $y2]
         $action [join $layers ,]
     }
+}
+
+# Edit both rings and copy the cells into the case's folder
+proc primitives {spec folder} {
+    edit gh_ringp [dict get $spec edits]
     keep gh_ringp $folder
     keep gh_swpair $folder
+    load gh_clkdrv -silent
+    edit gh_ringn [dict get $spec nedits]
+    foreach cell [cellname list children gh_clkdrv] {
+        keep $cell $folder
+    }
+    keep gh_clkdrv $folder
 }
 
 # ---- case cells ----------------------------------------------------------------
@@ -67,6 +82,11 @@ proc case {spec folder} {
         set y [expr {[gh::internal $y] + $y1}]
         box values $x $y $x $y
         getcell gh_swpair
+    }
+    foreach corner [dict get $spec drivers] {
+        lassign $corner x y
+        box values [gh::internal $x] [gh::internal $y] [gh::internal $x] [gh::internal $y]
+        getcell gh_clkdrv
     }
     cellname filepath ring_case $folder
     save
@@ -90,7 +110,7 @@ if {[catch {
     if {[info exists ::env(GH_CASE_SPEC)]} {
         set spec $::env(GH_CASE_SPEC)
     }
-    set spec [dict merge {edits {} pair {5.5 3.5} ring 1 wrap none} $spec]
+    set spec [dict merge {edits {} nedits {} pair none ring 1 drivers {} wrap none} $spec]
     file mkdir $folder
     addpath [file normalize $::env(GH_CASE_PRIMITIVES)]
     primitives $spec $folder

@@ -1,0 +1,9 @@
+* coupling case: a continuation line after a semicolon comment line
+.subckt gh_th_diff inp inn outp outn phi phid ibias vdd vss
+C1 gate outp 0.40f
+C2 outn gate
+; the value follows
++ 0.40f
+C3 gate_dummy outp 0.30f
+C4 outn gate_dummy 0.30f
+.ends gh_th_diff
