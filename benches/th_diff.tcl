@@ -17,15 +17,31 @@ proc th_diff::positive {args} {
 
 # ---- hold capacitance ----------------------------------------------------------
 
-# Nominal value of a kit parameter written as ".param NAME = NUMBER" or as
-# ".param NAME = {NUMBER+corner_factor*...} + ..."
+# Value of a kit parameter at the corner its file describes, written as
+# ".param NAME = NUMBER" or as ".param NAME = {NUMBER+corner_factor*NUMBER} + ..."
 proc th_diff::kit_value {path name} {
     set text [clkdrv::read_text $path]
     if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(.*)$" $text -> expression]} {
         error "$path sets no parameter $name"
     }
-    if {![regexp {^\{?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:[+*\}]|$)} $expression -> value]
-            || ![string is double -strict $value]} {
+    # The kit writes a corner's value as {base+corner_factor*shift}, with
+    # corner_factor = 1 in every corner section of its library, and then a
+    # mismatch term scaled by MC_PR_SWITCH, which is 0 outside mismatch runs.
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set expression [string trim $expression]
+    if {![regexp {^\{([^{}]*)\}\s*(.*)$} $expression -> corner rest]} {
+        set corner $expression
+        set rest ""
+    }
+    set corner [string map {" " ""} $corner]
+    if {[regexp "^($number)\\+corner_factor\\*($number)\$" $corner -> base shift]} {
+        set value [expr {$base + $shift}]
+    } elseif {[regexp "^($number)\$" $corner -> base]} {
+        set value [expr {double($base)}]
+    } else {
+        error "parameter $name in $path reads '$expression'"
+    }
+    if {$rest ne "" && ![regexp -nocase {^\+\s*process_mc_factor\s*\*\s*mc_pr_switch\s*\*} $rest]} {
         error "parameter $name in $path reads '$expression'"
     }
     return $value

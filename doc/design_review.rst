@@ -58,7 +58,11 @@ equations are those of the sample-and-hold thesis.
        tt_27 and ss_cold beside the model. The sign must agree and the slope
        must be within 2x, or the miss is listed. A tcltest hand value covers
        the ratio form.
-     - Open. The model and study-pedestal are later parts of the work.
+     - Open. The model's pedestal term is built and tested against hand
+       values (terms-2.1 to 2.5, terms-1.2 for the ratio form). At tt_27 it
+       gives +0.20 mV where the pedestal bench reads -0.07 mV on the extracted
+       cell, and benches-6.4 fails on the sign; it stays a listed miss.
+       study-pedestal is a later part of the work.
    * - DR2
      - high
      - The time-constant term was second order in w tau, so it missed the
@@ -73,7 +77,9 @@ equations are those of the sample-and-hold thesis.
      - study-model writes one model:agreement row for each case outside a
        factor of 2. The track-only point at ss_cold must show the corrected
        form within 2x.
-     - Open. The model and study-model are later parts of the work.
+     - Open. The model uses the first-order form (terms-5.1 to 5.3) and
+       evaluates Eq. 5.1 at 0.8 V (model-2.1); study-model is a later part
+       of the work.
    * - DR3
      - medium
      - The droop window contained the falling edge of phid, so the dummy's
@@ -228,7 +234,10 @@ term of Section 6. The study of Section 3 was run to decide it.
        rests on the same explicit delay and is expected to read about 9.5 dB
        low in HD3 as well. This was reasoned and not simulated, and it is
        checked when study-edge is built.
-     - Study and test pass. Fix open until the model exists.
+     - Study and test pass. The model's sampling-time term solves the
+       opening instant implicitly and gives 3 e^2 / 8 for a fixed threshold
+       (terms-4.2, terms-4.3); its comparison with ngspice stays open as
+       model:agreement:sampling_hd3 until study-model runs.
 
 
 3. Sampling-Instant Study

@@ -42,7 +42,7 @@ test benches-1.3 {a missing figure or a run that printed nothing is refused} -bo
 # ---- hold capacitance ----------------------------------------------------------
 
 test benches-2.1 {nominal kit values are read from the continuous MiM parameters} -body {
-    list [th_diff::kit_value $kit_caps sw_cap_mim_ca] [th_diff::kit_value $kit_caps sw_cap_mim_dw]
+    list [format %.4g [th_diff::kit_value $kit_caps sw_cap_mim_ca]] [format %.4g [th_diff::kit_value $kit_caps sw_cap_mim_dw]]
 } -result {2e-15 1.5e-07}
 
 test benches-2.2 {a missing, unnamed or garbled kit value is refused} -body {
@@ -61,6 +61,21 @@ test benches-2.4 {a MiM pair netlist without its unit size is refused} -body {
     catch {th_diff::mim_capacitance [file join $::root cells gh_swpair.spice] $kit_caps} message
     set message
 } -match glob -result {*names no parameter unit_size}
+
+test benches-2.5 {the low and high MiM corners apply the kit's corner shifts: 1.78 and 2.23 fF/um2, 0.055 and 0.245 um} -body {
+    set caps {}
+    foreach corner {low high} {
+        set file [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$corner.spice]
+        lappend caps [format %.5g [th_diff::mim_capacitance $mimpair $file]]
+    }
+    list $caps [format %.5g [expr {4 * 1.78e-15 * (11.03 + 0.055) ** 2}]] \
+        [format %.5g [expr {4 * 2.23e-15 * (11.03 + 0.245) ** 2}]]
+} -result {{8.7489e-13 1.134e-12} 8.7489e-13 1.134e-12}
+
+test benches-2.6 {a kit value with a term other than the mismatch term after the corner part is refused} -body {
+    set odd [makeFile ".param sw_cap_mim_ca = {2e-15+corner_factor*1e-16} + 1e-16\n" odd_caps.spice]
+    list [catch {th_diff::kit_value $odd sw_cap_mim_ca} message] $message
+} -match glob -result {1 {parameter sw_cap_mim_ca in * reads *}}
 
 # ---- hand figures --------------------------------------------------------------
 
@@ -335,7 +350,26 @@ test benches-6.3 {pedestal of side p at tt_27: switch and dummy shares agree wit
             $share $hand $alone $bench [expr {$bench / $hand}]]
     }
     puts [format "net: hand %.4f mV  bench %.4f mV" [expr {$switch_hand + $dummy_hand}] $net_mv]
+    set ::side_shares [list $net_mv $switch_hand $dummy_hand $capacitance]
     list [th_diff::share_agrees $switch_mv $switch_hand 1.5] [th_diff::share_agrees $dummy_mv $dummy_hand 1.5]
 } -result {1 1}
+
+# The net pedestal is the small difference of two shares of about 1 mV, so the
+# hand form adds the channel charge that the slow edge still leaves on the
+# hold node, from the model's slow-edge partition at a 100 ns fall.
+test benches-6.4 {net pedestal of side p at tt_27 agrees with the hand shares and the left channel charge within 2 and in sign} -body {
+    if {![info exists ::side_shares]} {
+        error "benches-6.3 left no pedestal shares"
+    }
+    lassign $::side_shares net_mv switch_hand dummy_hand capacitance
+    source [file join $::root model sampler.tcl]
+    lassign [sampler::parameters tt 27 nom 1e-6 0.15e-6 2 100e-9 0.5e-6 $capacitance] parameters
+    set step [terms::pedestal 0.6 $parameters]
+    set channel_mv [expr {[dict get $step switch_channel] * 1e3}]
+    set hand_mv [expr {$switch_hand + $dummy_hand + $channel_mv}]
+    puts [format "net: hand %.4f mV (channel share %.4f mV, %.3f of the channel charge)  bench %.4f mV" \
+        $hand_mv $channel_mv [dict get $step fraction] $net_mv]
+    th_diff::share_agrees $net_mv $hand_mv 2.0
+} -result 1
 
 cleanupTests

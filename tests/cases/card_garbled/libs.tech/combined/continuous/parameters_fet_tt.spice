@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* parameters_fet_tt.spice     corner parameters of the broken kit
+* ------------------------------------------------------------------------------
+.param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+corner_factor*0.0}
+.param sw_polycd = {0.0+corner_factor*0.0} + MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)
+.param sw_activecd = {0.0+corner_factor*0.0} + MC_PR_SWITCH*AGAUSS(0,5e-09,1)

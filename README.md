@@ -22,13 +22,20 @@ listed in signoff/pending.
 
 `make queries` runs the layout queries on the built gh_th_diff, one target
 each: `make ring-check` (the p+ guard ring is closed, holds every switch and
-carries its contacts along every side), `make primitives-check` (every device
+carries its contacts along every side, and the n-well ring of the drivers is
+closed and carries its contacts along every side), `make primitives-check` (every device
 sits in a primitive) and `make dummies-check` (every matched row ends in
 dummies).
 
 `make coupling-check` runs checks/coupling.tcl on the extracted gh_th_diff: the
 coupling of the gate nets and the phases onto outp and onto outn may differ by
 at most 0.25 fF. It runs in `make test`.
+
+`tclsh model/predict.tcl -corner tt -temp 27 -amp 0.2 -edge 1e-7 -fin_bin 61 -w 1e-6 -l 0.15e-6`
+prints the harmonics that the distortion model predicts for a switch at one
+corner, each term's share and the thesis forms beside them; `tclsh
+model/sizing.tcl` picks the switch by Eq. 5.1 of the sample-and-hold thesis at
+every corner and checks the hold capacitor against the noise row.
 
 `make crossings` runs the shorter testbenches at the corners crossed with both
 passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
@@ -44,10 +51,11 @@ samples at every corner. Both run outside CI.
 | clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
 | benches/ | testbench decks of the sign-off and their post scripts |
 | checks/ | the layout queries, Magic Tcl scripts run by `make queries`, and the coupling check on the extracted netlist |
+| model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
 | studies/ | the sampling-instant study of the design review (`make study-sampling`) and the driver edge against ibias (`make study-clkdrv`) |
-| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, and the sampler testbenches |
+| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches and the distortion model |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
