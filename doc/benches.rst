@@ -798,3 +798,326 @@ wider would meet it at about four times the channel charge. That change
 was neither made nor simulated, and the row stays on the open list as a
 crossing row with its figure. A bootstrapped switch, planned for the next
 release, removes the dependence on the input.
+
+
+7. FFT Testbench
+================
+
+7.1 Method
+----------
+
+benches/fft.sp drives each input with a sine of 0.2 V peak about 0.6 V, in
+opposite phase, so the differential input is full scale, 0.8 V
+peak-to-peak, at fin = fin_bin / 128 x 20 kHz; the specification runs it at
+fin_bin = 13 and 61. A trnoise source in series with each input stands in
+for the switch's thermal noise, which a transient does not simulate. Before
+the transient the control block sizes it as design review DR8 asks:
+
+- ``.noise`` of v(outp, outn) in track mode, 1 Hz to 100 GHz, gives the
+  held noise as the kit's devices give it (fft_noise_uv);
+- an AC test current into outp gives the hold node's capacitance as
+  Im(Y) / w at 1 kHz, and so sqrt(2 kT / C) (fft_ktc_uv);
+- a transient of the first 25.5 us finds where the switch's gate net falls
+  through 1.45 V, the middle of the range over which the switch opens, and
+  so the fraction x of the 1 us trnoise grid at which each sample is taken
+  (noise_grid_x). ngspice joins trnoise points by straight lines, so a
+  sample there holds sqrt((1 - x)^2 + x^2) of the amplitude.
+
+The amplitude of each source is the larger of the two noise figures,
+divided by sqrt(2) for the two inputs and by that factor (trnoise_na_uv).
+After ``alterparam`` and ``reset`` the transient runs 132 periods. The held
+differential voltage is read 2 us before the end of each hold, at 48 us of
+each 50 us period, which is 1.5 us before phid falls and 23 us after phi
+falls, and the first 4 periods are dropped. The 128 samples go to
+fft_samples.txt, and a run that stops short writes none.
+
+The post script benches/fft.tcl takes a 128-point DFT (tcllib
+math::fourier) and prints, with DC left out of every figure:
+
+.. list-table:: Figures of the fft testbench
+   :header-rows: 1
+   :widths: 16 60
+
+   * - Figure
+     - Definition
+   * - sfdr_db
+     - fundamental over the largest other bin of 1 to 64
+   * - out_vpp
+     - twice the amplitude of the fundamental, in volts
+   * - hd2_db, hd3_db
+     - second and third harmonic against the fundamental, each folded into
+       bins 0 to 64 (at fin_bin = 61 they fall in bins 6 and 55)
+   * - sndr_db
+     - fundamental over the sum of every other bin of 1 to 64
+   * - sfdr_clean_db
+     - at tt_27 only: sfdr_db of a second transient of the same deck with
+       noise_on = 0, which the post script runs in the same run folder
+
+A record that is not 128 rows of index and value, a value that is not a
+finite number, a fin_bin whose harmonics fold onto the fundamental, and a
+failed clean run each stop the post script with an error and no figure.
+tests/fft.test holds 33 cases: synthetic records with spurs at -65 dBc and
+at -59.9 dBc, two spurs of unequal size in both orders, folded harmonics at
+both fin bins, out_vpp and sndr_db by hand, and the refusals.
+
+7.2 Time Step
+-------------
+
+The held samples are only as good as the steps around the switch's
+opening. The transient therefore steps 5 ns from 24.99 us to 25.2 us of each
+period, where the switch's gate net falls, and lets the step grow up to
+100 ns elsewhere. benches/breakpoints.tcl writes benches/fft_breakpoints.sp,
+a PWL source with a corner every 5 ns over that window that repeats each
+period; ngspice takes a time point at each corner. The step was chosen by
+the figures, against the same deck at a 2 ns maximum step with no
+breakpoints, at fin_bin = 61 without noise. HD2 lies below the largest
+other bin of every run, so sfdr_db and hd3_db are the figures compared. The
+runs below were made on 2026-12-25 on the extracted gh_th_diff, each with
+one ngspice thread, several side by side on the eight cores.
+
+.. list-table:: hd3_db at fin_bin = 61 without noise (dBc)
+   :header-rows: 1
+   :widths: 36 12 12 12 12
+
+   * - Step
+     - tt_27
+     - ss_cold
+     - ff_hot
+     - Wall time at tt_27
+   * - 2 ns maximum (reference)
+     - -83.38
+     - -88.82
+     - -83.00
+     - 642 s
+   * - 5 ns window, 100 ns maximum, reltol 1e-3
+     - -83.35
+     - -89.29
+     - -84.01
+     - 25 s
+   * - 5 ns window, 100 ns maximum, reltol 1e-4 (chosen)
+     - -84.12
+     - -89.27
+     - -83.02
+     - 31 s
+   * - 5 ns window, 100 ns maximum, reltol 1e-5
+     - -84.14
+     - -89.29
+     - -82.98
+     - 41 s
+
+With the default reltol the window reads HD3 within 0.03 dB of the
+reference at tt_27, but 1.01 dB off at ff_hot. Earlier runs at ff_hot found
+that neither a finer window (2 ns or 1 ns), nor windows at all four gate
+edges, nor a window starting 290 ns earlier moved it by more than 0.05 dB, and a
+50 ns, 20 ns or 10 ns maximum step by at most 0.33 dB, while a tighter
+reltol moved it onto the reference. These runs
+were made before the deck set gmin again after ``reset`` (see below), and
+the 2 ns references of that deck read within 0.01 dB of the ones in the
+table. At reltol = 1e-4 the step reads HD3 within 0.74 dB of the reference
+at tt_27, 0.45 dB at ss_cold and 0.02 dB at ff_hot, so the differences
+between the steps are a few tenths of a dB of numerical noise on a
+harmonic 28 uV below a 0.4 V fundamental. In the earlier runs a plain
+100 ns step without the window read -82.60 dBc at tt_27, within 1 dB here,
+unlike the 15 dB that the third review measured on its own deck.
+
+``reset`` drops the options that the control block has set, so the deck
+sets gmin = 1e-15 and reltol = 1e-4 again after it; before that was found,
+the transients ran at ngspice's default gmin of 1e-12, which moved out_vpp
+by 0.08 mV and HD3 by less than 0.05 dB.
+
+spectrum-3.1 in tests/spectrum.test runs the deck at tt_27 without noise
+and compares it with the 2 ns record kept in
+tests/cases/fft/step_reference_tt_27_bin61.txt; it read 0.74 dB. The
+reference is the extracted gh_th_diff of 2026-12-25, and has to be made
+again when the layout changes.
+
+7.3 Results
+-----------
+
+``signoff sim signoff/grainhold.toml fft`` on 2026-12-25 met both rows at
+every corner and fin bin. The noise is a fresh trnoise draw in every run,
+so sfdr_db carries a random part of about 1 dB; sfdr_clean_db read
+84.53 dB and 84.12 dB at tt_27 for fin_bin 13 and 61.
+
+.. list-table:: fft testbench on the extracted gh_th_diff
+   :header-rows: 1
+   :widths: 14 14 14 14 14
+
+   * - Corner
+     - sfdr_db, bin 13
+     - sfdr_db, bin 61
+     - out_vpp (V), least
+     - sndr_db, least
+   * - tt_27
+     - 82.20
+     - 81.95
+     - 0.7990
+     - 69.82
+   * - tt_cold
+     - 82.58
+     - 81.20
+     - 0.7991
+     - 70.68
+   * - tt_hot
+     - 82.97
+     - 81.15
+     - 0.7989
+     - 69.62
+   * - ss_cold
+     - 81.93
+     - 83.07
+     - 0.7994
+     - 72.16
+   * - ss_hot
+     - 80.06
+     - 77.92
+     - 0.7990
+     - 68.86
+   * - ff_cold
+     - 82.84
+     - 81.47
+     - 0.7991
+     - 71.49
+   * - ff_hot
+     - 80.54
+     - 78.63
+     - 0.7986
+     - 68.51
+   * - sf_cold
+     - 82.62
+     - 81.07
+     - 0.7990
+     - 71.04
+   * - sf_hot
+     - 79.41
+     - 79.55
+     - 0.7986
+     - 67.98
+   * - fs_cold
+     - 84.58
+     - 77.61
+     - 0.7995
+     - 70.56
+   * - fs_hot
+     - 80.31
+     - 80.56
+     - 0.7990
+     - 68.60
+
+The least SFDR is 77.61 dB at fs_cold with fin_bin = 61, against at least
+60 dB and the stretch target of 70 dB; the least swing is 0.7986 V against
+at least 0.78 V. The fault corner_fin adds a -50 dBc spur to the record at
+ff_hot with fin_bin = 61 and nowhere else, and the sfdr row must fail
+there.
+
+7.4 Noise Sizing
+----------------
+
+Design review DR8 asks that the trnoise sources give the held samples the
+hold nodes' kT/C. spectrum-2.1 runs the fft deck at ff_hot with a DC input
+(swing = 0) for 400 kept periods: the held samples spread by 104.77 uV rms
+against sqrt(2 kT / C) = 104.72 uV, a ratio of 1.000, within the 10 % that
+the test allows. With 400 samples the estimate itself scatters by about
+3.5 %.
+
+7.5 Run Time and CI Budget
+--------------------------
+
+One FFT-length run at tt_27 took 30.8 s with noise and 32.3 s without, on
+one core of this machine, by running the deck alone from its run folder;
+about 3 s of it is model loading. The 22 runs of
+``signoff sim signoff/grainhold.toml fft`` took 168 s on four cores, 624 s
+of processor time, 28 s a run. CI runs the sfdr and swing rows once (22
+runs and the clean run at tt_27 for both fin bins) and the sfdr row again
+under corner_fin, 48 FFT-length runs of about 31 s: about 12.4 minutes on
+two cores. tests/spectrum.test adds one FFT-length run, the 400-period run
+at ff_hot and two noise runs, 108 s on two cores. Before this bench the
+whole of .ci/run took 15.3 minutes on two cores, so the estimate is about
+30 minutes; the closing note of the work gives the measured total.
+
+
+8. Noise Testbench
+==================
+
+8.1 Method
+----------
+
+benches/noise.sp holds both inputs at 0.6 V with phi high at the operating
+point, so the switches conduct. ``.noise`` of v(outp, outn), integrated by
+ngspice from 1 Hz to 100 GHz, gives noise_uv, the noise that the opening
+switch freezes onto the capacitors. An AC test current into each hold node
+in turn gives its capacitance as Im(Y) / w at 1 kHz, where the node's
+admittance is 1 / Ron + j w C, and ktc_uv = sqrt(kT (1 / C_outp +
+1 / C_outn)) at the run's temperature.
+
+8.2 Results
+-----------
+
+``signoff sim signoff/grainhold.toml noise`` on 2026-12-25:
+
+.. list-table:: noise testbench on the extracted gh_th_diff
+   :header-rows: 1
+   :widths: 14 14 14 14
+
+   * - Corner
+     - noise_uv
+     - ktc_uv
+     - C_outp (pF)
+   * - tt_27
+     - 83.71
+     - 89.83
+     - 1.0271
+   * - tt_cold
+     - 73.35
+     - 79.17
+     - 1.0270
+   * - tt_hot
+     - 91.75
+     - 98.12
+     - 1.0271
+   * - ss_cold
+     - 69.06
+     - 74.45
+     - 1.1613
+   * - ss_hot
+     - 98.04
+     - 104.69
+     - 0.9023
+   * - ff_cold
+     - 68.93
+     - 74.47
+     - 1.1608
+   * - ff_hot
+     - 97.76
+     - 104.72
+     - 0.9018
+   * - sf_cold
+     - 68.84
+     - 74.47
+     - 1.1607
+   * - sf_hot
+     - 97.75
+     - 104.72
+     - 0.9017
+   * - fs_cold
+     - 68.89
+     - 74.45
+     - 1.1614
+   * - fs_hot
+     - 97.90
+     - 104.68
+     - 0.9024
+
+The noise row, at most 120 uV, is met at every corner, at worst 98.04 uV at
+ss_hot; kT/C itself is at most 104.72 uV. The kit's nfet_01v8 reads 6.8 %
+below kT/C at tt_27 in ``.noise``, as design review DR8 found.
+
+8.3 Hand Check
+--------------
+
+spectrum-1.2 compares each node's capacitance with the MiM pair's nominal
+value plus the node's extracted wiring, 1.0247 pF and 1.0249 pF against the
+bench's 1.0271 pF and 1.0273 pF; the devices on the node add the other
+2.4 fF. The test passes within 1 %, and it recomputes ktc_uv from the two
+capacitances. spectrum-1.1 holds noise_uv between 3 % and 12 % below
+ktc_uv at tt_27.

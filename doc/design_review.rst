@@ -127,7 +127,13 @@ equations are those of the sample-and-hold thesis.
      - The first CI run records the wall time of each step in the datasheet.
        A test compares the held samples at the chosen step with the 2 ns
        reference.
-     - Open. The benches and CI runs are later parts of the work.
+     - Closed in changed form. The step is chosen by the figures, as the
+       third review asked, instead of by the held samples: a 5 ns window
+       around the switch's opening with a 100 ns maximum reads HD3 within
+       1 dB of a 2 ns step at tt_27, ss_cold and ff_hot, and spectrum-3.1
+       compares it at tt_27. The measured wall times are in the sampler
+       testbenches document, Section 7, not in a datasheet, which is not
+       written yet.
    * - DR6
      - medium
      - phid swings 1.8 V while the hold nodes float, so any difference in
@@ -178,7 +184,9 @@ equations are those of the sample-and-hold thesis.
        sampling instant. The noise bench prints ktc_uv beside noise_uv.
      - 400 periods of a DC input with trnoise only at ff_hot. The rms of the
        held differential samples must be within 10 % of sqrt(2 kT / C_total).
-     - Open. The noise and fft benches are later parts of the work.
+     - Closed. The fft bench sizes its trnoise sources so, and
+       spectrum-2.1 reads 104.77 uV rms against 104.72 uV at ff_hot; the
+       noise bench prints ktc_uv beside noise_uv (6.8 % apart at tt_27).
    * - DR9
      - low
      - For the differential cell, Eq. 4.37 puts the sampling-time distortion
