@@ -8,14 +8,14 @@ MAGIC      := magic -dnull -noconsole -norcfile
 TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
-PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn
-BLOCKS     := gh_clkdrv gh_th_diff
+PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn gh_swsingle gh_mimsingle
+BLOCKS     := gh_clkdrv gh_th_diff gh_th_se
 GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv crossings mc-full clean
+.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -48,6 +48,7 @@ $(PRIMITIVES:%=build/cells/%.spice): build/cells/%.spice: build/stamp/%
 # A block places the primitives' built layouts; its schematic is cells/NAME.spice.
 build/stamp/gh_clkdrv: build/stamp/gh_pmirror build/stamp/gh_nmirror build/stamp/gh_inv build/stamp/gh_ringn
 build/stamp/gh_th_diff: build/stamp/gh_swpair build/stamp/gh_ringp build/stamp/gh_mimpair build/stamp/gh_clkdrv
+build/stamp/gh_th_se: build/stamp/gh_swsingle build/stamp/gh_ringp build/stamp/gh_mimsingle build/stamp/gh_clkdrv
 
 # Copy the generators' netlists and LEF into the committed views
 update-views: netlists lef
@@ -58,17 +59,24 @@ update-views: netlists lef
 
 # Magic's own messages go to the log; the query's verdict is its last line.
 # Magic exits 0 when a script dies while it is read in, so a check passes only
-# on a passing verdict as well as a zero exit.
+# on a passing verdict as well as a zero exit. Each query judges every block
+# of QUERIED, with a log for each, and fails when any of them fails.
 QUERIES := primitives dummies ring
+QUERIED := gh_th_diff gh_th_se
 PASSING := ^(primitives|dummies): PASS |^guard ring closed$$
 .PHONY: $(QUERIES:%=%-check)
 queries: $(QUERIES:%=%-check)
 
-$(QUERIES:%=%-check): %-check: build/stamp/gh_th_diff
+$(QUERIES:%=%-check): %-check: $(QUERIED:%=build/stamp/%)
 	@mkdir -p build/log
-	@GH_LAYOUT=build/mag/gh_th_diff.mag $(MAGIC) checks/$*.tcl </dev/null >build/log/$*.check 2>&1; \
-	    status=$$?; tail -n 1 build/log/$*.check; \
-	    test $$status -eq 0 && tail -n 1 build/log/$*.check | grep -Eq '$(PASSING)'
+	@status=0; \
+	for cell in $(QUERIED); do \
+	    log=build/log/$*.$$cell.check; \
+	    GH_LAYOUT=build/mag/$$cell.mag $(MAGIC) checks/$*.tcl </dev/null >$$log 2>&1; \
+	    code=$$?; echo "$$cell: `tail -n 1 $$log`"; \
+	    { test $$code -eq 0 && tail -n 1 $$log | grep -Eq '$(PASSING)'; } || status=1; \
+	done; \
+	exit $$status
 
 # ---- coupling check ------------------------------------------------------------
 
@@ -103,6 +111,10 @@ study-sampling:
 study-clkdrv: views
 	$(TCLSH) studies/clkdrv_edge.tcl
 
+# Distortion of gh_th_se against the gate edge at tt_27, into doc/variants.rst
+study-se-edge: views
+	$(TCLSH) studies/se_edge.tcl
+
 # Shortest testbench of each block at the corners crossed with both passive
 # corners, and ff_hot and ss_cold at 1.62 V, run once outside CI
 CORNERS   := tt_27,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot
@@ -110,7 +122,7 @@ CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_hot_
 # Every bench runs even after one misses a row; the target fails at the end.
 crossings: views
 	@status=0; \
-	for bench in settle supply clkdrv droop; do \
+	for bench in settle supply clkdrv droop settle_se; do \
 	    signoff sim studies/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
 	done; \
 	signoff sim studies/crossings.toml pedestal --samples 0 --corner $(CROSSINGS) || status=1; \

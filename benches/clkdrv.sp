@@ -37,6 +37,11 @@ meas tran fall_gate  trig v(gate) val=$&high fall=1 targ v(gate) val=$&low fall=
 meas tran rise_gate  trig v(gate) val=$&low rise=1 targ v(gate) val=$&high rise=1
 meas tran fall_dummy trig v(gate_dummy) val=$&high fall=1 targ v(gate_dummy) val=$&low fall=1
 meas tran rise_dummy trig v(gate_dummy) val=$&low rise=1 targ v(gate_dummy) val=$&high rise=1
+* slope of the gate net over the range where the switch opens for inputs of
+* 0.4 V to 0.8 V, 1.7 V to 1.2 V (from 80 mV below a lower supply), and the
+* full-swing ramp of that slope
+let top = min(1.7, supply - 0.08)
+meas tran open_fall trig v(gate) val=$&top fall=1 targ v(gate) val=1.2 fall=1
 meas tran idd avg i(vdd) from=10u to=20u
 meas tran lift max v(gate) from=26u to=49u
 let fall_gate_ns  = fall_gate / 0.8 * 1e9
@@ -45,7 +50,10 @@ let fall_dummy_ns = fall_dummy / 0.8 * 1e9
 let rise_dummy_ns = rise_dummy / 0.8 * 1e9
 let idd_bias_ua   = -idd * 1e6
 let gate_lift_mv  = lift * 1e3
+let slope_gate_v_per_us = (top - 1.2) / open_fall * 1e-6
+let edge_opening_ns = supply / slope_gate_v_per_us * 1e3
 print fall_gate_ns rise_gate_ns fall_dummy_ns rise_dummy_ns idd_bias_ua gate_lift_mv
+print slope_gate_v_per_us edge_opening_ns
 .endc
 
 .end

@@ -96,9 +96,9 @@ print fft_noise_uv fft_ktc_uv trnoise_na_uv noise_grid_x
 alterparam na = $&na_v
 reset
 * reset drops the options that the control block set, so they are set again.
-* reltol = 1e-4 keeps HD3 within 1 dB of a 2 ns step at tt_27, ss_cold and
-* ff_hot; at the default 1e-3 it read 1.01 dB off at ff_hot (grainhold Sampler
-* Testbenches, Section 7.2).
+* reltol = 1e-4 keeps HD3 within 0.1 dB of a 2 ns step at tt_27, ss_cold and
+* ff_hot; at the default 1e-3 it read 4.5 dB low at tt_27 and 6.6 dB low at
+* ff_hot (grainhold Sampler Testbenches, Section 7.2).
 option gmin=1e-15 reltol=1e-4
 
 * four settling periods and the kept ones; only the two nets read below are saved

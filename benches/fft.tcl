@@ -72,6 +72,10 @@ proc fft::alias {fin_bin order} {
 proc fft::check_bin {fin_bin} {
     variable points
     set last [expr {$points / 2 - 1}]
+    # signoff sim passes a bin given by --at as a number such as 61.0
+    if {[regexp {^([0-9]+)\.0*$} $fin_bin -> whole]} {
+        set fin_bin $whole
+    }
     if {![regexp {^[0-9]+$} $fin_bin] || [scan $fin_bin %d] < 1 || [scan $fin_bin %d] > $last} {
         error "fin_bin '$fin_bin' must be a whole bin from 1 to $last"
     }

@@ -13,15 +13,16 @@ namespace eval ring {
     variable coverage  80
 
     # Rings judged, one instance of each: the tap and its name, the contact
-    # strips by name, a well that must close as well, and the cell whose
-    # gates the ring must hold. The n-well ring is the one of gh_clkdrv.
+    # strips by name, a well that must close as well, and the cells whose
+    # gates the ring must hold, of which a block places one or more. The
+    # n-well ring is the one of gh_clkdrv.
     variable rings {
         gh_ringp {
             tap      {psubdiff psubdiffcont}
             kind     "p+ tap"
             contacts {psc psubdiffcont mcon viali}
             well     {}
-            holds    gh_swpair
+            holds    {gh_swpair gh_swsingle}
         }
         gh_ringn {
             tap      {nsubdiff nsubdiffcont}
@@ -512,18 +513,22 @@ proc ring::closure {name what rects devices} {
 
 # Problems of one ring as {open problems summary}: its tap, and its well if it
 # has one, closed, the gates it holds inside and clear of the tap, and each
-# contact strip along every side of the tap
-proc ring::judge {name tap contacts devices {well {}}} {
+# contact strip along every side of the tap; held names the cells placed
+# inside, by default the first the ring holds
+proc ring::judge {name tap contacts devices {well {}} {held {}}} {
     variable coverage
     variable rings
     set entry [dict get $rings $name]
     set holds [dict get $entry holds]
+    if {![llength $held]} {
+        set held [lindex $holds 0]
+    }
     lassign [dict get $entry well] well_layer well_name
     if {![llength $tap]} {
         fail "the $name instance holds no [dict get $entry kind]"
     }
     if {$holds ne "" && ![llength $devices]} {
-        fail "the $holds instance holds no transistor gate"
+        fail "the [join $held { and }] instance holds no transistor gate"
     }
     if {$well_layer ne "" && ![llength $well]} {
         fail "the $name instance holds no $well_name"
@@ -583,7 +588,7 @@ proc ring::judge {name tap contacts devices {well {}}} {
     }
     set summary [list "$name: tap at [where $outer], [um $width] um wide"]
     if {$holds ne ""} {
-        lappend summary "$name: [llength $devices] gates of $holds"
+        lappend summary "$name: [llength $devices] gates of [join $held {, }]"
     }
     if {$well_layer ne ""} {
         lappend summary "$name: $well_name at [where [layout::bounds $well]]"
@@ -621,16 +626,16 @@ proc ring::magic_box {path} {
     return $box
 }
 
-# Every instance of a cell; none is refused
-proc ring::instances_of {instances cell} {
+# Every instance of any of the cells; none is refused
+proc ring::instances_of {instances cells} {
     set found {}
     foreach instance $instances {
-        if {[dict get $instance cell] eq $cell} {
+        if {[dict get $instance cell] in $cells} {
             lappend found $instance
         }
     }
     if {![llength $found]} {
-        fail "the layout holds no $cell instance"
+        fail "the layout holds no [join $cells { or }] instance"
     }
     return $found
 }
@@ -706,12 +711,14 @@ proc ring::run {layout} {
             set well [instance_geometry $ring [list $well_layer]]
         }
         set gates {}
+        set cells {}
         if {[dict exists $held $name]} {
             foreach instance [dict get $held $name] {
                 lappend gates {*}[instance_geometry $instance $device_layers]
+                lappend cells [dict get $instance cell]
             }
         }
-        lassign [judge $name $tap $contacts [devices $gates] $well] ring_open lines ring_summary
+        lassign [judge $name $tap $contacts [devices $gates] $well [lsort -unique $cells]] ring_open lines ring_summary
         set open [expr {$open || $ring_open}]
         lappend problems {*}$lines
         lappend summary {*}$ring_summary

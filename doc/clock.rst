@@ -168,13 +168,38 @@ The check gave the readings below with ngspice-45.
 gh_clkdrv turns the 1 ns phases of gh_nonoverlap into slow edges on the gate
 nets of the switch pair. Each phase drives one gh_inv stage, a fixed inverter
 followed by a current-starved inverter, so that the stage output follows its
-input. The starving transistors sit next to the rails and share diffusion
-with the switching transistors, which keeps the node between them small and
-avoids a fast charge-sharing step at the start of each edge. A pfet diode in
-gh_pmirror takes the bias current from the ibias pin, and its output feeds
-the nfet diode of gh_nmirror, so the two bias branches carry about 2 x ibias
-from vdd. All devices are drawn with fingers of 0.5 um by 1.0 um, and every
-device of the block sits inside one gh_ringn ring tied to vdd.
+input. In the starved inverter the switching transistors (XPW and XNW) sit at
+the rails and the starving transistors (XPS1 to XPS4 and XNS1 to XNS4) sit
+between them and the output. When an edge starts, the switching transistor
+pulls its tail node (ptail or ntail) to the rail, so the tail draws no
+charge from the output and the output moves with the starving current alone.
+A pfet diode in gh_pmirror takes the bias current from the ibias pin, and its
+output feeds the nfet diode of gh_nmirror, so the two bias branches carry
+about 2 x ibias from vdd. The mirrors and the starving transistors are drawn
+with fingers of 0.5 um by 1.0 um, and every device of the block sits inside
+one gh_ringn ring tied to vdd.
+
+The stage was reordered on 2026-12-25. The third review, TR1, asks that the
+switch gate net fall as a ramp over 1.7 V to 1.2 V, where the switch opens
+for inputs of 0.4 V to 0.8 V. The earlier stage, with the starving
+transistors at the rails, did not. Its ntail sat at 0 V while the output was
+high, so at the start of each fall the output shared 3.1 fC with it in 1.1
+ns, a step from 1.80 V to 1.54 V. The same edge lifted nbias by about 57 mV,
+which raised the starving current 3.7 times for a while. The gate net
+therefore fell 3.5 times faster from 1.7 V to 1.2 V than the full-swing ramp
+of its 90 % to 10 % time at ibias = 100 nA, and 5.1 times faster at 9 nA.
+These figures come from transients of the extracted stage at tt_27 with a
+0.2 ns maximum step, run on 2026-12-25 outside the project's benches. The
+ptail node of the earlier stage sat at vdd while the output was low, so its
+rises began with the same kind of step. With the reordered stage the test
+clkdrv-3.2 reads ratios of 0.88 at 100 nA and 0.89 at 9 nA (Section 2.5).
+
+The reordered layout carries the output on metal 2 across the bias bars,
+which adds 1.27 fF of wiring to each gate net (Section 2.5), so both edges
+are longer than on the earlier stage. In transients of the same study at
+tt_27 with a 2 ns maximum step, the reorder alone, made in the netlist of
+the earlier layout, lengthened the fall from 93 ns to 98 ns and the rise
+from 53 ns to 77 ns, and the new layout brought them to 115 ns and 97 ns.
 
 The finger counts below set the edge currents. The fall of a stage output is
 driven by 4/3 x ibias and its rise by 2 x ibias.
@@ -256,29 +281,54 @@ track phase.
    * - clkdrv_bias
      - idd_bias_ua, bias branches
      - <= 0.3 uA
-     - 0.201 to 0.253 uA (ff_hot)
+     - 0.201 to 0.230 uA (ff_hot)
    * - clkdrv_edge
      - fall_gate_ns, switch gate net
      - 70 to 130 ns
-     - 89.1 to 99.9 ns
+     - 111.8 to 117.7 ns
    * - clkdrv_edge_dummy
      - fall_dummy_ns, dummy gate net
      - 70 to 130 ns
-     - 82.2 to 91.6 ns
+     - 107.9 to 114.0 ns
 
-The measured range comes from `signoff sim signoff/grainhold.toml clkdrv`,
-run on the committed design. At tt_27 the switch gate falls in 91.8 ns and
-the dummy gate in 83.9 ns. The rises are faster, 48 ns to 57 ns, because the
-pfet starving transistors mirror a diode of two fingers.
+The measured range comes from the whole `signoff run
+signoff/grainhold.toml` of 2026-12-25, with the reordered stage. At tt_27 the
+switch gate falls in 114.5 ns and the dummy gate in 110.6 ns. The rises take
+91.5 ns to 97.7 ns over the corners, and 96.7 ns and 93.4 ns at tt_27. They
+are shorter than the falls because the pfet starving transistors mirror a
+diode of two fingers, but by less than the ratio of the two currents.
+
+The bench also prints slope_gate_v_per_us, the mean slope of the switch gate
+net over the range where the switch opens, and edge_opening_ns, the supply
+divided by that slope. A gate net that falls as a ramp reads the same
+edge_opening_ns as fall_gate_ns. The range runs from 1.7 V to 1.2 V, or
+from 80 mV below a supply lower than 1.78 V. In
+`signoff sim signoff/grainhold.toml clkdrv` of 2026-12-25 the slope at
+tt_27 is 13.77 V/us, so edge_opening_ns is 130.7 ns, and over the eleven
+corners edge_opening_ns lies between 121.4 ns and 137.7 ns, where
+fall_gate_ns is 0.84 to 0.94 times edge_opening_ns. The gate now falls a
+little more slowly over the opening range than over its whole swing.
 
 2.4 Edge Time against ibias
 ---------------------------
 
-The fall time is inversely proportional to ibias over the range below, as
-the table shows. It was made by `make study-clkdrv`, which runs the clkdrv
-bench on the extracted netlists at three corners and six bias currents. At
-20 nA and ff_hot the fall slows to 885 ns, because the leakage of the hot,
-fast devices takes a large share of a starving current of 27 nA.
+The fall time is inversely proportional to ibias from 20 nA to 200 nA
+within 5 %, as the table shows, and the three corners agree within 1.2 %
+there. At 500 nA and 1 uA the falls are up to 12 % and 25 % longer than
+the 100 nA figure scaled by the current. The table was made by
+`make study-clkdrv` on 2026-12-25 with the reordered stage, which runs the
+clkdrv bench on the extracted netlists at three corners and six bias
+currents.
+
+At 20 nA and ff_hot the fall takes 598 ns, 1 % longer than at tt_27. The
+earlier stage took 885 ns there, because the leakage of the hot, fast
+devices took a large share of a starving current of 27 nA. In the reordered
+stage the off switching transistor is in series with the starving
+transistors. In the ff_hot operating point of the clkdrv bench the tail
+node between them settles 0.25 V below vdd on the pfet side of the dummy
+stage and 0.38 V above vss on the nfet side of the switch stage, so the off
+switching transistor has only that much across it. The bias current at
+ff_hot, which includes that leakage, fell from 0.253 uA to 0.230 uA.
 
 .. list-table:: Fall time of the gate nets, 90 % to 10 % scaled to full swing, in ns
    :header-rows: 1
@@ -291,47 +341,47 @@ fast devices takes a large share of a starving current of 27 nA.
      - ff_hot gate
      - ff_hot dummy
    * - 20 nA
-     - 461.6
-     - 425.2
-     - 461.9
-     - 435.6
-     - 884.6
-     - 624.4
+     - 591.8
+     - 573.1
+     - 594.8
+     - 576.5
+     - 598.1
+     - 576.8
    * - 50 nA
-     - 184.1
-     - 170.5
-     - 184.3
-     - 173.6
-     - 214.3
-     - 198.4
+     - 227.0
+     - 218.9
+     - 227.0
+     - 220.7
+     - 228.7
+     - 220.1
    * - 100 nA
-     - 91.8
-     - 83.9
-     - 91.4
-     - 86.1
-     - 99.9
-     - 90.1
+     - 114.5
+     - 110.6
+     - 114.5
+     - 110.6
+     - 114.9
+     - 110.1
    * - 200 nA
-     - 45.6
-     - 41.6
-     - 45.6
-     - 42.8
-     - 48.0
-     - 43.2
+     - 58.3
+     - 56.3
+     - 58.3
+     - 56.5
+     - 58.5
+     - 56.3
    * - 500 nA
-     - 18.3
-     - 16.7
-     - 17.9
-     - 17.0
-     - 18.0
-     - 17.3
+     - 24.5
+     - 24.6
+     - 24.8
+     - 23.8
+     - 25.6
+     - 23.9
    * - 1 uA
-     - 8.9
-     - 8.2
-     - 8.7
-     - 8.0
-     - 9.2
-     - 8.8
+     - 14.3
+     - 13.6
+     - 12.8
+     - 12.8
+     - 13.1
+     - 13.4
 
 2.5 Hand Check
 --------------
@@ -342,7 +392,10 @@ switch pair over the full swing, divided by 1.8 V (benches/gateload.sp, a
 second run), plus the capacitance of the net in the extracted gh_clkdrv. The
 current I is ibias times the starve fingers over the nmirror diode fingers.
 The drain junctions of the driver are left out of C, so the hand value is
-expected to be low.
+expected to be low. The table gives the figures that clkdrv-3.1 printed on
+2026-12-25 with the reordered stage. Each load is 1.27 fF above that of the
+earlier stage, 5.68 fF and 5.29 fF, with the new output wiring across the
+bias bars.
 
 .. list-table:: Hand check at tt_27 and 100 nA
    :header-rows: 1
@@ -354,26 +407,55 @@ expected to be low.
      - Measured
      - Ratio
    * - gate
-     - 5.68 fF
-     - 76.7 ns
-     - 91.8 ns
-     - 1.20
+     - 6.95 fF
+     - 93.9 ns
+     - 114.5 ns
+     - 1.22
    * - gate_dummy
-     - 5.29 fF
-     - 71.4 ns
-     - 83.9 ns
-     - 1.18
+     - 6.56 fF
+     - 88.6 ns
+     - 110.6 ns
+     - 1.25
 
 The test passes while the two agree within a factor of 1.5 in either
 direction, which catches a factor of 2 in the measurement or a swapped edge.
 
-2.6 Switch Gate during the Hold
-------------------------------
+The test clkdrv-3.2 holds the switch gate net to a ramp where the switch
+opens, as the third review, TR1, asks. It runs `signoff sim
+signoff/grainhold.toml clkdrv --corner tt_27 --at ibias=100n,9n` and passes
+while fall_gate_ns over edge_opening_ns (Section 2.3) lies between 1 / 1.5
+and 1.5 at both currents. On 2026-12-25 it printed the figures below.
 
-The two gate nets are coupled by about 1.3 fF, and during the hold the
-switch gate net is held low only through its starving transistor. The bench
+.. list-table:: Gate fall against the opening-range slope at tt_27 (clkdrv-3.2)
+   :header-rows: 1
+   :widths: 14 18 18 12
+
+   * - ibias
+     - fall_gate_ns
+     - edge_opening_ns
+     - Ratio
+   * - 100 nA
+     - 114.5
+     - 130.7
+     - 0.88
+   * - 9 nA
+     - 1313.5
+     - 1469.0
+     - 0.89
+
+The earlier stage read 3.5 at 100 nA and 5.1 at 9 nA in the transients of
+Section 2.1, which take the slope from 1.7 V, and would fail the test.
+
+2.6 Switch Gate during the Hold
+-------------------------------
+
+The two gate nets are coupled by about 1.2 fF of extracted wiring, 1.15 fF
+in gh_swpair and 0.05 fF in gh_clkdrv. During the hold the switch gate net
+is held low only through its nfet starving transistors and XNW. The bench
 prints gate_lift_mv, the highest level of the switch gate net from 26 us to
-49 us, which includes the rise of phid. It reads 0.17 mV at tt_27 and 7.2 mV
-at ff_hot with 100 nA, and 41 mV at ff_hot with 20 nA (`signoff sim
-signoff/grainhold.toml clkdrv --corner tt_27,ff_hot,ss_cold --at
-ibias=20n,100n`). These levels are far below the threshold of the switch.
+49 us, which includes the rise of phid. It reads 0.04 mV at tt_27 and
+0.35 mV at ff_hot with 100 nA, and 1.41 mV at ff_hot with 20 nA (`signoff
+sim signoff/grainhold.toml clkdrv --corner tt_27,ff_hot,ss_cold --at
+ibias=20n,100n`, run on 2026-12-25 with the reordered stage). The earlier
+stage read 0.17 mV, 7.2 mV and 41 mV in the same command. These levels are
+far below the threshold of the switch.

@@ -10,19 +10,21 @@ section of the datasheet holds every finding raised against the plan, the fix
 the plan takes, and the test or run that covers it. A finding is closed only
 when its test exists and passes.
 
-At this stage the library core, the primitives (gh_swpair, gh_mimpair,
-gh_ringp, gh_pmirror, gh_nmirror, gh_inv, gh_tgate and gh_ringn), the gate
-drivers gh_clkdrv, the product block gh_th_diff, the XSPICE non-overlap clock
-and the sign-off configuration are built. The settle, supply, pedestal and
-droop testbenches hold gh_th_diff to their rows, the layout queries of the
-guard ring, the primitives and the dummies and the coupling check run in make
-test, and the sampling-instant study of Section 3 exists. In the signoff run
-of make test every built cell passes drc, pex and lef, and every cell with
-devices passes lvs. signoff's lvs refuses the two guard rings, whose
-schematics hold no device, so their rows stay open as tool items and a Magic
-extraction in each ring's tests stands in. The model, the fft and noise
-testbenches and the studies are later parts of the work, so every finding
-whose test belongs to one of them stays open until that test exists.
+At this stage the library core, the primitives (gh_swpair and its one-sided
+form gh_swsingle, gh_mimpair and gh_mimsingle, gh_ringp, gh_pmirror,
+gh_nmirror, gh_inv, gh_tgate and gh_ringn), the gate drivers gh_clkdrv, the
+product block gh_th_diff, the single-ended block gh_th_se, the XSPICE
+non-overlap clock and the sign-off configuration are built. The settle,
+supply, pedestal, droop, fft and noise testbenches hold gh_th_diff to its
+rows, the distortion model of model/ exists with its tests, the layout
+queries and the coupling check run in make test, and the sampling-instant
+study of Section 3 exists. In the signoff run of make test every built cell
+passes drc, pex and lef, and every cell with devices passes lvs. signoff's
+lvs refuses the two guard rings, whose schematics hold no device, so their
+rows stay open as tool items and a Magic extraction in each ring's tests
+stands in. The model's comparison with ngspice and the studies are later
+parts of the work, so every finding whose test belongs to one of them stays
+open until that test exists.
 
 1. Findings of the Design Review
 ================================
@@ -60,8 +62,9 @@ equations are those of the sample-and-hold thesis.
        the ratio form.
      - Open. The model's pedestal term is built and tested against hand
        values (terms-2.1 to 2.5, terms-1.2 for the ratio form). At tt_27 it
-       gives +0.20 mV where the pedestal bench reads -0.07 mV on the extracted
-       cell, and benches-6.4 fails on the sign; it stays a listed miss.
+       gives +0.20 mV where the pedestal bench reads +0.079 mV on side p of
+       the extracted cell; benches-6.4, with the extracted overlaps, agrees
+       within 2 and in sign since the driver stage was reordered.
        study-pedestal is a later part of the work.
    * - DR2
      - high
@@ -155,8 +158,8 @@ equations are those of the sample-and-hold thesis.
        -0.077 fF from gate_dummy (sampler document, Section 3), and
        coupling-9.1 finds the pedestal at 0 V and tt_27 within 3 % of
        those differences times 1.8 V over the hold node. The pedestal rows
-       are met at every corner, at worst -1.074 mV for pedestal_pos at
-       sf_hot. No vss shield is drawn, because outside the switch row no
+       are met at every corner, at worst -0.922 mV for pedestal_pos at
+       sf_hot (signoff run of 2026-12-25, reordered driver stage). No vss shield is drawn, because outside the switch row no
        gate net runs beside a hold-node route.
    * - DR7
      - low
@@ -168,10 +171,11 @@ equations are those of the sample-and-hold thesis.
      - The whole signoff run in CI (440 mismatch runs), and make mc-full with
        500 samples outside CI.
 
-       In the signoff run of make test the three rows are met at all eleven
-       corners, at worst -1.074 mV for pedestal_pos at sf_hot. make mc-full
-       ran once outside CI and met every row, at worst -1.070 mV (benches
-       document, Section 3.4). The wide_switch fault is caught by
+       In the signoff run of 2026-12-25 the three rows are met at all eleven
+       corners, at worst -0.922 mV for pedestal_pos at sf_hot. make mc-full
+       ran once outside CI, with the earlier driver stage, and met every row,
+       at worst -1.070 mV (sampler testbenches document, Section 3.4); it has
+       not been rerun since the stage was reordered. The wide_switch fault is caught by
        pedestal_corners at every corner.
      - Closed.
    * - DR8
@@ -369,3 +373,45 @@ a synthetic sequence with known spurs for the DFT, the factor of 3 between the
 implicit and explicit forms, the ngspice sampler against the Tcl solution, and
 missing or garbled inputs, each of which must fail. The last command of
 Section 3.2 ran them with 14 passed and 0 failed.
+
+
+4. Third Review
+===============
+
+The third review of the plan raised TR1 to TR3. Their states are below.
+
+.. list-table:: Third review
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - ID
+     - Finding
+     - Fix and the test that covers it
+     - State
+   * - TR1
+     - The gate net fell 3.5 times faster from 1.7 V to 1.2 V, where the
+       switch opens, than VDD over its 90 % to 10 % time at 100 nA (tt_27,
+       extracted), so an edge named by its fall overstated the sampling-time
+       error.
+     - The starved stage of gh_inv had its starving transistors at the rails;
+       their shared node sat at 0 V while the output was high, took 3.1 fC
+       from the output in the first nanosecond of a fall and kicked the bias
+       node. The stage now has its switching transistors at the rails and
+       its starving transistors at the output (grainhold Clock, Section
+       2.1). clkdrv-3.2 reads the ratio 0.88 at 100 nA and 0.89 at 9 nA,
+       within 1.5; the clkdrv bench and the fft_se bench print both edges.
+     - Closed.
+   * - TR2
+     - No affordable maximum step kept the held samples within 10 uV of a
+       2 ns step.
+     - The step is chosen by the figures: 5 ns steps around the switch's
+       opening, a 100 ns maximum and reltol = 1e-4 read HD3 within 0.06 dB
+       of a 2 ns step at tt_27, ss_cold and ff_hot (grainhold Sampler
+       Testbenches, Section 7.2); spectrum-3.1 compares it at tt_27.
+     - Closed.
+   * - TR3
+     - The installed openvaf and ngspice do not hold a sampled value in
+       Verilog-A and give white_noise no transient noise.
+     - The behavioural model is a later part of the work.
+     - Open.
+

@@ -398,10 +398,14 @@ circuit-as-drawn term in HD2 by 4.8 dB below it at tt_27, 22.3 dB below at
 ss_cold and 4.6 dB above at ff_hot, because the slow-edge share and the dummy
 change the pedestal's slope against input, which Eq. 4.8 does not describe.
 
-The pedestal the model predicts at tt_27 (+0.20 mV) does not agree with the
-pedestal bench on the extracted gh_th_diff (-0.07 mV, doc/benches.rst): the
-test that compares the net pedestal with the hand shares, benches-6.4, fails
-and stays listed in signoff/pending.
+The pedestal the model predicts at tt_27 (+0.20 mV) has the sign of the
+pedestal bench's side p on the extracted gh_th_diff (+0.079 mV, 2026-12-25,
+grainhold Sampler Testbenches, Section 3.3) but is 2.6 times larger. The test
+benches-6.4, which adds the model's slow-edge channel share to hand shares
+built from the extracted overlaps, agrees with the bench within a factor of
+2 and in sign; with the earlier driver stage, whose fall began with a fast
+step, the bench read -0.070 mV and the test failed. The model's own pedestal
+is compared with ngspice by study-pedestal, a later part of the work.
 
 
 6. Tests

@@ -48,8 +48,9 @@ proc gh::inv::ports {parameters} {
 #   region {left right pnet nnet contacted}
 #   gate   {left length kind pwidth nwidth}
 # The fixed inverter is one island; the starved inverter is a second island in
-# which the starve fingers alternate rail and tail regions, ending in the tail
-# region that the switch shares.
+# which the starve fingers alternate tail and out regions, ending in the tail
+# region that the switch shares. The switch sits at the rail, so the tail is
+# pulled to the rail when an edge starts and draws no charge from out.
 proc gh::inv::plan {parameters} {
     variable end_region
     variable shared_region
@@ -68,8 +69,8 @@ proc gh::inv::plan {parameters} {
 
     for {set index 0} {$index < $bias_fingers} {incr index} {
         set tail [expr {($bias_fingers - $index) % 2 == 0}]
-        set pnet [expr {$tail ? "ptail" : "vdd"}]
-        set nnet [expr {$tail ? "ntail" : "vss"}]
+        set pnet [expr {$tail ? "ptail" : "out"}]
+        set nnet [expr {$tail ? "ntail" : "out"}]
         set width [expr {$index == 0 ? $end_region : $shared_region}]
         lappend items [list region $x [set x [expr {$x + $width}]] $pnet $nnet 1]
         lappend items [list gate $x $bias_l starve $bias_w $bias_w]
@@ -83,7 +84,7 @@ proc gh::inv::plan {parameters} {
     lappend items [list region $x [set x [expr {$x + $width}]] ptail ntail $contacted]
     lappend items [list gate $x $l switch $wp $wn]
     set x [expr {$x + $l}]
-    lappend items [list region $x [expr {$x + $end_region}] out out 1]
+    lappend items [list region $x [expr {$x + $end_region}] vdd vss 1]
     return $items
 }
 
@@ -142,15 +143,32 @@ proc gh::inv::draw {parameters} {
     }
     gates $parameters $items
 
-    # vertical metal-1 straps of mid and out, joining the two rows
-    foreach net {mid out} {
-        set x [dict get $straps p $net x]
-        set low [expr {-[dict get $straps n $net height]}]
-        set high [expr {$band + [dict get $straps p $net height]}]
-        gh::rect metal1 [expr {$x - $half_strap}] $low [expr {$x + $half_strap}] $high
+    # vertical metal-1 strap of mid, joining the two rows
+    set mid [lindex [dict get $straps p mid] 0]
+    set mid_x [dict get $mid x]
+    set low [expr {-[dict get [lindex [dict get $straps n mid] 0] height]}]
+    set high [expr {$band + [dict get $mid height]}]
+    gh::rect metal1 [expr {$mid_x - $half_strap}] $low [expr {$mid_x + $half_strap}] $high
+
+    # out on metal 2, over the bias bars: a column on each pair of out
+    # contacts and a bar across the band joining the columns
+    set columns {}
+    foreach p_contact [dict get $straps p out] n_contact [dict get $straps n out] {
+        set x [dict get $p_contact x]
+        set n_height [dict get $n_contact height]
+        set p_height [dict get $p_contact height]
+        foreach y [list [expr {-$n_height / 2.0}] [expr {$band + $p_height / 2.0}]] height [list $n_height $p_height] {
+            gh::rect metal1 [expr {$x - $half_strap}] [expr {$y - $height / 2.0}] [expr {$x + $half_strap}] [expr {$y + $height / 2.0}]
+            gh::via1 $x $y
+        }
+        set out_low [expr {-$n_height / 2.0 - $gh::pad / 2.0}]
+        set out_high [expr {$band + $p_height / 2.0 + $gh::pad / 2.0}]
+        gh::vertical metal2 $x $out_low $out_high
+        lappend columns $x
     }
-    set mid_x [dict get $straps p mid x]
-    set out_x [dict get $straps p out x]
+    gh::horizontal metal2 [expr {$band / 2.0}] [tcl::mathfunc::min {*}$columns] [tcl::mathfunc::max {*}$columns]
+    set out_x [lindex $columns end]
+    set out_height [dict get [lindex [dict get $straps p out] end] height]
 
     # starve gates joined by a poly bar under each row's fingers
     set starves [lsearch -all -inline -index 3 $items starve]
@@ -201,16 +219,23 @@ proc gh::inv::draw {parameters} {
 
     # ports in the order of the subcircuit
     gh::pin in metal1 {*}[dict get $pins in]
-    gh::pin out metal1 [expr {$out_x - $half_strap}] [expr {-[dict get $straps n out height]}] \
-        [expr {$out_x + $half_strap}] [expr {$band + [dict get $straps p out height]}]
+    # The pin is a stub of pad width above the last column's via, on metal 1
+    # and metal 2, so that its label lies on plain metal 1 and a block's via
+    # on it stays clear of the bias bars and leaves no notch.
+    set via_y [expr {$band + $out_height / 2.0}]
+    set stub [expr {$via_y + $gh::pad / 2.0}]
+    set half_pad [expr {$gh::pad / 2.0}]
+    gh::rect metal1 [expr {$out_x - $half_pad}] $via_y [expr {$out_x + $half_pad}] $stub
+    gh::rect metal2 [expr {$out_x - $half_pad}] $via_y [expr {$out_x + $half_pad}] [expr {$stub + 0.5}]
+    gh::pin out metal1 [expr {$out_x - $half_pad}] $stub [expr {$out_x + $half_pad}] [expr {$stub + 0.5}]
     gh::pin pbias metal1 {*}[dict get $pins pbias]
     gh::pin nbias metal1 {*}[dict get $pins nbias]
     gh::pin vdd metal1 $left $tap_low $right $top power
     gh::pin vss metal1 $left $bottom $right $tap_high ground
 }
 
-# Diffusion, contacts and rail straps of one row; returns {net {x height}} of
-# the contacts that the mid and out straps join
+# Diffusion, contacts and rail straps of one row; returns {net {{x height} ...}}
+# of the contacts that the mid and out straps join
 proc gh::inv::diffusion {parameters items side levels} {
     variable step_overhang
     variable contact_inset
@@ -287,7 +312,7 @@ proc gh::inv::diffusion {parameters items side levels} {
         if {$net in {vdd vss}} {
             gh::rect metal1 [expr {$x - $half_strap}] $base [expr {$x + $half_strap}] $rail_edge
         } else {
-            dict set found $net [dict create x $x height $height]
+            dict lappend found $net [dict create x $x height $height]
         }
     }
 

@@ -20,8 +20,21 @@ namespace eval gh::mimpair {
     }
 }
 
+# The one-sided form gh_mimsingle is registered with sides 1. gh_mimpair
+# leaves the key out, so that its netlist header stays as it was.
 proc gh::mimpair::defaults {} {
     return {unit_size 11.03 units_per_side 4}
+}
+
+proc gh::mimpair::sides {parameters} {
+    if {[dict exists $parameters sides]} {
+        return [dict get $parameters sides]
+    }
+    return 2
+}
+
+proc gh::mimpair::cell_name {parameters} {
+    return [expr {[sides $parameters] == 1 ? "gh_mimsingle" : "gh_mimpair"}]
 }
 
 # ---- parameters ----------------------------------------------------------------
@@ -38,13 +51,23 @@ proc gh::mimpair::kit_limits {} {
 }
 
 proc gh::mimpair::check {parameters} {
+    set sides [sides $parameters]
+    if {![string is integer -strict $sides] || $sides ni {1 2}} {
+        gh::fail "gh_mimpair: parameter 'sides' = '$sides' must be 1 (gh_mimsingle) or 2 (gh_mimpair)"
+    }
+    set cell [cell_name $parameters]
     lassign [kit_limits] minimum maximum
-    set size [gh::number gh_mimpair $parameters unit_size $minimum]
+    set size [gh::number $cell $parameters unit_size $minimum]
     if {$size > $maximum} {
-        gh::fail "gh_mimpair: parameter 'unit_size' = $size is above the kit maximum of $maximum"
+        gh::fail "$cell: parameter 'unit_size' = $size is above the kit maximum of $maximum"
     }
 
-    # Each side needs whole blocks of A B B A over B A A B
+    # One side lies in a single row; a pair needs whole blocks of A B B A
+    # over B A A B
+    if {$sides == 1} {
+        gh::number $cell $parameters units_per_side 1 1
+        return
+    }
     set units [dict get $parameters units_per_side]
     if {[string is integer -strict $units] && ($units <= 0 || $units % 4 != 0)} {
         gh::fail "gh_mimpair: parameter 'units_per_side' = $units must be a positive multiple of 4"
@@ -53,6 +76,9 @@ proc gh::mimpair::check {parameters} {
 }
 
 proc gh::mimpair::ports {parameters} {
+    if {[sides $parameters] == 1} {
+        return {out vss}
+    }
     return {outp outn vss}
 }
 
@@ -73,6 +99,9 @@ proc gh::mimpair::strip_side {row index} {
 # two nets to cross.
 proc gh::mimpair::draw {parameters} {
     variable rules
+    if {[sides $parameters] == 1} {
+        return [draw_single $parameters]
+    }
     dict with parameters {}
     dict with rules {}
     set unit $unit_size
@@ -165,6 +194,63 @@ proc gh::mimpair::draw {parameters} {
     gh::pin vss metal3 0 $sheet_low $width $sheet_high ground
 }
 
+# One row of dummy, units_per_side units and dummy on a metal3 sheet whose
+# lower edge is the origin. Each unit is contacted along its top side, and
+# its metal 4 runs up to the out rail above the row, as the outer columns of
+# the pair reach theirs.
+proc gh::mimpair::draw_single {parameters} {
+    variable rules
+    dict with parameters {}
+    dict with rules {}
+    set unit $unit_size
+    set columns [expr {$units_per_side + 2}]
+    set inset [expr {$contact_inset - $plate_grow}]
+    set pitch [expr {$unit + $column_gap}]
+
+    # Outline
+    set outer [expr {$via_margin + $via_width + $via_gap}]
+    set width [expr {2 * $outer + $columns * $unit + ($columns - 1) * $column_gap}]
+    set row $sheet_margin
+    set low [expr {$row + $inset}]
+    set high [expr {$row + $unit - $inset}]
+    set rail [expr {$high + $space}]
+    set sheet_high [expr {$row + $unit + $sheet_margin}]
+
+    # Bottom plate sheet
+    gh::rect metal3 0 0 $width $sheet_high
+
+    # Units, the active ones joined to the rail
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$outer + $column * $pitch}]
+        if {$column == 0} {
+            set side left
+        } elseif {$column == $columns - 1} {
+            set side right
+        } else {
+            set side top
+        }
+        gh::mimpair::unit $x $row $unit $contact_inset $plate_grow $side $wire
+        if {$side eq "top"} {
+            gh::rect metal4 [expr {$x + $inset}] $high [expr {$x + $unit - $inset}] $rail
+        }
+    }
+
+    # Dummy top plates to the sheet
+    set far_right [expr {$width - $via_margin}]
+    gh::rect metal4 [expr {$via_margin - $via_enclosure}] $low [expr {$outer + $inset}] $high
+    gh::rect metal4 [expr {$width - $outer - $inset}] $low [expr {$far_right + $via_enclosure}] $high
+    set via_low [expr {$low + $via_enclosure}]
+    set via_high [expr {$high - $via_enclosure}]
+    gh::rect via3 $via_margin $via_low [expr {$via_margin + $via_width}] $via_high
+    gh::rect via3 [expr {$far_right - $via_width}] $via_low $far_right $via_high
+
+    # Pins
+    set first [expr {$outer + $pitch + $inset}]
+    set last [expr {$outer + $units_per_side * $pitch + $unit - $inset}]
+    gh::pin out metal4 $first $rail $last [expr {$rail + $wire}]
+    gh::pin vss metal3 0 0 $width $sheet_high ground
+}
+
 # x span of a vertical strip, or of the whole plate for a horizontal one
 proc gh::mimpair::strip_span {left right side wire} {
     switch -- $side {
@@ -207,17 +293,26 @@ proc gh::mimpair::link {top_right bottom_left bottom_edge top_edge middle wire} 
 
 # ---- netlist -------------------------------------------------------------------
 
-# One line a unit: outp units, then outn units, then the dummies on vss
+# One line a unit: outp units, then outn units, then the dummies on vss; the
+# one-sided form has out units and two dummies
 proc gh::mimpair::netlist {parameters} {
     variable model
     dict with parameters {}
     set lines {}
     set count 0
-    foreach net {outp outn vss} {
-        set units [expr {$net eq "vss" ? 4 : $units_per_side}]
+    set nets {outp outn vss}
+    set dummies 4
+    if {[sides $parameters] == 1} {
+        set nets {out vss}
+        set dummies 2
+    }
+    foreach net $nets {
+        set units [expr {$net eq "vss" ? $dummies : $units_per_side}]
         for {set index 0} {$index < $units} {incr index} {
             lappend lines "XC[incr count] $net vss $model W=$unit_size L=$unit_size"
         }
     }
     return $lines
 }
+
+gh::register gh_mimsingle mimpair {sides 1}

@@ -26,21 +26,48 @@ namespace eval gh::swpair {
     variable rail_width     0.30
 }
 
+# The one-sided form gh_swsingle is registered with sides 1. gh_swpair leaves
+# the key out, so that its netlist header stays as it was.
 proc gh::swpair::defaults {} {
     return {finger_w 0.5 finger_l 0.15 fingers 2}
 }
 
+proc gh::swpair::sides {parameters} {
+    if {[dict exists $parameters sides]} {
+        return [dict get $parameters sides]
+    }
+    return 2
+}
+
+proc gh::swpair::cell_name {parameters} {
+    return [expr {[sides $parameters] == 1 ? "gh_swsingle" : "gh_swpair"}]
+}
+
 proc gh::swpair::check {parameters} {
-    gh::number gh_swpair $parameters finger_w 0.42
-    gh::number gh_swpair $parameters finger_l 0.15
-    set fingers [gh::number gh_swpair $parameters fingers 2 1]
+    set sides [sides $parameters]
+    if {![string is integer -strict $sides] || $sides ni {1 2}} {
+        gh::fail "gh_swpair: parameter 'sides' = '$sides' must be 1 (gh_swsingle) or 2 (gh_swpair)"
+    }
+    set cell [cell_name $parameters]
+    gh::number $cell $parameters finger_w 0.42
+    gh::number $cell $parameters finger_l 0.15
+    set fingers [gh::number $cell $parameters fingers 2 1]
     if {$fingers % 2} {
-        gh::fail "gh_swpair: fingers = $fingers per side must be even, so that the half-size dummy has whole fingers"
+        gh::fail "$cell: fingers = $fingers per side must be even, so that the half-size dummy has whole fingers"
     }
 }
 
 proc gh::swpair::ports {parameters} {
+    if {[sides $parameters] == 1} {
+        return {in out gate gate_dummy vss}
+    }
     return {inp inn outp outn gate gate_dummy vss}
+}
+
+# Side of a net: side n is drawn below the row axis, and a one-sided row takes
+# the levels of side p
+proc gh::swpair::side {net} {
+    return [expr {$net in {outn inn} ? -1 : 1}]
 }
 
 # ---- placement -----------------------------------------------------------------
@@ -57,18 +84,26 @@ proc gh::swpair::pitch {parameters} {
     return [expr {[dict get $parameters finger_l] + 2 * $diff_extension + $diff_space}]
 }
 
-# Fingers from left to right as {name kind x left-net right-net gate-net}.
-# The left half reads A B B A ... from the outside in, the right half is its
-# mirror, so both switches share one centroid on the symmetry axis (x = 0).
-proc gh::swpair::fingers {parameters} {
+# Distance from the row axis to the centre of the nearest finger on either side
+proc gh::swpair::inner {parameters} {
     variable line_offset
     variable line_width
     variable line_margin
     variable strap_width
+    return [expr {$line_offset + $line_width / 2.0 + $line_margin + [strap_offset $parameters] + $strap_width / 2.0}]
+}
+
+# Fingers from left to right as {name kind x left-net right-net gate-net}.
+# The left half reads A B B A ... from the outside in, the right half is its
+# mirror, so both switches share one centroid on the symmetry axis (x = 0).
+# The gate lines stand on that axis in the one-sided row as well.
+proc gh::swpair::fingers {parameters} {
+    if {[sides $parameters] == 1} {
+        return [single $parameters]
+    }
     set pitch [pitch $parameters]
-    set strap_offset [strap_offset $parameters]
     set count [dict get $parameters fingers]
-    set inner [expr {$line_offset + $line_width / 2.0 + $line_margin + $strap_offset + $strap_width / 2.0}]
+    set inner [inner $parameters]
 
     set half {}
     for {set index 0} {$index < $count} {incr index} {
@@ -119,6 +154,30 @@ proc gh::swpair::fingers {parameters} {
     return [spread $placed]
 }
 
+# One-sided row: the switch fingers left of the gate lines and the dummy right
+# of them, with an end dummy at each end. Each switch finger has its input
+# contact on its right, so the strap beside the gate line is an input and no
+# hold-node strap runs beside it.
+proc gh::swpair::single {parameters} {
+    set pitch [pitch $parameters]
+    set inner [inner $parameters]
+    set count [dict get $parameters fingers]
+
+    set position [expr {-$inner - $count * $pitch}]
+    set placed [list [list XE1 end $position vss vss vss]]
+    for {set index 1} {$index <= $count} {incr index} {
+        set position [expr {$position + $pitch}]
+        lappend placed [list XS$index switch $position out in gate]
+    }
+    set position $inner
+    for {set index 1} {$index <= $count / 2} {incr index} {
+        lappend placed [list XD$index dummy $position out out gate_dummy]
+        set position [expr {$position + $pitch}]
+    }
+    lappend placed [list XE2 end $position vss vss vss]
+    return $placed
+}
+
 # Open the gap between neighbouring switch fingers of the two sides by
 # side_space, working out from the symmetry axis so that the row stays its
 # own mirror image
@@ -160,7 +219,6 @@ proc gh::swpair::draw {parameters} {
     variable dummy_contact
     variable hold_bus
     variable input_bus
-    variable bus_width
     variable rail
     variable rail_width
     set width  [dict get $parameters finger_w]
@@ -223,22 +281,26 @@ proc gh::swpair::draw {parameters} {
 
     # gate straps on local interconnect, joined by the poly of every finger;
     # each strap runs past the outer straps of its group, so that every hold-node
-    # strap of side p crosses the upper one exactly as side n crosses the lower
+    # strap of side p crosses the upper one exactly as side n crosses the lower.
+    # In the one-sided row a group stands on one side of the axis, and its
+    # strap runs on to its gate line.
     set switches [lsearch -all -inline -index 1 $placed switch]
     set dummies  [lsearch -all -inline -index 1 $placed dummy]
     set overhang [expr {$strap_offset + $strap_width / 2.0 + 0.05}]
+    set gate_x  [expr {-$line_offset}]
+    set dummy_x $line_offset
+    set half_line [expr {$line_width / 2.0}]
     foreach sign {1 -1} {
-        foreach {group level} [list $switches $gate_y $dummies $dummy_y] {
+        foreach {group level line} [list $switches $gate_y $gate_x $dummies $dummy_y $dummy_x] {
             set low [expr {$sign * $level}]
             set high [expr {$sign * ($level + 0.17)}]
-            gh::rect li [expr {[lindex $group 0 2] - $overhang}] $low [expr {[lindex $group end 2] + $overhang}] $high
+            set left  [expr {min([lindex $group 0 2] - $overhang, $line - $half_line)}]
+            set right [expr {max([lindex $group end 2] + $overhang, $line + $half_line)}]
+            gh::rect li $left $low $right $high
         }
     }
 
     # gate lines on the symmetry axis, metal 1
-    set gate_x  [expr {-$line_offset}]
-    set dummy_x $line_offset
-    set half_line [expr {$line_width / 2.0}]
     foreach {x level} [list $gate_x $gate_y $dummy_x $dummy_y] {
         set reach [expr {$level + 0.17 + 0.06}]
         gh::rect metal1 [expr {$x - $half_line}] -$reach [expr {$x + $half_line}] $reach
@@ -247,30 +309,11 @@ proc gh::swpair::draw {parameters} {
         }
     }
 
-    # hold and input buses, metal 2: outp and inn above, outn and inp below.
-    # Each input leaves the row on the far side from its own hold bus, so the
-    # open switch couples it more into the other hold node than into its own,
-    # and the input bus stands 1.5 um off the hold bus beside it to keep that
-    # cross coupling near the direct one. Each bus spans the straps of both
-    # sides, so the upper and lower pairs are mirror images.
-    set reaches {}
-    foreach finger $placed {
-        lassign $finger name kind x left_net right_net
-        foreach net [list $left_net $right_net] sign {-1 1} {
-            set kind [string range $net 0 end-1]
-            set far [expr {abs($x + $sign * $strap_offset) + 0.16}]
-            if {![dict exists $reaches $kind] || [dict get $reaches $kind] < $far} {
-                dict set reaches $kind $far
-            }
-        }
-    }
-    foreach side {p n} sign {1 -1} {
-        foreach {net level} [list out$side $hold_y in$side [expr {-$input_y}]] {
-            set reach [dict get $reaches [string range $net 0 end-1]]
-            set low [expr {$sign * $level}]
-            set high [expr {$sign * ($level + ($level < 0 ? -$bus_width : $bus_width))}]
-            gh::pin $net metal2 -$reach $low $reach $high
-        }
+    # hold and input buses, metal 2
+    if {[sides $parameters] == 1} {
+        single_buses $placed $strap_offset $hold_y $input_y
+    } else {
+        pair_buses $placed $strap_offset $hold_y $input_y
     }
 
     # taps at both ends, joined by metal-1 rails above and below
@@ -292,12 +335,60 @@ proc gh::swpair::draw {parameters} {
     gh::pin gate_dummy metal1 [expr {$dummy_x - $half_line}] -$reach [expr {$dummy_x + $half_line}] $reach
 }
 
+# Hold and input buses of the pair: outp and inn above, outn and inp below.
+# Each input leaves the row on the far side from its own hold bus, so the
+# open switch couples it more into the other hold node than into its own,
+# and the input bus stands 1.5 um off the hold bus beside it to keep that
+# cross coupling near the direct one. Each bus spans the straps of both
+# sides, so the upper and lower pairs are mirror images.
+proc gh::swpair::pair_buses {placed strap_offset hold_y input_y} {
+    variable bus_width
+    set reaches {}
+    foreach finger $placed {
+        lassign $finger name kind x left_net right_net
+        foreach net [list $left_net $right_net] sign {-1 1} {
+            set kind [string range $net 0 end-1]
+            set far [expr {abs($x + $sign * $strap_offset) + 0.16}]
+            if {![dict exists $reaches $kind] || [dict get $reaches $kind] < $far} {
+                dict set reaches $kind $far
+            }
+        }
+    }
+    foreach side {p n} sign {1 -1} {
+        foreach {net level} [list out$side $hold_y in$side [expr {-$input_y}]] {
+            set reach [dict get $reaches [string range $net 0 end-1]]
+            set low [expr {$sign * $level}]
+            set high [expr {$sign * ($level + ($level < 0 ? -$bus_width : $bus_width))}]
+            gh::pin $net metal2 -$reach $low $reach $high
+        }
+    }
+}
+
+# Buses of the one-sided row at the levels of side p, out above and in below,
+# each spanning its own straps only
+proc gh::swpair::single_buses {placed strap_offset hold_y input_y} {
+    variable bus_width
+    set spans {}
+    foreach finger $placed {
+        lassign $finger name kind x left_net right_net
+        foreach net [list $left_net $right_net] sign {-1 1} {
+            set centre [expr {$x + $sign * $strap_offset}]
+            dict lappend spans $net [expr {$centre - 0.16}] [expr {$centre + 0.16}]
+        }
+    }
+    foreach {net low high} [list out $hold_y [expr {$hold_y + $bus_width}] \
+            in [expr {-$input_y - $bus_width}] [expr {-$input_y}]] {
+        set edges [dict get $spans $net]
+        gh::pin $net metal2 [tcl::mathfunc::min {*}$edges] $low [tcl::mathfunc::max {*}$edges] $high
+    }
+}
+
 # Metal-1 strap from a contact to its bus, with via 1 at the bus; a hold node
 # goes to its own side of the row and an input to the other
 proc gh::swpair::strap {net centre contact_top hold_y input_y} {
     variable strap_width
     set half [expr {$strap_width / 2.0}]
-    set sign [expr {[string index $net end] eq "p" ? 1 : -1}]
+    set sign [side $net]
     set level $hold_y
     if {[string match in* $net]} {
         set sign [expr {-$sign}]
@@ -345,3 +436,5 @@ proc gh::swpair::netlist {parameters} {
     }
     return $lines
 }
+
+gh::register gh_swsingle swpair {sides 1}

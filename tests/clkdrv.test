@@ -115,4 +115,28 @@ test clkdrv-3.1 {fall edges at tt_27 agree with C V / I within 1.5} -body {
     set results
 } -result {1 1}
 
+# Design review TR1: the gate net must fall as a ramp where the switch opens,
+# 1.7 V to 1.2 V, within 1.5 times VDD over its 90 % to 10 % time, at the
+# product's 100 nA and at 9 nA, where the edge is about ten times longer.
+test clkdrv-3.2 {the gate net's slope where the switch opens is within 1.5 times VDD over its fall, at 100 nA and 9 nA} -body {
+    set root_was [pwd]
+    cd $::root
+    # signoff sim exits non-zero because the edge rows miss at 9 nA, as they must
+    catch {exec signoff sim signoff/grainhold.toml clkdrv --corner tt_27 --at ibias=100n,9n 2>@1} output
+    cd $root_was
+    set edges [clkdrv::figures $output clkdrv]
+    if {[dict size $edges] != 2} {
+        error "wanted runs at two currents: $output"
+    }
+    set results {}
+    foreach where [lsort [dict keys $edges]] {
+        set fall [clkdrv::figure $edges $where fall_gate_ns]
+        set opening [clkdrv::figure $edges $where edge_opening_ns]
+        puts [format "%-24s fall %.1f ns  opening-range edge %.1f ns  ratio %.2f" $where $fall $opening \
+            [expr {$fall / $opening}]]
+        lappend results [expr {$fall / $opening <= 1.5 && $fall / $opening >= 1 / 1.5}]
+    }
+    set results
+} -result {1 1}
+
 cleanupTests

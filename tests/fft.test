@@ -240,8 +240,10 @@ test fft-3.1 {fin_bin 0, 64, 32 or garbled is refused, 1 and 63 are read} -body 
     foreach bin {1 63} {
         lappend results [near [figure [sine $bin 20 -65] $bin sfdr_db] 65 0.1]
     }
+    # a whole bin written as signoff sim writes an --at value
+    lappend results [near [figure [sine 61 20 -65] 61.0 sfdr_db] 65 0.1]
     set results
-} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} 1 1}
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} 1 1 1}
 
 test fft-3.2 {an unknown, valueless or repeated option exits 2 with the usage} -body {
     set path [samples_file [sine 61]]

@@ -23,13 +23,13 @@ test inv-1.1 {default stage writes every view and the ports of the plan} -body {
     list $code [outputs $folder] [subckt_ports $folder/cells/gh_inv.spice gh_inv]
 } -result {0 {cells/gh_inv.spice gds/gh_inv.gds lef/gh_inv.lef mag/gh_inv.mag} {in out pbias nbias vdd vss}}
 
-test inv-1.2 {inverter, then the stack from vdd to vss, with their sizes} -body {
+test inv-1.2 {inverter, then the starved stage with its switches at the rails and its starve devices at the output, with their sizes} -body {
     lassign [generate gh_inv {wn 0.5 wp 1.0 l 0.2 bias_w 0.6 bias_l 0.8 bias_fingers 2}] code output folder
     list $code {*}[transistors $folder/cells/gh_inv.spice]
 } -result {0 {XPI mid in vdd vdd 1.0 0.2} {XNI mid in vss vss 0.5 0.2}\
-    {XPS1 ptail pbias vdd vdd 0.6 0.8} {XPS2 ptail pbias vdd vdd 0.6 0.8}\
-    {XPW out mid ptail vdd 1.0 0.2} {XNW out mid ntail vss 0.5 0.2}\
-    {XNS1 ntail nbias vss vss 0.6 0.8} {XNS2 ntail nbias vss vss 0.6 0.8}}
+    {XPS1 out pbias ptail vdd 0.6 0.8} {XPS2 out pbias ptail vdd 0.6 0.8}\
+    {XPW ptail mid vdd vdd 1.0 0.2} {XNW ntail mid vss vss 0.5 0.2}\
+    {XNS1 out nbias ntail vss 0.6 0.8} {XNS2 out nbias ntail vss 0.6 0.8}}
 
 test inv-1.3 {models of the two rows} -body {
     lassign [generate gh_inv] code output folder
@@ -49,7 +49,7 @@ test inv-1.4 {three starve fingers a side, one instance each and no m=} -body {
     list $code [llength [instances $path]] \
         [lsearch -all -inline -regexp [transistors $path] {^X.S}] \
         [regexp -nocase {\sm=} [read_file $path]]
-} -result {0 10 {{XPS1 ptail pbias vdd vdd 0.5 1.0} {XPS2 ptail pbias vdd vdd 0.5 1.0} {XPS3 ptail pbias vdd vdd 0.5 1.0} {XNS1 ntail nbias vss vss 0.5 1.0} {XNS2 ntail nbias vss vss 0.5 1.0} {XNS3 ntail nbias vss vss 0.5 1.0}} 0}
+} -result {0 10 {{XPS1 out pbias ptail vdd 0.5 1.0} {XPS2 out pbias ptail vdd 0.5 1.0} {XPS3 out pbias ptail vdd 0.5 1.0} {XNS1 out nbias ntail vss 0.5 1.0} {XNS2 out nbias ntail vss 0.5 1.0} {XNS3 out nbias ntail vss 0.5 1.0}} 0}
 
 test inv-1.5 {one starve finger a side is drawn} -body {
     lassign [generate gh_inv {bias_fingers 1}] code output folder

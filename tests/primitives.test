@@ -87,6 +87,11 @@ test primitives-1.7 {primitives turned, mirrored and arrayed pass} -body {
     list $code [regexp {^primitives: PASS gh_case: .* the 166 device shapes} $verdict]
 } -result {0 1}
 
+test primitives-1.8 {the built single-ended block passes, its one-sided primitives named} -body {
+    lassign [query primitives [file join $::root build mag gh_th_se.mag]] code verdict
+    list $code [regexp {^primitives: PASS gh_th_se: every device is inside a primitive \(gh_inv, gh_mimsingle, gh_nmirror, gh_pmirror, gh_ringn, gh_ringp, gh_swsingle;} $verdict]
+} -result {0 1}
+
 # ---- devices outside primitives ------------------------------------------------
 
 test primitives-2.1 {a transistor painted in the top cell fails, with its cell and place} -body {

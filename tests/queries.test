@@ -6,10 +6,19 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 # ---- a copy of the tree --------------------------------------------------------
 
-# The query rule runs checks/NAME.tcl on build/mag/gh_th_diff.mag from the
-# folder it is started in, so each case runs the project's Makefile in a copy
-# holding the Makefile, checks/, layout/ and the built layouts. The given
-# query's script is replaced by the text given, if any.
+# Blocks that every query target judges, from the Makefile's QUERIED line
+proc queried {} {
+    if {![regexp -line {^QUERIED\s*:?=\s*(.*)$} [read_file [file join $::root Makefile]] -> cells]
+            || ![llength $cells]} {
+        error "the Makefile has no QUERIED line"
+    }
+    return $cells
+}
+
+# The query rule runs checks/NAME.tcl on build/mag/BLOCK.mag of every queried
+# block from the folder it is started in, so each case runs the project's
+# Makefile in a copy holding the Makefile, checks/, layout/ and the built
+# layouts. The given query's script is replaced by the text given, if any.
 proc query_tree {query {script ""}} {
     set folder [makeDirectory tree_[clock microseconds]]
     file copy [file join $::root Makefile] $folder
@@ -23,7 +32,9 @@ proc query_tree {query {script ""}} {
     }
     file mkdir [file join $folder build mag] [file join $folder build stamp]
     file copy {*}$built [file join $folder build mag]
-    close [open [file join $folder build stamp gh_th_diff] w]
+    foreach cell [queried] {
+        close [open [file join $folder build stamp $cell] w]
+    }
     if {$script ne ""} {
         set channel [open [file join $folder checks $query.tcl] w]
         puts -nonewline $channel $script
@@ -33,18 +44,30 @@ proc query_tree {query {script ""}} {
 }
 
 # Run one query's make target in a copy; returns the exit code of make, its
-# output and the query's log. The stamp of the views is taken as up to date,
-# so that make runs the rule and builds nothing.
+# output and the query's log of each queried block by name. The stamps of the
+# views are taken as up to date, so that make runs the rule and builds nothing.
 proc make_query {query folder} {
     set settings [dict create MAKEFLAGS "" MFLAGS "" MAKELEVEL ""]
+    set old {}
+    foreach cell [queried] {
+        lappend old -o build/stamp/$cell
+    }
     set code [with_environment $settings {
-        exec make -s -C $folder -o build/stamp/gh_th_diff $query-check 2>@1
+        exec make -s -C $folder {*}$old $query-check 2>@1
     } output]
     if {$code} {
         set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
     }
-    set log [file join $folder build log $query.check]
-    return [list $code $output [expr {[file exists $log] ? [read_file $log] : ""}]]
+    set logs {}
+    foreach cell [queried] {
+        set log [file join $folder build log $query.$cell.check]
+        dict set logs $cell [expr {[file exists $log] ? [read_file $log] : ""}]
+    }
+    return [list $code $output $logs]
+}
+
+proc last_line {text} {
+    return [lindex [split [string trimright $text \n] \n] end]
 }
 
 # The query's script with lines put in just after it sources layout.tcl, so
@@ -68,16 +91,24 @@ set verdicts {
 
 # ---- intact copies -------------------------------------------------------------
 
-# Each query runs to its own verdict in the copy, and make exits 0 exactly
-# when that verdict passes
-test queries-1.1 {every query's target in an intact copy ends on the query's verdict and follows it} -body {
+test queries-1.0 {the queries judge both track-and-hold blocks} -body {
+    queried
+} -result {gh_th_diff gh_th_se}
+
+# Each query runs to its own verdict on every block in the copy, and make
+# exits 0 exactly when every verdict passes
+test queries-1.1 {every query's target in an intact copy ends on the query's verdicts and follows them} -body {
     set results {}
     foreach query {primitives dummies ring} {
-        lassign [make_query $query [query_tree $query]] code output log
-        set last [lindex [split [string trimright $log \n] \n] end]
-        set verdict [regexp {^(primitives: (PASS|FAIL) |dummies: (PASS|FAIL) |guard ring (closed|open: |undecided: ))} $last]
-        set passed [regexp {^(primitives: PASS |dummies: PASS |guard ring closed$)} $last]
-        lappend results $verdict [expr {($code == 0) == $passed}]
+        lassign [make_query $query [query_tree $query]] code output logs
+        set judged 1
+        set passed 1
+        dict for {cell log} $logs {
+            set last [last_line $log]
+            set judged [expr {$judged && [regexp {^(primitives: (PASS|FAIL) |dummies: (PASS|FAIL) |guard ring (closed|open: |undecided: ))} $last]}]
+            set passed [expr {$passed && [regexp {^(primitives: PASS |dummies: PASS |guard ring closed$)} $last]}]
+        }
+        lappend results $judged [expr {($code == 0) == $passed}]
     }
     set results
 } -result {1 1 1 1 1 1}
@@ -88,8 +119,12 @@ test queries-2.1 {a query that dies with a Tcl error while Magic reads it in fai
     set results {}
     foreach query {primitives dummies ring} {
         set script [planted $query {{error "planted error while the query is read in"}}]
-        lassign [make_query $query [query_tree $query $script]] code output log
-        lappend results [expr {$code != 0}] [regexp {planted error while the query is read in} $log]
+        lassign [make_query $query [query_tree $query $script]] code output logs
+        set every 1
+        dict for {cell log} $logs {
+            set every [expr {$every && [regexp {planted error while the query is read in} $log]}]
+        }
+        lappend results [expr {$code != 0}] $every
     }
     set results
 } -result {1 1 1 1 1 1}
@@ -99,17 +134,52 @@ test queries-2.2 {a query that prints a passing line and then dies fails its tar
     foreach query {primitives dummies ring} {
         set line [list puts [dict get $verdicts $query]]
         set script [planted $query [list $line {error "planted error after a passing line"}]]
-        lassign [make_query $query [query_tree $query $script]] code output log
-        lappend results [expr {$code != 0}] [regexp -line "^[dict get $verdicts $query]\$" $log] \
-            [regexp {planted error after a passing line} $log]
+        lassign [make_query $query [query_tree $query $script]] code output logs
+        set printed 1
+        set died 1
+        dict for {cell log} $logs {
+            set printed [expr {$printed && [regexp -line "^[dict get $verdicts $query]\$" $log]}]
+            set died [expr {$died && [regexp {planted error after a passing line} $log]}]
+        }
+        lappend results [expr {$code != 0}] $printed $died
     }
     set results
 } -result {1 1 1 1 1 1 1 1 1}
 
 test queries-2.3 {a query script with a syntax error fails its target} -body {
     set script [planted ring [list "proc broken \{ \{"]]
-    lassign [make_query ring [query_tree ring $script]] code output log
-    list [expr {$code != 0}] [regexp {missing close-brace} $log]
-} -result {1 1}
+    lassign [make_query ring [query_tree ring $script]] code output logs
+    list [expr {$code != 0}] [regexp {missing close-brace} [dict get $logs gh_th_diff]] \
+        [regexp {missing close-brace} [dict get $logs gh_th_se]]
+} -result {1 1 1}
+
+# ---- one block failing ---------------------------------------------------------
+
+set failing {
+    primitives {primitives: FAIL planted}
+    dummies    {dummies: FAIL planted}
+    ring       {guard ring open: planted}
+}
+
+# The query fails on the named block only and runs as written on the other,
+# whichever of the two comes first in the rule
+test queries-3.1 {a query that fails on either block alone fails its target and names that block} -body {
+    set results {}
+    foreach query {primitives dummies ring} {
+        foreach block [queried] {
+            set line [list if "\[string match */$block.mag \$::env(GH_LAYOUT)\]" \
+                "puts [list [dict get $failing $query]]; exit 1"]
+            lassign [make_query $query [query_tree $query [planted $query [list $line]]]] code output logs
+            set others 1
+            dict for {cell log} $logs {
+                if {$cell ne $block} {
+                    set others [expr {$others && [regexp {^(primitives: PASS |dummies: PASS |guard ring closed$)} [last_line $log]]}]
+                }
+            }
+            lappend results [expr {$code != 0}] [regexp -line "^$block: [dict get $failing $query]\$" $output] $others
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -46,7 +46,7 @@ proc primitives {} {
     }
     file copy -force [file join $built mag gh_ringp.mag] $folder
     set driver [file join $::root build mag gh_clkdrv.mag]
-    set cells [list gh_swpair gh_clkdrv {*}[lmap use [dict get [ring::read_mag $driver] uses] {dict get $use cell}]]
+    set cells [list gh_swpair gh_swsingle gh_clkdrv {*}[lmap use [dict get [ring::read_mag $driver] uses] {dict get $use cell}]]
     foreach cell [lsort -unique $cells] {
         file copy -force [file join $::root build mag $cell.mag] $folder
     }
@@ -92,9 +92,9 @@ proc ring_query {layout} {
     return [list $code $last]
 }
 
-# Gates (um) of the built gh_swpair from left to right, in its own coordinates
-proc pair_gates {} {
-    set mag [ring::read_mag [file join [primitives] gh_swpair.mag]]
+# Gates (um) of a built switch from left to right, in its own coordinates
+proc pair_gates {{cell gh_swpair}} {
+    set mag [ring::read_mag [file join [primitives] $cell.mag]]
     set unit [expr {$ring::unit * [dict get $mag scale]}]
     set gates [lmap rect [dict get $mag layers nmos] {
         lmap value $rect {expr {$value * $unit}}
@@ -210,6 +210,19 @@ test ring-1.3 {the pair fits inside the ring with the clearance of gh_th_diff} -
         [expr {$y2 - $y1 + 2 * ($ring_width + $clearance) <= $height + 1e-9}]
 } -result {1 1}
 
+test ring-1.4 {the one-sided switch inside the default ring is closed} -body {
+    lassign [outline [primitives] gh_ringp] - - width height
+    ring_query [ring_layout single [list switch gh_swsingle pair [list [expr {$width / 2.0}] [expr {$height / 2.0}]]]]
+} -result {0 {guard ring closed}}
+
+test ring-1.5 {the built single-ended block is closed, its ring holding the gates of gh_swsingle} -body {
+    set layout [file join $::root build mag gh_th_se.mag]
+    set code [with_environment [dict create GH_LAYOUT $layout] {
+        exec magic -dnull -noconsole -norcfile [file join $::root checks ring.tcl] </dev/null 2>@1
+    } output]
+    list $code [regexp -line {^  gh_ringp: 5 gates of gh_swsingle$} $output] [lindex [split [string trimright $output \n] \n] end]
+} -result {0 1 {guard ring closed}}
+
 # ---- gaps and devices ----------------------------------------------------------
 
 test ring-2.1 {a gap of one grid across the bottom side is found and placed} -body {
@@ -243,6 +256,26 @@ test ring-2.4 {a pair placed partly outside the ring is refused device by device
 } -result [apply {{} {
     lassign [outline [primitives] gh_ringp] - - width height
     lassign [pair_gates] first second
+    set x [expr {0.135 - [lindex $second 0]}]
+    set y [expr {$height / 2.0}]
+    set words {}
+    foreach gate [list $first $second] {
+        lassign $gate x1 y1 x2 y2
+        lappend words [side_words [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]
+    }
+    list 1 "guard ring open: device at [lindex $words 0] lies outside gh_ringp;\
+        device at [lindex $words 1] overlaps the tap of gh_ringp"
+}}]
+
+# The one-sided row's first gate from the left reaches 0.135 um into the
+# ring's left side, and the end dummy before it lies wholly outside.
+test ring-2.5 {a one-sided switch placed partly outside the ring is refused device by device} -body {
+    lassign [outline [primitives] gh_ringp] - - width height
+    set x [expr {0.135 - [lindex [pair_gates gh_swsingle] 1 0]}]
+    ring_query [ring_layout single_outside [list switch gh_swsingle pair [list $x [expr {$height / 2.0}]]]]
+} -result [apply {{} {
+    lassign [outline [primitives] gh_ringp] - - width height
+    lassign [pair_gates gh_swsingle] first second
     set x [expr {0.135 - [lindex $second 0]}]
     set y [expr {$height / 2.0}]
     set words {}
@@ -312,9 +345,9 @@ test ring-4.3 {a layout with no gh_ringp instance fails} -body {
     ring_query [ring_layout no_ring {ring 0}]
 } -result {2 {guard ring undecided: the layout holds no gh_ringp instance}}
 
-test ring-4.4 {a layout with no gh_swpair instance fails} -body {
+test ring-4.4 {a layout with neither switch cell fails} -body {
     ring_query [ring_layout no_pair {pair none}]
-} -result {2 {guard ring undecided: the layout holds no gh_swpair instance}}
+} -result {2 {guard ring undecided: the layout holds no gh_swpair or gh_swsingle instance}}
 
 test ring-4.5 {a garbled rectangle in the ring's file fails} -body {
     set top [ring_layout garbled {}]

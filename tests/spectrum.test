@@ -27,48 +27,9 @@ proc bench_figures {bench corner args} {
     return [clkdrv::figures $output $bench]
 }
 
-# The fft deck with its parameters replaced, behind the models and extracted
-# netlist that signoff writes for the noise bench at CORNER, run by ngspice in
-# a folder of its own. Returns the folder.
+# The fft deck behind the models and extracted netlist of the noise bench
 proc fft_run {name corner parameters} {
-    bench_figures noise $corner
-    set source [file join $::root build signoff grainhold.sim.noise spec noise $corner]
-    set header {}
-    foreach line [split [read_file [file join $source run.sp]] \n] {
-        lappend header $line
-        if {[string match ".include cells.spice*" $line]} {
-            break
-        }
-    }
-    if {![string match ".include cells.spice*" [lindex $header end]]} {
-        error "no netlist include in the noise run at $corner"
-    }
-    set body [lrange [split [read_file [file join $::root benches fft.sp]] \n] 1 end]
-    set body [string map [list {$ROOT} $::root] [join $body \n]]
-    dict for {key value} $parameters {
-        if {![regsub -line "^\\.param $key\\s*=.*\$" $body ".param $key = $value" body]} {
-            error "the fft deck has no parameter $key"
-        }
-    }
-    set folder [file join $::work $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $source cells.spice] $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $header \n]
-    puts $channel $body
-    close $channel
-    set was [pwd]
-    cd $folder
-    try {
-        exec env OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1
-    } finally {
-        cd $was
-    }
-    if {[regexp -line {^(Error|ERROR).*$} [read_file [file join $folder run.log]] line]} {
-        error "ngspice in $folder: $line"
-    }
-    return $folder
+    return [deck_run noise $corner fft.sp [file join $::work $name] $parameters]
 }
 
 # Values of a samples file written by the fft deck
@@ -167,8 +128,9 @@ proc largest_other {values fin_bin} {
 }
 
 # The reference record was made by the fft deck at tt_27 with fin_bin = 61,
-# noise_on = 0 and tmax = 2n, without breakpoints, on the extracted gh_th_diff
-# (642 s, 2026-12-25). The deck's own step must read sfdr_db, and hd2_db and
+# noise_on = 0 and tmax = 2n, without breakpoints and with its reltol of 1e-4,
+# on the extracted gh_th_diff with the reordered driver stage (598 s,
+# 2026-12-25). The deck's own step must read sfdr_db, and hd2_db and
 # hd3_db wherever they stand above the reference's largest other bin, within
 # 1 dB of it.
 test spectrum-3.1 {time step: the fft deck's step reads SFDR and the harmonics above the floor within 1 dB of a 2 ns step} -body {

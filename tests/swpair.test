@@ -76,4 +76,73 @@ test swpair-2.6 {missing kit stops the build} -body {
     list $code [regexp {kit file .* is missing} $output] [outputs $folder]
 } -result {1 1 {}}
 
+# ---- one-sided form ------------------------------------------------------------
+
+namespace eval ::layout {variable library 1}
+source [file join $::root checks dummies.tcl]
+
+# Devices of an extraction from left to right as {x gate-and-terminals}
+proc extracted_row {folder cell} {
+    set devices [dummies::ext_devices [file join [extract [file join $folder mag] $cell] $cell.ext]]
+    return [lmap device [lsort -integer -index 1 $devices] {
+        list [lindex $device 1] [lindex $device 3]
+    }]
+}
+
+test swpair-3.1 {one-sided form writes every view with the ports in out gate gate_dummy vss} -body {
+    lassign [generate gh_swsingle] code output folder
+    list $code [outputs $folder] [subckt_ports $folder/cells/gh_swsingle.spice gh_swsingle]
+} -result {0 {cells/gh_swsingle.spice gds/gh_swsingle.gds lef/gh_swsingle.lef mag/gh_swsingle.mag} {in out gate gate_dummy vss}}
+
+test swpair-3.2 {exactly one switch of two fingers, one dummy of half its width, end dummies at both ends} -body {
+    lassign [generate gh_swsingle] code output folder
+    set devices [transistors $folder/cells/gh_swsingle.spice]
+    set switch [lsearch -all -inline -index 2 $devices gate]
+    set dummy [lsearch -all -inline -index 2 $devices gate_dummy]
+    set switch_width [tcl::mathop::+ {*}[lmap device $switch {lindex $device 5}]]
+    set dummy_width [tcl::mathop::+ {*}[lmap device $dummy {lindex $device 5}]]
+    list $code [llength $devices] $switch $dummy [expr {$dummy_width == $switch_width / 2.0}] \
+        [lindex $devices 0] [lindex $devices end]
+} -result {0 5 {{XS1 out gate in vss 0.5 0.15} {XS2 out gate in vss 0.5 0.15}} {{XD1 out gate_dummy out vss 0.5 0.15}} 1 {XE1 vss vss vss vss 0.5 0.15} {XE2 vss vss vss vss 0.5 0.15}}
+
+test swpair-3.3 {the drawn row ends in a dummy tied to vss at each end, with the switch and dummy between} -body {
+    lassign [generate gh_swsingle] code output folder
+    set row [extracted_row $folder gh_swsingle]
+    set inner [lmap device [lrange $row 1 end-1] {lsort [lindex $device 1]}]
+    list $code [llength $row] [lindex $row 0 1] [lindex $row end 1] $inner
+} -result {0 5 {vss vss vss} {vss vss vss} {{gate in out} {gate in out} {gate_dummy out out}}}
+
+test swpair-3.4 {four fingers give two dummy fingers, half the switch width} -body {
+    lassign [generate gh_swsingle {fingers 4 finger_w 0.6}] code output folder
+    set devices [transistors $folder/cells/gh_swsingle.spice]
+    list $code [lmap device $devices {lindex $device 0}] \
+        [llength [lsearch -all -regexp $devices {^XD\d+ out gate_dummy out vss 0\.6 0\.15$}]]
+} -result {0 {XE1 XS1 XS2 XS3 XS4 XD1 XD2 XE2} 2}
+
+test swpair-3.5 {odd finger count, narrow finger and a third side are refused and leave nothing} -body {
+    set found {}
+    foreach {parameters pattern} {
+        {fingers 3}     {gh_swsingle: fingers = 3 per side must be even}
+        {finger_w 0.415} {gh_swsingle: parameter 'finger_w' = 0.415 is below 0.42}
+        {sides 3}       {parameter 'sides' = '3' must be 1 \(gh_swsingle\) or 2}
+        {sides 1.5}     {parameter 'sides' = '1.5' must be 1}
+    } {
+        lassign [generate gh_swsingle $parameters] code output folder
+        lappend found $code [regexp $pattern $output] [outputs $folder]
+    }
+    set found
+} -result {1 1 {} 1 1 {} 1 1 {} 1 1 {}}
+
+test swpair-3.6 {the pair's netlist and LEF come out as committed, without a sides line} -body {
+    lassign [generate gh_swpair] code output folder
+    list $code [string equal [read_file $folder/cells/gh_swpair.spice] [read_file $::root/cells/gh_swpair.spice]] \
+        [string equal [read_file $folder/lef/gh_swpair.lef] [read_file $::root/lef/gh_swpair.lef]] \
+        [regexp {sides} [read_file $folder/cells/gh_swpair.spice]]
+} -result {0 1 1 0}
+
+test swpair-3.7 {a key that only the one-sided form knows is refused by the pair} -body {
+    lassign [generate gh_swpair {sides 1}] code output folder
+    list $code [regexp {unknown parameter 'sides'} $output] [outputs $folder]
+} -result {1 1 {}}
+
 cleanupTests

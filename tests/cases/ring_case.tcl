@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------------
 
 # Run inside Magic with GH_CASE (folder written), GH_CASE_PRIMITIVES (folder of
-# gh_ringp.mag, gh_swpair.mag, gh_clkdrv.mag and the cells gh_clkdrv places)
+# gh_ringp.mag, gh_swpair.mag, gh_swsingle.mag, gh_clkdrv.mag and the cells
+# gh_clkdrv places)
 # and GH_CASE_SPEC, a dictionary:
 #   edits   {{erase|paint LAYERS x1 y1 x2 y2} ...} on gh_ringp, um from its corner
 #   nedits  the same on the gh_ringn of gh_clkdrv, um from its corner
-#   pair    {x y} of the switch pair's centre in ring coordinates, or none
+#   pair    {x y} of the switch's origin in ring coordinates, or none
+#   switch  the switch cell placed there, gh_swpair or gh_swsingle
 #   ring    1, or 0 to leave the ring out
 #   drivers {{x y} ...} lower-left corners of gh_clkdrv instances in ring
 #           coordinates
@@ -57,6 +59,7 @@ proc primitives {spec folder} {
     edit gh_ringp [dict get $spec edits]
     keep gh_ringp $folder
     keep gh_swpair $folder
+    keep gh_swsingle $folder
     load gh_clkdrv -silent
     edit gh_ringn [dict get $spec nedits]
     foreach cell [cellname list children gh_clkdrv] {
@@ -68,7 +71,8 @@ proc primitives {spec folder} {
 # ---- case cells ----------------------------------------------------------------
 
 proc case {spec folder} {
-    set pair_box [bounding gh_swpair]
+    set switch_cell [dict get $spec switch]
+    set pair_box [bounding $switch_cell]
     load ring_case -silent
     snap internal
     if {[dict get $spec ring]} {
@@ -81,7 +85,7 @@ proc case {spec folder} {
         set x [expr {[gh::internal $x] + $x1}]
         set y [expr {[gh::internal $y] + $y1}]
         box values $x $y $x $y
-        getcell gh_swpair
+        getcell $switch_cell
     }
     foreach corner [dict get $spec drivers] {
         lassign $corner x y
@@ -110,7 +114,7 @@ if {[catch {
     if {[info exists ::env(GH_CASE_SPEC)]} {
         set spec $::env(GH_CASE_SPEC)
     }
-    set spec [dict merge {edits {} nedits {} pair none ring 1 drivers {} wrap none} $spec]
+    set spec [dict merge {edits {} nedits {} pair none switch gh_swpair ring 1 drivers {} wrap none} $spec]
     file mkdir $folder
     addpath [file normalize $::env(GH_CASE_PRIMITIVES)]
     primitives $spec $folder

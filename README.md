@@ -20,12 +20,12 @@ listed in signoff/pending.
 
 `make test` runs the tests, the own checks and the whole sign-off.
 
-`make queries` runs the layout queries on the built gh_th_diff, one target
-each: `make ring-check` (the p+ guard ring is closed, holds every switch and
-carries its contacts along every side, and the n-well ring of the drivers is
-closed and carries its contacts along every side), `make primitives-check` (every device
-sits in a primitive) and `make dummies-check` (every matched row ends in
-dummies).
+`make queries` runs the layout queries on the built gh_th_diff and gh_th_se,
+one target each, which fails when either block fails: `make ring-check` (the
+p+ guard ring is closed, holds every switch and carries its contacts along
+every side, and the n-well ring of the drivers is closed and carries its
+contacts along every side), `make primitives-check` (every device sits in a
+primitive) and `make dummies-check` (every matched row ends in dummies).
 
 `make coupling-check` runs checks/coupling.tcl on the extracted gh_th_diff: the
 coupling of the gate nets and the phases onto outp and onto outn may differ by
@@ -37,6 +37,10 @@ corner, each term's share and the thesis forms beside them; `tclsh
 model/sizing.tcl` picks the switch by Eq. 5.1 of the sample-and-hold thesis at
 every corner and checks the hold capacitor against the noise row.
 
+`make study-se-edge` runs the single-ended fft bench of gh_th_se at tt_27 at
+gate edges of about 0.05, 0.25, 1 and 4 us and writes the table into
+doc/variants.rst; it runs outside CI.
+
 `make crossings` runs the shorter testbenches at the corners crossed with both
 passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
 samples at every corner. Both run outside CI.
@@ -45,7 +49,7 @@ samples at every corner. Both run outside CI.
 
 | Folder | What it holds |
 |---|---|
-| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies), gh_mimpair (common-centroid pair of 1 pF MiM capacitors), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror), gh_inv (inverter and current-starved inverter stage), gh_tgate (transmission gate) and gh_ringn (n-well ring); and the blocks gh_clkdrv (gate drivers of phi and phid) and gh_th_diff (the product) |
+| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies, and its one-sided form gh_swsingle), gh_mimpair (common-centroid pair of 1 pF MiM capacitors, and one side's row gh_mimsingle), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror), gh_inv (inverter and current-starved inverter stage), gh_tgate (transmission gate) and gh_ringn (n-well ring); and the blocks gh_clkdrv (gate drivers of phi and phid), gh_th_diff (the product) and gh_th_se (the single-ended nMOS variant) |
 | cells/ | each primitive's SPICE subcircuit, written by its generator, and the schematic of each block |
 | lef/ | each cell's LEF view, written by Magic from the built layout |
 | clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
@@ -54,8 +58,8 @@ samples at every corner. Both run outside CI.
 | model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
-| studies/ | the sampling-instant study of the design review (`make study-sampling`) and the driver edge against ibias (`make study-clkdrv`) |
-| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches and the distortion model |
+| studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`) and the corners of `make crossings` |
+| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model and the sampler variants |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
