@@ -8,14 +8,14 @@ MAGIC      := magic -dnull -noconsole -norcfile
 TCLSH      := tclsh
 CONFIG     := signoff/grainhold.toml
 
-PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn gh_swsingle gh_mimsingle
-BLOCKS     := gh_clkdrv gh_th_diff gh_th_se
+PRIMITIVES := gh_swpair gh_mimpair gh_ringp gh_pmirror gh_nmirror gh_inv gh_tgate gh_ringn gh_swsingle gh_mimsingle gh_tgswitch gh_invb gh_psource
+BLOCKS     := gh_clkdrv gh_th_diff gh_th_se gh_clkdrvb gh_th_tg
 GENERATORS := $(wildcard layout/*.tcl)
 
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge crossings mc-full clean
+.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -49,6 +49,9 @@ $(PRIMITIVES:%=build/cells/%.spice): build/cells/%.spice: build/stamp/%
 build/stamp/gh_clkdrv: build/stamp/gh_pmirror build/stamp/gh_nmirror build/stamp/gh_inv build/stamp/gh_ringn
 build/stamp/gh_th_diff: build/stamp/gh_swpair build/stamp/gh_ringp build/stamp/gh_mimpair build/stamp/gh_clkdrv
 build/stamp/gh_th_se: build/stamp/gh_swsingle build/stamp/gh_ringp build/stamp/gh_mimsingle build/stamp/gh_clkdrv
+build/stamp/gh_clkdrvb: build/stamp/gh_psource build/stamp/gh_nmirror build/stamp/gh_invb build/stamp/gh_ringn
+build/stamp/gh_th_tg: build/stamp/gh_tgswitch build/stamp/gh_ringp build/stamp/gh_ringn build/stamp/gh_mimsingle \
+    build/stamp/gh_clkdrv build/stamp/gh_clkdrvb
 
 # Copy the generators' netlists and LEF into the committed views
 update-views: netlists lef
@@ -62,7 +65,7 @@ update-views: netlists lef
 # on a passing verdict as well as a zero exit. Each query judges every block
 # of QUERIED, with a log for each, and fails when any of them fails.
 QUERIES := primitives dummies ring
-QUERIED := gh_th_diff gh_th_se
+QUERIED := gh_th_diff gh_th_se gh_th_tg
 PASSING := ^(primitives|dummies): PASS |^guard ring closed$$
 .PHONY: $(QUERIES:%=%-check)
 queries: $(QUERIES:%=%-check)
@@ -115,6 +118,11 @@ study-clkdrv: views
 study-se-edge: views
 	$(TCLSH) studies/se_edge.tcl
 
+# The three samplers side by side at tt_27, ss_cold and ff_hot, into doc/variants.rst
+study-variants: views
+	$(TCLSH) studies/variants.tcl
+	$(TCLSH) studies/tg_conductance.tcl
+
 # Shortest testbench of each block at the corners crossed with both passive
 # corners, and ff_hot and ss_cold at 1.62 V, run once outside CI
 CORNERS   := tt_27,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot
@@ -122,7 +130,7 @@ CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_hot_
 # Every bench runs even after one misses a row; the target fails at the end.
 crossings: views
 	@status=0; \
-	for bench in settle supply clkdrv droop settle_se; do \
+	for bench in settle supply clkdrv droop settle_se settle_tg; do \
 	    signoff sim studies/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
 	done; \
 	signoff sim studies/crossings.toml pedestal --samples 0 --corner $(CROSSINGS) || status=1; \

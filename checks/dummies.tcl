@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 namespace eval dummies {
-    variable matched {gh_swpair gh_mimpair gh_pmirror gh_nmirror gh_swsingle gh_mimsingle}
+    variable matched {gh_swpair gh_mimpair gh_pmirror gh_nmirror gh_swsingle gh_mimsingle gh_tgswitch gh_psource}
 
     # um; coordinates are whole grid steps, so this only absorbs rounding
     variable tolerance 1e-6

@@ -12,30 +12,39 @@ namespace eval ring {
     variable unit      0.005
     variable coverage  80
 
-    # Rings judged, one instance of each: the tap and its name, the contact
-    # strips by name, a well that must close as well, and the cells whose
-    # gates the ring must hold, of which a block places one or more. The
-    # n-well ring is the one of gh_clkdrv.
+    # Rings judged, every instance of each: the tap and its name, the
+    # contact strips by name, a well that must close as well, the cells whose
+    # gates of one kind the ring must hold, and whether an instance may hold
+    # none. A block places one or more cells that the p+ ring holds, and
+    # every p+ ring holds some of their gates. The n-well rings are those of
+    # the drivers, which hold no such cell, and one around the pfets of
+    # gh_tgswitch where a block places it.
     variable rings {
         gh_ringp {
             tap      {psubdiff psubdiffcont}
             kind     "p+ tap"
             contacts {psc psubdiffcont mcon viali}
             well     {}
-            holds    {gh_swpair gh_swsingle}
+            holds    {gh_swpair gh_swsingle gh_tgswitch}
+            gates    nmos
+            empty    0
         }
         gh_ringn {
             tap      {nsubdiff nsubdiffcont}
             kind     "n+ tap"
             contacts {nsc nsubdiffcont mcon viali}
             well     {nwell n-well}
-            holds    {}
+            holds    {gh_tgswitch}
+            gates    pmos
+            empty    1
         }
     }
+
+    # gate layers by the body they take, the substrate or an n-well
     variable device_layers {
-        nmos scnmos npd npass nnmos mvnmos mvnnmos mvnmosesd nmoslvt sramnvar
-        pmos scpmos scpmoshvt ppu mvpmos mvpmosesd pmoslvt pmosmvt pmoshvt srampvar
-        varactor mvvaractor varactorhvt
+        nmos {nmos scnmos npd npass nnmos mvnmos mvnnmos mvnmosesd nmoslvt sramnvar}
+        pmos {pmos scpmos scpmoshvt ppu mvpmos mvpmosesd pmoslvt pmosmvt pmoshvt srampvar
+              varactor mvvaractor varactorhvt}
     }
     variable here [file dirname [file normalize [info script]]]
 }
@@ -511,10 +520,10 @@ proc ring::closure {name what rects devices} {
     return [list $problems $outer $width $inner $grid $reached $inside_reached]
 }
 
-# Problems of one ring as {open problems summary}: its tap, and its well if it
-# has one, closed, the gates it holds inside and clear of the tap, and each
-# contact strip along every side of the tap; held names the cells placed
-# inside, by default the first the ring holds
+# Problems of one ring instance as {open problems summary}: its tap, and its
+# well if it has one, closed, the gates given to it inside and clear of the
+# tap, and each contact strip along every side of the tap; held names the
+# cells those gates belong to, by default the first the ring holds
 proc ring::judge {name tap contacts devices {well {}} {held {}}} {
     variable coverage
     variable rings
@@ -527,7 +536,7 @@ proc ring::judge {name tap contacts devices {well {}} {held {}}} {
     if {![llength $tap]} {
         fail "the $name instance holds no [dict get $entry kind]"
     }
-    if {$holds ne "" && ![llength $devices]} {
+    if {![dict get $entry empty] && ![llength $devices]} {
         fail "the [join $held { and }] instance holds no transistor gate"
     }
     if {$well_layer ne "" && ![llength $well]} {
@@ -587,7 +596,7 @@ proc ring::judge {name tap contacts devices {well {}} {held {}}} {
         }
     }
     set summary [list "$name: tap at [where $outer], [um $width] um wide"]
-    if {$holds ne ""} {
+    if {[llength $devices]} {
         lappend summary "$name: [llength $devices] gates of [join $held {, }]"
     }
     if {$well_layer ne ""} {
@@ -649,6 +658,40 @@ proc ring::agrees {instance} {
     }
 }
 
+# Each device to the ring instance whose tap's outline overlaps its gates
+# most, or, overlapping none, to the one whose outline is nearest; the first
+# instance wins a tie. Returns the devices of each instance in order.
+proc ring::assign {outlines devices} {
+    set given [lrepeat [llength $outlines] {}]
+    foreach device $devices {
+        lassign [lindex $device 0] x1 y1 x2 y2
+        set best -1
+        set most 0
+        set nearest -1
+        set distance 0
+        set index 0
+        foreach outline $outlines {
+            lassign $outline a1 b1 a2 b2
+            set overlap [expr {max(0, min($x2, $a2) - max($x1, $a1)) * max(0, min($y2, $b2) - max($y1, $b1))}]
+            if {$overlap > $most} {
+                set best $index
+                set most $overlap
+            }
+            set dx [expr {max(0, max($a1 - $x2, $x1 - $a2))}]
+            set dy [expr {max(0, max($b1 - $y2, $y1 - $b2))}]
+            set gap [expr {hypot($dx, $dy)}]
+            if {$nearest < 0 || $gap < $distance} {
+                set nearest $index
+                set distance $gap
+            }
+            incr index
+        }
+        set chosen [expr {$best >= 0 ? $best : $nearest}]
+        lset given $chosen [linsert [lindex $given $chosen] end $device]
+    }
+    return $given
+}
+
 proc ring::run {layout} {
     variable rings
     variable device_layers
@@ -673,23 +716,28 @@ proc ring::run {layout} {
         fail "Magic did not load $cell"
     }
 
-    # one instance of each ring, and every instance of the cells they hold
+    # every instance of each ring, and every instance of the cells they
+    # hold, which a ring that may stay empty need not find
     set found {}
     set held {}
     dict for {name entry} $rings {
-        set list [instances_of $instances $name]
-        if {[llength $list] > 1} {
-            fail "the layout holds [llength $list] $name instances, [join [lmap r $list {join [dict get $r path] /}] {, }], and the check judges one"
-        }
-        dict set found $name [lindex $list 0]
+        dict set found $name [instances_of $instances $name]
         set holds [dict get $entry holds]
-        if {$holds ne ""} {
+        if {[dict get $entry empty]} {
+            dict set held $name [lmap instance $instances {
+                expr {[dict get $instance cell] in $holds ? $instance : [continue]}
+            }]
+        } else {
             dict set held $name [instances_of $instances $holds]
         }
     }
-    set judged [dict values $found]
-    foreach list [dict values $held] {
-        lappend judged {*}$list
+    set judged {}
+    foreach list [concat [dict values $found] [dict values $held]] {
+        foreach instance $list {
+            if {$instance ni $judged} {
+                lappend judged $instance
+            }
+        }
     }
     foreach instance $judged {
         agrees $instance
@@ -698,30 +746,41 @@ proc ring::run {layout} {
     set open 0
     set problems {}
     set summary [list "instances [join [lmap instance $judged {join [dict get $instance path] /}] {, }]"]
-    dict for {name ring} $found {
+    dict for {name list} $found {
         set entry [dict get $rings $name]
-        set tap [instance_geometry $ring [dict get $entry tap]]
-        set contacts {}
-        foreach {label layer} [dict get $entry contacts] {
-            dict set contacts $label [instance_geometry $ring [list $layer]]
-        }
-        set well {}
-        set well_layer [lindex [dict get $entry well] 0]
-        if {$well_layer ne ""} {
-            set well [instance_geometry $ring [list $well_layer]]
-        }
+
+        # the gates of the ring's kind in the cells it holds, each given to
+        # one instance of the ring
         set gates {}
         set cells {}
-        if {[dict exists $held $name]} {
-            foreach instance [dict get $held $name] {
-                lappend gates {*}[instance_geometry $instance $device_layers]
-                lappend cells [dict get $instance cell]
+        foreach instance [dict get $held $name] {
+            set own [instance_geometry $instance [dict get $device_layers [dict get $entry gates]]]
+            if {![llength $own]} {
+                fail "the [dict get $instance cell] instance [join [dict get $instance path] /] holds no\
+                    [dict get $entry gates] gate for $name to hold"
             }
+            lappend gates {*}$own
+            lappend cells [dict get $instance cell]
         }
-        lassign [judge $name $tap $contacts [devices $gates] $well [lsort -unique $cells]] ring_open lines ring_summary
-        set open [expr {$open || $ring_open}]
-        lappend problems {*}$lines
-        lappend summary {*}$ring_summary
+        set taps [lmap ring $list {instance_geometry $ring [dict get $entry tap]}]
+        set outlines [lmap tap $taps {expr {[llength $tap] ? [layout::bounds $tap] : {0 0 0 0}}}]
+        set given [assign $outlines [devices $gates]]
+
+        foreach ring $list tap $taps devices $given {
+            set contacts {}
+            foreach {label layer} [dict get $entry contacts] {
+                dict set contacts $label [instance_geometry $ring [list $layer]]
+            }
+            set well {}
+            set well_layer [lindex [dict get $entry well] 0]
+            if {$well_layer ne ""} {
+                set well [instance_geometry $ring [list $well_layer]]
+            }
+            lassign [judge $name $tap $contacts $devices $well [lsort -unique $cells]] ring_open lines ring_summary
+            set open [expr {$open || $ring_open}]
+            lappend problems {*}$lines
+            lappend summary {*}$ring_summary
+        }
     }
     return [list $open $problems $summary]
 }

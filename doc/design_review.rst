@@ -13,7 +13,7 @@ when its test exists and passes.
 At this stage the library core, the primitives (gh_swpair and its one-sided
 form gh_swsingle, gh_mimpair and gh_mimsingle, gh_ringp, gh_pmirror,
 gh_nmirror, gh_inv, gh_tgate and gh_ringn), the gate drivers gh_clkdrv, the
-product block gh_th_diff, the single-ended block gh_th_se, the XSPICE
+product block gh_th_diff, the single-ended blocks gh_th_se and gh_th_tg, the XSPICE
 non-overlap clock and the sign-off configuration are built. The settle,
 supply, pedestal, droop, fft and noise testbenches hold gh_th_diff to its
 rows, the distortion model of model/ exists with its tests, the layout

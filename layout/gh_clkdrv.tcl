@@ -19,14 +19,28 @@ namespace eval gh::clkdrv {
 gh::register gh_ringn ringn [list inner_width $gh::clkdrv::inner_width inner_height $gh::clkdrv::inner_height \
     ring_width $gh::clkdrv::ring_width]
 
+# The complementary drivers gh_clkdrvb are registered with their own stage,
+# source and output names. gh_clkdrv takes the settings below.
 proc gh::clkdrv::defaults {} {
     return {}
 }
 
-proc gh::clkdrv::check {parameters} {}
+proc gh::clkdrv::setting {parameters key} {
+    if {[dict exists $parameters $key]} {
+        return [dict get $parameters $key]
+    }
+    return [dict get {stage gh_inv source gh_pmirror outputs {gate gate_dummy}} $key]
+}
+
+proc gh::clkdrv::check {parameters} {
+    set outputs [setting $parameters outputs]
+    if {[llength $outputs] != 2 || [lindex $outputs 0] eq [lindex $outputs 1]} {
+        gh::fail "gh_clkdrv: parameter 'outputs' = '$outputs' must name two nets"
+    }
+}
 
 proc gh::clkdrv::ports {parameters} {
-    return {phi phid ibias gate gate_dummy vdd vss}
+    return [list phi phid ibias {*}[setting $parameters outputs] vdd vss]
 }
 
 # Where the primitives may lie: the ring's inside less a clearance
@@ -59,17 +73,18 @@ proc gh::clkdrv::draw {parameters} {
     set outer_width  [expr {$inner_width + 2 * $ring_width}]
     set outer_height [expr {$inner_height + 2 * $ring_width}]
 
+    set stage_cell [setting $parameters stage]
     set ring   [gh::place gh_ringn 0 0]
-    set source [gh::place gh_pmirror $left $bottom]
+    set source [gh::place [setting $parameters source] $left $bottom]
     lassign [gh::extent $source] source_width source_height
     set sink_view [gh::view gh_nmirror]
     lassign [gh::extent [dict create view $sink_view]] sink_width sink_height
     set sink_y [expr {$bottom + $source_height + $row_gap}]
     set sink   [gh::place gh_nmirror [expr {$left + ($source_width - $sink_width) / 2.0}] $sink_y v]
     set stage_y [expr {$sink_y + $sink_height + $row_gap}]
-    set phi    [gh::place gh_inv $left $stage_y]
+    set phi    [gh::place $stage_cell $left $stage_y]
     lassign [gh::extent $phi] stage_width
-    set phid   [gh::place gh_inv [expr {$left + $stage_width + $stage_gap}] $stage_y h]
+    set phid   [gh::place $stage_cell [expr {$left + $stage_width + $stage_gap}] $stage_y h]
     foreach placement [list $source $sink $phi $phid] {
         gh::within $placement [inside] "the inside of the ring"
     }
@@ -97,7 +112,7 @@ proc gh::clkdrv::draw {parameters} {
         gh::via1 $x $y
     }
 
-    # pbias: the source diode's bus up to each stage on metal 3
+    # pbias: the source's bias bus up to each stage on metal 3
     set bias_bus [gh::terminal $source bias]
     set bias_y [lindex [gh::centre $bias_bus] 1]
     foreach stage [list $phi $phid] {
@@ -154,7 +169,7 @@ proc gh::clkdrv::draw {parameters} {
     gh::pin ibias metal2 0 [expr {$bias_y - $gh::wire / 2.0}] $ring_width [expr {$bias_y + $gh::wire / 2.0}]
 
     # gate outputs leave the ring at the top on metal 2
-    foreach stage [list $phi $phid] name {gate gate_dummy} {
+    foreach stage [list $phi $phid] name [setting $parameters outputs] {
         lassign [gh::terminal $stage out] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
         set y [expr {$y2 - 0.2}]
@@ -164,3 +179,5 @@ proc gh::clkdrv::draw {parameters} {
             [expr {$x + $gh::wire / 2.0}] $outer_height
     }
 }
+
+gh::register gh_clkdrvb clkdrv {stage gh_invb source gh_psource outputs {gate_b gate_dummy_b}}

@@ -25,17 +25,36 @@ namespace eval gh::inv {
     variable well_margin    0.18
 }
 
+# The inverting form gh_invb is registered with inverters 2, a second fixed
+# inverter ahead of the first. gh_inv leaves the key out, so that its netlist
+# header stays as it was.
 proc gh::inv::defaults {} {
     return {wn 0.42 wp 0.84 l 0.15 bias_w 0.5 bias_l 1.0 bias_fingers 4}
 }
 
+proc gh::inv::inverters {parameters} {
+    if {[dict exists $parameters inverters]} {
+        return [dict get $parameters inverters]
+    }
+    return 1
+}
+
+proc gh::inv::cell_name {parameters} {
+    return [expr {[inverters $parameters] == 2 ? "gh_invb" : "gh_inv"}]
+}
+
 proc gh::inv::check {parameters} {
-    gh::number gh_inv $parameters wn 0.42
-    gh::number gh_inv $parameters wp 0.42
-    gh::number gh_inv $parameters l 0.15
-    gh::number gh_inv $parameters bias_w 0.42
-    gh::number gh_inv $parameters bias_l 0.15
-    gh::number gh_inv $parameters bias_fingers 1 1
+    set inverters [inverters $parameters]
+    if {![string is integer -strict $inverters] || $inverters ni {1 2}} {
+        gh::fail "gh_inv: parameter 'inverters' = '$inverters' must be 1 (gh_inv) or 2 (gh_invb)"
+    }
+    set cell [cell_name $parameters]
+    gh::number $cell $parameters wn 0.42
+    gh::number $cell $parameters wp 0.42
+    gh::number $cell $parameters l 0.15
+    gh::number $cell $parameters bias_w 0.42
+    gh::number $cell $parameters bias_l 0.15
+    gh::number $cell $parameters bias_fingers 1 1
 }
 
 proc gh::inv::ports {parameters} {
@@ -50,7 +69,9 @@ proc gh::inv::ports {parameters} {
 # The fixed inverter is one island; the starved inverter is a second island in
 # which the starve fingers alternate tail and out regions, ending in the tail
 # region that the switch shares. The switch sits at the rail, so the tail is
-# pulled to the rail when an edge starts and draws no charge from out.
+# pulled to the rail when an edge starts and draws no charge from out. The
+# inverting form puts one more fixed inverter, driving the net front, in an
+# island of its own ahead of the others.
 proc gh::inv::plan {parameters} {
     variable end_region
     variable shared_region
@@ -61,6 +82,13 @@ proc gh::inv::plan {parameters} {
 
     set items {}
     set x 0.0
+    if {[inverters $parameters] == 2} {
+        lappend items [list region $x [set x [expr {$x + $end_region}]] vdd vss 1]
+        lappend items [list gate $x $l front $wp $wn]
+        set x [expr {$x + $l}]
+        lappend items [list region $x [set x [expr {$x + $end_region}]] front front 1]
+        set x [expr {$x + $island_space}]
+    }
     lappend items [list region $x [set x [expr {$x + $end_region}]] vdd vss 1]
     lappend items [list gate $x $l inverter $wp $wn]
     set x [expr {$x + $l}]
@@ -143,12 +171,17 @@ proc gh::inv::draw {parameters} {
     }
     gates $parameters $items
 
-    # vertical metal-1 strap of mid, joining the two rows
-    set mid [lindex [dict get $straps p mid] 0]
-    set mid_x [dict get $mid x]
-    set low [expr {-[dict get [lindex [dict get $straps n mid] 0] height]}]
-    set high [expr {$band + [dict get $mid height]}]
-    gh::rect metal1 [expr {$mid_x - $half_strap}] $low [expr {$mid_x + $half_strap}] $high
+    # vertical metal-1 straps of mid and front, joining the two rows
+    set nodes [expr {[inverters $parameters] == 2 ? {mid front} : {mid}}]
+    foreach node $nodes {
+        set contact_p [lindex [dict get $straps p $node] 0]
+        set x [dict get $contact_p x]
+        set low [expr {-[dict get [lindex [dict get $straps n $node] 0] height]}]
+        set high [expr {$band + [dict get $contact_p height]}]
+        gh::rect metal1 [expr {$x - $half_strap}] $low [expr {$x + $half_strap}] $high
+        dict set node_x $node $x
+    }
+    set mid_x [dict get $node_x mid]
 
     # out on metal 2, over the bias bars: a column on each pair of out
     # contacts and a bar across the band joining the columns
@@ -183,15 +216,27 @@ proc gh::inv::draw {parameters} {
         dict set pins $net [list $bar_left [expr {$row - 0.06}] $bar_right [expr {$high + 0.06}]]
     }
 
-    # input contact left of the inverter gate, pin out to the cell edge
-    set inverter [lsearch -inline -index 3 $items inverter]
-    set gate_left [lindex $inverter 1]
+    # input contact left of each fixed inverter's gate: the first one's pin
+    # runs out to the cell edge, and a second one takes front from its strap
     set high [expr {$mid_row + $contact}]
-    gh::rect poly [expr {$gate_left - 0.33}] [expr {$mid_row - 0.05}] $gate_left [expr {$high + 0.05}]
-    gh::rect pc [expr {$gate_left - 0.25}] $mid_row [expr {$gate_left - 0.08}] $high
-    gh::rect li [expr {$gate_left - 0.33}] $mid_row $gate_left $high
-    gh::rect mcon [expr {$gate_left - 0.25}] $mid_row [expr {$gate_left - 0.08}] $high
-    dict set pins in [list $left [expr {$mid_row - 0.06}] [expr {$gate_left - 0.05}] [expr {$high + 0.06}]]
+    foreach kind {front inverter} {
+        set gate [lsearch -inline -index 3 $items $kind]
+        if {$gate eq ""} {
+            continue
+        }
+        set gate_left [lindex $gate 1]
+        gh::rect poly [expr {$gate_left - 0.33}] [expr {$mid_row - 0.05}] $gate_left [expr {$high + 0.05}]
+        gh::rect pc [expr {$gate_left - 0.25}] $mid_row [expr {$gate_left - 0.08}] $high
+        gh::rect li [expr {$gate_left - 0.33}] $mid_row $gate_left $high
+        if {$kind eq "inverter" && [dict exists $node_x front]} {
+            set front_x [dict get $node_x front]
+            gh::rect li [expr {$front_x - 0.085}] $mid_row $gate_left $high
+            gh::rect mcon [expr {$front_x - 0.085}] $mid_row [expr {$front_x + 0.085}] $high
+            continue
+        }
+        gh::rect mcon [expr {$gate_left - 0.25}] $mid_row [expr {$gate_left - 0.08}] $high
+        dict set pins in [list $left [expr {$mid_row - 0.06}] [expr {$gate_left - 0.05}] [expr {$high + 0.06}]]
+    }
 
     # mid from its strap to the switch gate, local interconnect under the band
     set switch [lsearch -inline -index 3 $items switch]
@@ -383,15 +428,20 @@ proc gh::inv::netlist {parameters} {
         }
     }
 
+    # the inverting form's front inverter comes first and drives the next
+    set input [expr {[inverters $parameters] == 2 ? "front" : "in"}]
+    set entries [list \
+        pinverter XPI $input vdd \
+        ninverter XNI $input vss \
+        pstarve   XPS pbias  vdd \
+        pswitch   XPW mid    vdd \
+        nswitch   XNW mid    vss \
+        nstarve   XNS nbias  vss]
+    if {$input eq "front"} {
+        set entries [linsert $entries 0 pfront XPF in vdd nfront XNF in vss]
+    }
     set lines {}
-    foreach {key name gate rail} {
-        pinverter XPI in    vdd
-        ninverter XNI in    vss
-        pstarve   XPS pbias vdd
-        pswitch   XPW mid   vdd
-        nswitch   XNW mid   vss
-        nstarve   XNS nbias vss
-    } {
+    foreach {key name gate rail} $entries {
         set model [expr {[string index $key 0] eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
         set fingers [dict get $devices $key]
         set number 0
@@ -414,6 +464,11 @@ proc gh::inv::netlist {parameters} {
 
 # Order of terminals: mid, out and tail before the rails; out before tail
 proc gh::inv::source_last {first second} {
-    set rank {mid 0 out 0 ptail 1 ntail 1 vdd 2 vss 2}
+    set rank {mid 0 front 0 out 0 ptail 1 ntail 1 vdd 2 vss 2}
     return [expr {[dict get $rank [lindex $first 0]] - [dict get $rank [lindex $second 0]]}]
 }
+
+# gh_invb drives a pfet switch gate, whose rise is the sampling edge. Two
+# starve fingers 0.54 um wide, in the model bin of the 0.5 um diodes, bring
+# that rise in gh_th_tg close to the fall of gh_inv's nfet gate.
+gh::register gh_invb inv {inverters 2 bias_fingers 2 bias_w 0.54}

@@ -34,14 +34,31 @@ namespace eval gh::mirror {
     }
 }
 
+# The current-source form gh_psource is registered with source 1: outputs
+# only, their gates on a bias that another cell's diode sets. The mirrors
+# leave the key out, so that their netlist headers stay as they were.
 proc gh::mirror::defaults {} {
     return {device pfet finger_w 0.5 finger_l 1.0 diode_fingers 2 outputs 1 output_fingers 2}
 }
 
 # ---- parameters ----------------------------------------------------------------
 
-proc gh::mirror::cell_name {device} {
-    return [dict get {pfet gh_pmirror nfet gh_nmirror} $device]
+proc gh::mirror::is_source {parameters} {
+    return [expr {[dict exists $parameters source] && [dict get $parameters source] == 1}]
+}
+
+proc gh::mirror::cell_name {parameters} {
+    set names [expr {[is_source $parameters] ? {pfet gh_psource nfet gh_nsource} : {pfet gh_pmirror nfet gh_nmirror}}]
+    return [dict get $names [dict get $parameters device]]
+}
+
+# Least finger length of a source: the gate's own strap up to the bias bus
+# runs over the middle of a finger, clear of the straps of its contacts
+proc gh::mirror::least_source_length {} {
+    variable contact_gap
+    variable strap_width
+    set room [expr {$strap_width + 0.14}]
+    return [expr {ceil(2 * ($room - $contact_gap) / $gh::grid) * $gh::grid}]
 }
 
 proc gh::mirror::check {parameters} {
@@ -50,12 +67,23 @@ proc gh::mirror::check {parameters} {
     if {![dict exists $devices $device]} {
         gh::fail "gh_mirror: parameter 'device' = '$device' must be one of [dict keys $devices]"
     }
-    set cell [cell_name $device]
+    if {[dict exists $parameters source] && [dict get $parameters source] ni {0 1}} {
+        gh::fail "gh_mirror: parameter 'source' = '[dict get $parameters source]' must be 1 (a current source) or 0"
+    }
+    set cell [cell_name $parameters]
     gh::number $cell $parameters finger_w 0.42
-    gh::number $cell $parameters finger_l 0.15
-    gh::number $cell $parameters diode_fingers 1 1
     gh::number $cell $parameters output_fingers 1 1
-    gh::number $cell $parameters outputs 0 1
+    if {![is_source $parameters]} {
+        gh::number $cell $parameters finger_l 0.15
+        gh::number $cell $parameters diode_fingers 1 1
+        gh::number $cell $parameters outputs 0 1
+        return
+    }
+    gh::number $cell $parameters finger_l [format %.3f [least_source_length]]
+    gh::number $cell $parameters outputs 1 1
+    if {[gh::number $cell $parameters diode_fingers 0 1] != 0} {
+        gh::fail "$cell: parameter 'diode_fingers' = [dict get $parameters diode_fingers] must be 0, since a source has no diode"
+    }
 }
 
 proc gh::mirror::layers {parameters} {
@@ -242,6 +270,16 @@ proc gh::mirror::draw {parameters} {
     set last  [expr {[lindex $placed end-1 2] + $length + $contact_gap + 0.18}]
     gh::rect li $first $gate_y $last $gate_top
 
+    # A source has no diode to join its gates to the bias bus, so a strap
+    # rises from the middle of its first output finger.
+    if {[is_source $parameters]} {
+        set centre [expr {[lindex $placed 1 2] + [centre_offset $length]}]
+        set level [dict get $levels bias]
+        gh::rect mcon [expr {$centre - 0.085}] $gate_y [expr {$centre + 0.085}] $gate_top
+        gh::rect metal1 [expr {$centre - $half_strap}] [expr {$gate_y - 0.06}] [expr {$centre + $half_strap}] [expr {$level + 0.31}]
+        gh::rect via1 [expr {$centre - 0.13}] [expr {$level + 0.02}] [expr {$centre + 0.13}] [expr {$level + 0.28}]
+    }
+
     # taps at both ends, joined by the rail below the row
     foreach {outer inner} [list 0 $tap_inner $right_inner $right_outer] {
         set middle [expr {($outer + $inner) / 2.0}]
@@ -301,3 +339,7 @@ proc gh::mirror::netlist {parameters} {
 
 gh::register gh_pmirror mirror {device pfet outputs 1}
 gh::register gh_nmirror mirror {device nfet outputs 0 diode_fingers 3}
+
+# gh_psource feeds the sink diode of gh_clkdrvb twice ibias, so that the two
+# starve fingers of gh_invb pull down as hard as gh_inv's four.
+gh::register gh_psource mirror {device pfet source 1 diode_fingers 0 outputs 1 output_fingers 4}

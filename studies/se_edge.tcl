@@ -15,6 +15,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches clkdrv.tcl]
+source [file join $root studies doc_section.tcl]
 
 namespace eval se_edge {
     variable targets   {50e-9 250e-9 1e-6 4e-6}
@@ -22,8 +23,8 @@ namespace eval se_edge {
     variable tolerance 0.15
     variable tries     3
     variable least_ibias 0.5e-9
-    variable begin ".. study-se-edge begin: written by make study-se-edge; do not edit by hand"
-    variable end   ".. study-se-edge end"
+    variable begin [doc_section::begin se-edge]
+    variable end   [doc_section::end se-edge]
     variable names {
         ibias_na fall_gate_ns edge_opening_ns edge_ratio sfdr_db sfdr_clean_db hd2_db hd3_db
     }
@@ -114,29 +115,8 @@ proc se_edge::table {rows} {
     return [join $lines \n]
 }
 
-# Replace the text between the markers, or append it with a heading
 proc se_edge::write {path text} {
-    variable begin
-    variable end
-    if {[file exists $path]} {
-        set channel [open $path]
-        set old [read $channel]
-        close $channel
-    } else {
-        set old "==========================\ngrainhold Sampler Variants\n==========================\n"
-    }
-    set first [string first $begin $old]
-    set last [string first $end $old]
-    if {$first >= 0 && $last > $first} {
-        set new "[string range $old 0 [expr {$first - 1}]]$text[string range $old [expr {$last + [string length $end]}] end]"
-    } elseif {$first < 0 && $last < 0} {
-        set new "[string trimright $old \n]\n\n$text\n"
-    } else {
-        error "$path holds one study-se-edge marker without the other"
-    }
-    set channel [open $path w]
-    puts -nonewline $channel $new
-    close $channel
+    doc_section::write $path se-edge $text "grainhold Sampler Variants"
 }
 
 proc se_edge::main {arguments} {

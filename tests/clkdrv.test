@@ -82,6 +82,24 @@ test clkdrv-4.2 {a primitive reaching past the inside of the ring is refused, on
     set results
 } -result {0 1 1 1 1 0}
 
+test clkdrv-4.3 {the complementary drivers refuse to draw without their built primitives and leave nothing} -body {
+    lassign [generate gh_clkdrvb] code output folder
+    list $code [regexp {the primitive gh_ringn is not built} $output] [outputs $folder]
+} -result {1 1 {}}
+
+test clkdrv-4.4 {outputs must name two different nets, and they become the ports} -setup {
+    source [file join $::root layout gh.tcl]
+    source [file join $::root layout gh_clkdrv.tcl]
+} -body {
+    set results {}
+    foreach outputs {gate {gate gate} {gate gate_dummy extra} {gate_b gate_dummy_b}} {
+        lappend results [catch {gh::clkdrv::check [list outputs $outputs]} message]
+    }
+    catch {gh::clkdrv::check {outputs {gate gate}}} message
+    lappend results [regexp {parameter 'outputs' = 'gate gate' must name two nets} $message] \
+        [gh::clkdrv::ports {}] [gh::clkdrv::ports [lindex [gh::generator_of gh_clkdrvb] 1]]
+} -result {1 1 1 0 1 {phi phid ibias gate gate_dummy vdd vss} {phi phid ibias gate_b gate_dummy_b vdd vss}}
+
 # ---- the driver at tt_27 --------------------------------------------------------
 
 # The starving transistors mirror the diodes finger for finger, so the fall

@@ -22,6 +22,10 @@ test dummies-1.4 {the built single-ended block passes with the rows of its one-s
     query dummies [file join $::root build mag gh_th_se.mag]
 } -result {0 {dummies: PASS gh_th_se: every row ends in a dummy at both ends (gh_mimsingle 1 row, gh_nmirror 1 row, gh_pmirror 1 row, gh_swsingle 1 row)}}
 
+test dummies-1.5 {the built transmission-gate block passes, both rows of its switch and the source row counted} -body {
+    query dummies [file join $::root build mag gh_th_tg.mag]
+} -result {0 {dummies: PASS gh_th_tg: every row ends in a dummy at both ends (gh_mimsingle 1 row, gh_nmirror 1 row, gh_pmirror 1 row, gh_psource 1 row, gh_tgswitch 2 rows)}}
+
 # ---- active ends ---------------------------------------------------------------
 
 test dummies-2.1 {an active device at the left end of a row fails, naming cell, row and end} -body {
@@ -122,6 +126,6 @@ test dummies-4.1 {a missing or a truncated layout fails} -body {
 
 test dummies-4.2 {a layout with no matched row fails} -body {
     query dummies [case_layout no_primitive]
-} -result {1 {dummies: FAIL gh_case places none of gh_swpair, gh_mimpair, gh_pmirror, gh_nmirror, gh_swsingle, gh_mimsingle}}
+} -result {1 {dummies: FAIL gh_case places none of gh_swpair, gh_mimpair, gh_pmirror, gh_nmirror, gh_swsingle, gh_mimsingle, gh_tgswitch, gh_psource}}
 
 cleanupTests

@@ -156,4 +156,106 @@ test inv-3.1 {both edges within 1.5x of 0.8 C VDD / I for 10 fF and 100 nA} -bod
         [expr {$fall > $ideal / 1.5 && $fall < $ideal * 1.5}]
 } -result {0 1 1}
 
+# ---- inverting form -------------------------------------------------------------
+
+test inv-4.1 {inverting form writes every view with the stage's ports} -body {
+    lassign [generate gh_invb] code output folder
+    list $code [outputs $folder] [subckt_ports $folder/cells/gh_invb.spice gh_invb]
+} -result {0 {cells/gh_invb.spice gds/gh_invb.gds lef/gh_invb.lef mag/gh_invb.mag} {in out pbias nbias vdd vss}}
+
+test inv-4.2 {a front inverter drives the fixed one, which drives the starved stage's switches} -body {
+    lassign [generate gh_invb] code output folder
+    list $code {*}[transistors $folder/cells/gh_invb.spice]
+} -result {0 {XPF front in vdd vdd 0.84 0.15} {XNF front in vss vss 0.42 0.15}\
+    {XPI mid front vdd vdd 0.84 0.15} {XNI mid front vss vss 0.42 0.15}\
+    {XPS1 out pbias ptail vdd 0.54 1.0} {XPS2 out pbias ptail vdd 0.54 1.0}\
+    {XPW ptail mid vdd vdd 0.84 0.15} {XNW ntail mid vss vss 0.42 0.15}\
+    {XNS1 out nbias ntail vss 0.54 1.0} {XNS2 out nbias ntail vss 0.54 1.0}}
+
+# Nets that the devices gated by a net reach besides the rails, as the
+# extraction names them
+proc driven {devices net} {
+    set found {}
+    foreach device $devices {
+        lassign $device drain gate source
+        if {$gate eq $net} {
+            foreach terminal [list $drain $source] {
+                if {$terminal ni {vdd vss} && $terminal ni $found} {
+                    lappend found $terminal
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# The extraction names the stage's inner nets itself, so the chain is
+# followed from in: one net for the front pair's drains, one for the fixed
+# inverter's, and the two switch tails, each shared with a pair of starve
+# devices that reach out.
+test inv-4.3 {the drawn inverting stage chains in through two inverters to the starved stage} -body {
+    lassign [generate gh_invb] code output folder
+    set extracted [extract $folder/mag gh_invb]
+    set devices [lmap entry [instances $extracted/gh_invb.spice] {lindex $entry 1}]
+    set front [driven $devices in]
+    set mid [driven $devices $front]
+    set tails [lsort [driven $devices $mid]]
+    set starved [lmap bias {pbias nbias} {lsort [driven $devices $bias]}]
+    list $code [llength $devices] [llength $front] [llength $mid] [llength $tails] \
+        [expr {[lsort [list out {*}$tails]] eq [lsort -unique [concat {*}$starved]]}] \
+        [lmap list $starved {llength $list}]
+} -result {0 10 1 1 2 1 {2 2}}
+
+test inv-4.4 {gh_inv comes out as committed, without an inverters line, and refuses the key} -body {
+    lassign [generate gh_inv] code output folder
+    lassign [generate gh_inv {inverters 2}] code2 output2 folder2
+    list $code [string equal [read_file $folder/cells/gh_inv.spice] [read_file $::root/cells/gh_inv.spice]] \
+        [string equal [read_file $folder/lef/gh_inv.lef] [read_file $::root/lef/gh_inv.lef]] \
+        [regexp {inverters} [read_file $folder/cells/gh_inv.spice]] \
+        $code2 [regexp {unknown parameter 'inverters'} $output2] [outputs $folder2]
+} -result {0 1 1 0 1 1 {}}
+
+test inv-4.5 {a third inverter, a fraction or a garbled count is refused and leaves nothing} -body {
+    set found {}
+    foreach {parameters pattern} {
+        {inverters 3}    {parameter 'inverters' = '3' must be 1 \(gh_inv\) or 2 \(gh_invb\)}
+        {inverters 1.5}  {parameter 'inverters' = '1.5' must be 1}
+        {inverters two}  {parameter 'inverters' = 'two' must be 1}
+        {bias_w 0.415}   {gh_invb: parameter 'bias_w' = 0.415 is below 0.42}
+    } {
+        lassign [generate gh_invb $parameters] code output folder
+        lappend found $code [regexp $pattern $output] [outputs $folder]
+    }
+    set found
+} -result {1 1 {} 1 1 {} 1 1 {} 1 1 {}}
+
+# Output level of a stage at each input level, with the starve devices on
+# mirror diodes as in inv-3.1
+proc levels {netlist cell} {
+    set folder [makeDirectory dc_[clock microseconds]]
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set deck [makeFile [join [list \
+        "* output level of $cell against its input" \
+        ".lib \"$lib\" tt" ".include \"$netlist\"" \
+        "Vdd vdd 0 1.8" "Vin in 0 0" "Ip pbias 0 100n" "In vdd nbias 100n" \
+        "XDP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1.0" \
+        "XDN1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=1.0" \
+        "X1 in out pbias nbias vdd 0 $cell" \
+        ".control" "set num_threads=1" "dc Vin 0 1.8 1.8" \
+        "print v(out)\[0\] v(out)\[1\]" ".endc" ".end"] \n] levels.sp $folder]
+    set output [exec ngspice -b $deck 2>@1]
+    if {![regexp -line {^v\(out\)\[0\]\s+=\s+(\S+)} $output -> low]
+            || ![regexp -line {^v\(out\)\[1\]\s+=\s+(\S+)} $output -> high]} {
+        error "ngspice printed no output levels:\n$output"
+    }
+    return [list $low $high]
+}
+
+test inv-4.6 {gh_invb's output is the complement of its input, gh_inv's follows it} -body {
+    lassign [generate gh_invb] code output folder
+    lassign [levels $folder/cells/gh_invb.spice gh_invb] invb_low invb_high
+    lassign [levels $::root/cells/gh_inv.spice gh_inv] inv_low inv_high
+    list $code [expr {$invb_low > 1.7}] [expr {$invb_high < 0.1}] [expr {$inv_low < 0.1}] [expr {$inv_high > 1.7}]
+} -result {0 1 1 1 1}
+
 cleanupTests

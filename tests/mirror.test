@@ -213,4 +213,58 @@ test mirror-3.3 {the comparison sees a finger moved to another net} -body {
     expr {[device_set $extracted/gh_nmirror.spice] eq [device_set $path]}
 } -result 0
 
+# ---- current-source form -------------------------------------------------------
+
+test mirror-4.1 {source form writes every view with ports bias out1 vdd} -body {
+    lassign [generate gh_psource] code output folder
+    list $code [outputs $folder] [subckt_ports $folder/cells/gh_psource.spice gh_psource]
+} -result {0 {cells/gh_psource.spice gds/gh_psource.gds lef/gh_psource.lef mag/gh_psource.mag} {bias out1 vdd}}
+
+test mirror-4.2 {four output fingers on the bias and no diode, between end dummies on vdd} -body {
+    lassign [generate gh_psource] code output folder
+    list $code {*}[lmap device [transistors $folder/cells/gh_psource.spice] {lrange $device 0 4}]
+} -result {0 {XE1 vdd vdd vdd vdd} {XO1_1 out1 bias vdd vdd} {XO1_2 out1 bias vdd vdd} {XO1_3 out1 bias vdd vdd} {XO1_4 out1 bias vdd vdd} {XE2 vdd vdd vdd vdd}}
+
+test mirror-4.3 {the drawn source joins its gates to the bias bus and holds the devices of its netlist} -body {
+    lassign [generate gh_psource] code output folder
+    set extracted [extract $folder/mag gh_psource]
+    list $code [lsort [extracted_nets $extracted/gh_psource.ext]] \
+        [expr {[device_set $extracted/gh_psource.spice] eq [device_set $folder/cells/gh_psource.spice]}]
+} -result {0 {VSUBS bias out1 vdd} 1}
+
+test mirror-4.4 {the mirrors come out as committed, without a source line, and refuse the key} -body {
+    set found {}
+    foreach cell {gh_pmirror gh_nmirror} {
+        lassign [generate $cell] code output folder
+        lappend found $code [string equal [read_file $folder/cells/$cell.spice] [read_file $::root/cells/$cell.spice]] \
+            [string equal [read_file $folder/lef/$cell.lef] [read_file $::root/lef/$cell.lef]] \
+            [regexp {source} [read_file $folder/cells/$cell.spice]]
+    }
+    lassign [generate gh_pmirror {source 1}] code output folder
+    lappend found $code [regexp {unknown parameter 'source'} $output] [outputs $folder]
+} -result {0 1 1 0 0 1 1 0 1 1 {}}
+
+# The least length leaves 0.14 um between the gate's strap, over the middle
+# of a finger, and the straps of the finger's contacts.
+test mirror-4.5 {a source's finger at its least length is drawn, one grid shorter is refused} -body {
+    lassign [generate gh_psource {finger_l 0.51}] code output folder
+    lassign [generate gh_psource {finger_l 0.505}] code2 output2 folder2
+    list $code [lindex [transistors $folder/cells/gh_psource.spice] 1 6] \
+        $code2 [regexp {gh_psource: parameter 'finger_l' = 0.505 is below 0.510} $output2] [outputs $folder2]
+} -result {0 0.51 1 1 {}}
+
+test mirror-4.6 {a source with a diode, with no output, or with a garbled form is refused and leaves nothing} -body {
+    set found {}
+    foreach {parameters pattern} {
+        {diode_fingers 1} {gh_psource: parameter 'diode_fingers' = 1 must be 0, since a source has no diode}
+        {outputs 0}       {gh_psource: parameter 'outputs' = 0 is below 1}
+        {source 2}        {parameter 'source' = '2' must be 1 \(a current source\) or 0}
+        {source yes}      {parameter 'source' = 'yes' must be 1}
+    } {
+        lassign [generate gh_psource $parameters] code output folder
+        lappend found $code [regexp $pattern $output] [outputs $folder]
+    }
+    set found
+} -result {1 1 {} 1 1 {} 1 1 {} 1 1 {}}
+
 cleanupTests

@@ -92,6 +92,11 @@ test primitives-1.8 {the built single-ended block passes, its one-sided primitiv
     list $code [regexp {^primitives: PASS gh_th_se: every device is inside a primitive \(gh_inv, gh_mimsingle, gh_nmirror, gh_pmirror, gh_ringn, gh_ringp, gh_swsingle;} $verdict]
 } -result {0 1}
 
+test primitives-1.9 {the built transmission-gate block passes, its switch, inverting stages and source named} -body {
+    lassign [query primitives [file join $::root build mag gh_th_tg.mag]] code verdict
+    list $code [regexp {^primitives: PASS gh_th_tg: every device is inside a primitive \(gh_inv, gh_invb, gh_mimsingle, gh_nmirror, gh_pmirror, gh_psource, gh_ringn, gh_ringp, gh_tgswitch; blocks gh_th_tg, gh_clkdrv, gh_clkdrvb hold none;} $verdict]
+} -result {0 1}
+
 # ---- devices outside primitives ------------------------------------------------
 
 test primitives-2.1 {a transistor painted in the top cell fails, with its cell and place} -body {

@@ -91,9 +91,9 @@ set verdicts {
 
 # ---- intact copies -------------------------------------------------------------
 
-test queries-1.0 {the queries judge both track-and-hold blocks} -body {
+test queries-1.0 {the queries judge the three track-and-hold blocks} -body {
     queried
-} -result {gh_th_diff gh_th_se}
+} -result {gh_th_diff gh_th_se gh_th_tg}
 
 # Each query runs to its own verdict on every block in the copy, and make
 # exits 0 exactly when every verdict passes
@@ -150,8 +150,8 @@ test queries-2.3 {a query script with a syntax error fails its target} -body {
     set script [planted ring [list "proc broken \{ \{"]]
     lassign [make_query ring [query_tree ring $script]] code output logs
     list [expr {$code != 0}] [regexp {missing close-brace} [dict get $logs gh_th_diff]] \
-        [regexp {missing close-brace} [dict get $logs gh_th_se]]
-} -result {1 1 1}
+        [regexp {missing close-brace} [dict get $logs gh_th_se]] [regexp {missing close-brace} [dict get $logs gh_th_tg]]
+} -result {1 1 1 1}
 
 # ---- one block failing ---------------------------------------------------------
 
@@ -161,9 +161,9 @@ set failing {
     ring       {guard ring open: planted}
 }
 
-# The query fails on the named block only and runs as written on the other,
-# whichever of the two comes first in the rule
-test queries-3.1 {a query that fails on either block alone fails its target and names that block} -body {
+# The query fails on the named block only and runs as written on the others,
+# wherever it comes in the rule
+test queries-3.1 {a query that fails on any one block alone fails its target and names that block} -body {
     set results {}
     foreach query {primitives dummies ring} {
         foreach block [queried] {
@@ -180,6 +180,6 @@ test queries-3.1 {a query that fails on either block alone fails its target and 
         }
     }
     set results
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result [lrepeat 27 1]
 
 cleanupTests

@@ -46,7 +46,7 @@ proc primitives {} {
     }
     file copy -force [file join $built mag gh_ringp.mag] $folder
     set driver [file join $::root build mag gh_clkdrv.mag]
-    set cells [list gh_swpair gh_swsingle gh_clkdrv {*}[lmap use [dict get [ring::read_mag $driver] uses] {dict get $use cell}]]
+    set cells [list gh_swpair gh_swsingle gh_tgswitch gh_clkdrv {*}[lmap use [dict get [ring::read_mag $driver] uses] {dict get $use cell}]]
     foreach cell [lsort -unique $cells] {
         file copy -force [file join $::root build mag $cell.mag] $folder
     }
@@ -290,6 +290,7 @@ test ring-2.5 {a one-sided switch placed partly outside the ring is refused devi
 # ---- contact strips of gh_ringp ------------------------------------------------
 
 set ringp_tap {psubdiff psubdiffcont}
+set ringn_tap {nsubdiff nsubdiffcont}
 
 test ring-3.1 {a side with its whole psc strip gone is open} -body {
     ring_query [ring_layout no_psc [list edits [drop_strip gh_ringp psc bottom]]]
@@ -345,9 +346,9 @@ test ring-4.3 {a layout with no gh_ringp instance fails} -body {
     ring_query [ring_layout no_ring {ring 0}]
 } -result {2 {guard ring undecided: the layout holds no gh_ringp instance}}
 
-test ring-4.4 {a layout with neither switch cell fails} -body {
+test ring-4.4 {a layout with none of the switch cells fails} -body {
     ring_query [ring_layout no_pair {pair none}]
-} -result {2 {guard ring undecided: the layout holds no gh_swpair or gh_swsingle instance}}
+} -result {2 {guard ring undecided: the layout holds no gh_swpair or gh_swsingle or gh_tgswitch instance}}
 
 test ring-4.5 {a garbled rectangle in the ring's file fails} -body {
     set top [ring_layout garbled {}]
@@ -374,9 +375,21 @@ test ring-4.8 {a layout with no gh_ringn instance fails} -body {
     ring_query [ring_layout no_driver {drivers {}}]
 } -result {2 {guard ring undecided: the layout holds no gh_ringn instance}}
 
-test ring-4.9 {a layout with two gh_ringn instances fails, naming both} -body {
-    ring_query [ring_layout two_drivers [list drivers [list $driver_corner {-23.2 20.0}]]]
-} -result {2 {guard ring undecided: the layout holds 2 gh_ringn instances, gh_clkdrv_0/gh_ringn_0, gh_clkdrv_1/gh_ringn_0, and the check judges one}}
+# Every instance of a ring is judged: a strip taken from gh_ringn is missing
+# from both drivers' rings, and each is named where it lies.
+test ring-4.9 {a layout with two gh_ringn instances judges both, naming a fault in each} -body {
+    list [ring_query [ring_layout two_drivers [list drivers [list $driver_corner {-23.2 20.0}]]]] \
+        [ring_query [ring_layout two_drivers_open [list drivers [list $driver_corner {-23.2 20.0}] \
+            nedits [drop_strip gh_ringn nsc bottom]]]]
+} -result [apply {{} {
+    set lines {}
+    foreach corner [list $::driver_corner {-23.2 20.0}] {
+        set side [tap_side gh_ringn $::ringn_tap bottom {*}$corner]
+        lappend lines [format "gh_ringn bottom side at %s: nsc covers 0.00 %% of its %.3f um, below 80 %%" \
+            [side_words $side] [lindex $side 4]]
+    }
+    list {0 {guard ring closed}} [list 1 "guard ring open: [join $lines {; }]"]
+}}]
 
 test ring-4.10 {a gh_ringn without its n-well fails} -body {
     ring_query [ring_layout no_well [list nedits [list [list erase nwell {*}[outline [primitives] gh_ringn]]]]]
@@ -425,7 +438,6 @@ test ring-5.4 {the n-well ring needs no gate, but its n-well, and a gap in the w
 # gh_ringn sits at the origin of gh_clkdrv, so its corner is driver_corner in
 # the case's coordinates. Its nsc and mcon strips along the bottom and the top
 # run into the corners, and those along the left and right sides stop short.
-set ringn_tap {nsubdiff nsubdiffcont}
 
 proc ringn_side {side} {
     return [tap_side gh_ringn $::ringn_tap $side {*}$::driver_corner]
@@ -497,5 +509,105 @@ test ring-6.9 {a gap of one grid across the n+ tap of gh_ringn is found and plac
 test ring-6.10 {faults of both rings are all named, gh_ringp first} -body {
     ring_query [ring_layout both [list edits [drop_strip gh_ringp psc bottom] nedits [drop_strip gh_ringn mcon right]]]
 } -match regexp -result {^1 \{guard ring open: gh_ringp bottom side at [^;]*: psc covers 0\.00 % [^;]*; gh_ringn right side at [^;]*: mcon covers 0\.00 % [^;]*\}$}
+
+# ---- the rings of the transmission gate ----------------------------------------
+
+# The built gh_th_tg holds a gh_ringp around the nfet row of gh_tgswitch and
+# a gh_ringn of its own around the pfet row, beside the rings of both drivers.
+test ring-7.1 {the built transmission-gate block is closed, each row's gates held by its own ring} -body {
+    set layout [file join $::root build mag gh_th_tg.mag]
+    set code [with_environment [dict create GH_LAYOUT $layout] {
+        exec magic -dnull -noconsole -norcfile [file join $::root checks ring.tcl] </dev/null 2>@1
+    } output]
+    list $code [regexp -all -line {^  gh_ringp: tap at} $output] [regexp -all -line {^  gh_ringn: tap at} $output] \
+        [regexp -line {^  gh_ringp: 5 gates of gh_tgswitch$} $output] \
+        [regexp -line {^  gh_ringn: 5 gates of gh_tgswitch$} $output] \
+        [lindex [split [string trimright $output \n] \n] end]
+} -result {0 1 3 1 1 {guard ring closed}}
+
+# Corners (um) of the switch's origin and of the lone gh_ringn against the
+# corner of gh_ringp, as the built gh_th_tg places them
+proc tg_places {} {
+    set top [file join $::root build mag gh_th_tg.mag]
+    set offsets {}
+    foreach instance [ring::instances $top] {
+        if {[llength [dict get $instance path]] == 1} {
+            lassign [dict get $instance transform] a b c d e f
+            dict set offsets [dict get $instance cell] [list [expr {$c * $ring::unit}] [expr {$f * $ring::unit}]]
+        }
+    }
+    lassign [dict get $offsets gh_ringp] rx ry
+    set places {}
+    foreach cell {gh_tgswitch gh_ringn} {
+        lassign [dict get $offsets $cell] x y
+        lappend places [list [format %.3f [expr {$x - $rx}]] [format %.3f [expr {$y - $ry}]]]
+    }
+    return $places
+}
+
+# The case as the block has it, moved up by lift (um), with or without the
+# lone gh_ringn and with the driver at its usual corner
+proc tg_case {name {lift 0.0} {nring 1} {more {}}} {
+    lassign [tg_places] pair corner
+    set pair [list [lindex $pair 0] [expr {[lindex $pair 1] + $lift}]]
+    set corner [list [lindex $corner 0] [expr {[lindex $corner 1] + $lift}]]
+    set spec [dict create switch gh_tgswitch pair $pair nrings [expr {$nring ? [list $corner] : {}}]]
+    return [ring_layout $name [dict merge $spec $more]]
+}
+
+test ring-7.2 {gh_tgswitch with its nfet row in gh_ringp and its pfet row in a gh_ringn of its own is closed} -body {
+    ring_query [tg_case tg_closed]
+} -result {0 {guard ring closed}}
+
+test ring-7.3 {the pfet row with no n-well ring of its own lies outside the drivers' ring, gate by gate} -body {
+    ring_query [tg_case tg_no_nring 0.0 0]
+} -match regexp -result {^1 \{guard ring open: device at [^;]* lies outside gh_ringn(; device at [^;]* lies outside gh_ringn){4}\}$}
+
+# Lifted by 3 um, the nfet row leaves the top of gh_ringp while the pfet row
+# stays in its ring, which moves with it.
+test ring-7.4 {the nfet row above gh_ringp is refused, and the p+ ring judges no pfet} -body {
+    ring_query [tg_case tg_lifted 3.0]
+} -match regexp -result {^1 \{guard ring open: device at [^;]* lies outside gh_ringp(; device at [^;]* lies outside gh_ringp){4}\}$}
+
+test ring-7.5 {a gap in the lone n-well ring is found and placed} -body {
+    lassign [tg_places] pair corner
+    lassign $corner x y
+    list [ring_query [tg_case tg_gap 0.0 1 {nedits {{erase {nsd nsc} 0 7.0 0.84 7.005}}}]] $x $y
+} -result [apply {{} {
+    lassign [tg_places] pair corner
+    set gaps {}
+    foreach place [list $::driver_corner $corner] {
+        lassign $place x y
+        lappend gaps [format "gap in the tap of gh_ringn at x %.3f to %.3f um, y %.3f to %.3f um" \
+            [expr {$x + 0.18}] [expr {$x + 0.66}] [expr {$y + 7.0}] [expr {$y + 7.005}]]
+    }
+    list [list 1 "guard ring open: [join $gaps {; }]"] {*}$corner
+}}]
+
+test ring-7.6 {a switch cell with no gate of the kind a ring holds cannot be judged} -body {
+    lassign [outline [primitives] gh_tgswitch] x1 y1 x2 y2
+    ring_query [tg_case tg_no_pfet 0.0 1 [list sedits [list [list erase pmos $x1 4.0 $x2 $y2]]]]
+} -result {2 {guard ring undecided: the gh_tgswitch instance gh_tgswitch_0 holds no pmos gate for gh_ringn to hold}}
+
+# Outlines and gates in 0.005 um units
+test ring-7.7 {a gate goes to the ring it overlaps most, whichever ring comes first} -body {
+    set device [list {100 0 300 100} {{100 0 300 100}}]
+    set more {150 -50 400 200}
+    set less {0 -50 150 200}
+    list [lmap given [ring::assign [list $more $less] [list $device]] {llength $given}] \
+        [lmap given [ring::assign [list $less $more] [list $device]] {llength $given}]
+} -result {{1 0} {0 1}}
+
+test ring-7.8 {a gate overlapping no ring goes to the nearest, whichever comes first, and a tie to the first} -body {
+    set device [list {100 0 200 100} {{100 0 200 100}}]
+    set near {300 0 400 100}
+    set far {-500 0 -300 100}
+    set left {0 0 150 100}
+    set right {150 0 300 100}
+    list [lmap given [ring::assign [list $near $far] [list $device]] {llength $given}] \
+        [lmap given [ring::assign [list $far $near] [list $device]] {llength $given}] \
+        [lmap given [ring::assign [list $left $right] [list $device]] {llength $given}] \
+        [lmap given [ring::assign [list $right $left] [list $device]] {llength $given}]
+} -result {{1 0} {0 1} {1 0} {1 0}}
 
 cleanupTests

@@ -3,16 +3,18 @@
 # ------------------------------------------------------------------------------
 
 # Run inside Magic with GH_CASE (folder written), GH_CASE_PRIMITIVES (folder of
-# gh_ringp.mag, gh_swpair.mag, gh_swsingle.mag, gh_clkdrv.mag and the cells
-# gh_clkdrv places)
+# gh_ringp.mag, gh_swpair.mag, gh_swsingle.mag, gh_tgswitch.mag, gh_clkdrv.mag
+# and the cells gh_clkdrv places)
 # and GH_CASE_SPEC, a dictionary:
 #   edits   {{erase|paint LAYERS x1 y1 x2 y2} ...} on gh_ringp, um from its corner
 #   nedits  the same on the gh_ringn of gh_clkdrv, um from its corner
+#   sedits  the same on the switch cell, um from its origin
 #   pair    {x y} of the switch's origin in ring coordinates, or none
-#   switch  the switch cell placed there, gh_swpair or gh_swsingle
+#   switch  the switch cell placed there, gh_swpair, gh_swsingle or gh_tgswitch
 #   ring    1, or 0 to leave the ring out
 #   drivers {{x y} ...} lower-left corners of gh_clkdrv instances in ring
 #           coordinates
+#   nrings  {{x y} ...} lower-left corners of gh_ringn instances placed alone
 #   wrap    orientation of a wrapping cell (0, 90, 180, 270, h, v) or none
 # The top cell ring_case.mag, or ring_wrap.mag with wrap, goes in GH_CASE.
 
@@ -54,12 +56,14 @@ proc edit {cell edits} {
     }
 }
 
-# Edit both rings and copy the cells into the case's folder
+# Edit both rings and the switch, and copy the cells into the case's folder
 proc primitives {spec folder} {
     edit gh_ringp [dict get $spec edits]
     keep gh_ringp $folder
-    keep gh_swpair $folder
-    keep gh_swsingle $folder
+    edit [dict get $spec switch] [dict get $spec sedits]
+    foreach cell {gh_swpair gh_swsingle gh_tgswitch} {
+        keep $cell $folder
+    }
     load gh_clkdrv -silent
     edit gh_ringn [dict get $spec nedits]
     foreach cell [cellname list children gh_clkdrv] {
@@ -87,10 +91,12 @@ proc case {spec folder} {
         box values $x $y $x $y
         getcell $switch_cell
     }
-    foreach corner [dict get $spec drivers] {
-        lassign $corner x y
-        box values [gh::internal $x] [gh::internal $y] [gh::internal $x] [gh::internal $y]
-        getcell gh_clkdrv
+    foreach cell {gh_clkdrv gh_ringn} key {drivers nrings} {
+        foreach corner [dict get $spec $key] {
+            lassign $corner x y
+            box values [gh::internal $x] [gh::internal $y] [gh::internal $x] [gh::internal $y]
+            getcell $cell
+        }
     }
     cellname filepath ring_case $folder
     save
@@ -114,7 +120,8 @@ if {[catch {
     if {[info exists ::env(GH_CASE_SPEC)]} {
         set spec $::env(GH_CASE_SPEC)
     }
-    set spec [dict merge {edits {} nedits {} pair none switch gh_swpair ring 1 drivers {} wrap none} $spec]
+    set spec [dict merge {edits {} nedits {} sedits {} pair none switch gh_swpair ring 1 drivers {}
+        nrings {} wrap none} $spec]
     file mkdir $folder
     addpath [file normalize $::env(GH_CASE_PRIMITIVES)]
     primitives $spec $folder

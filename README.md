@@ -20,12 +20,13 @@ listed in signoff/pending.
 
 `make test` runs the tests, the own checks and the whole sign-off.
 
-`make queries` runs the layout queries on the built gh_th_diff and gh_th_se,
-one target each, which fails when either block fails: `make ring-check` (the
-p+ guard ring is closed, holds every switch and carries its contacts along
-every side, and the n-well ring of the drivers is closed and carries its
-contacts along every side), `make primitives-check` (every device sits in a
-primitive) and `make dummies-check` (every matched row ends in dummies).
+`make queries` runs the layout queries on the built gh_th_diff, gh_th_se and
+gh_th_tg, one target each, which fails when any block fails: `make ring-check`
+(every p+ guard ring is closed, holds the nfets of every switch and carries its
+contacts along every side, and every n-well ring is closed and carries its
+contacts along every side, the one of gh_th_tg holding the pfets of its
+switch), `make primitives-check` (every device sits in a primitive) and `make
+dummies-check` (every matched row ends in dummies).
 
 `make coupling-check` runs checks/coupling.tcl on the extracted gh_th_diff: the
 coupling of the gate nets and the phases onto outp and onto outn may differ by
@@ -49,7 +50,7 @@ samples at every corner. Both run outside CI.
 
 | Folder | What it holds |
 |---|---|
-| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies, and its one-sided form gh_swsingle), gh_mimpair (common-centroid pair of 1 pF MiM capacitors, and one side's row gh_mimsingle), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror), gh_inv (inverter and current-starved inverter stage), gh_tgate (transmission gate) and gh_ringn (n-well ring); and the blocks gh_clkdrv (gate drivers of phi and phid), gh_th_diff (the product) and gh_th_se (the single-ended nMOS variant) |
+| layout/ | gh.tcl, the library core; one generator per primitive: gh_swpair (interdigitated switch pair with half-size dummies, and its one-sided form gh_swsingle), gh_mimpair (common-centroid pair of 1 pF MiM capacitors, and one side's row gh_mimsingle), gh_ringp (p+ substrate guard ring), gh_mirror (gh_pmirror and gh_nmirror, and the current source gh_psource), gh_inv (inverter and current-starved inverter stage, and its inverting form gh_invb), gh_tgate (transmission gate, and its switch form gh_tgswitch with half-size and end dummies in one row per device) and gh_ringn (n-well ring); and the blocks gh_clkdrv (gate drivers of phi and phid), gh_clkdrvb (their complements, for pfet gates), gh_th_diff (the product), gh_th_se (the single-ended nMOS variant) and gh_th_tg (the single-ended transmission-gate variant) |
 | cells/ | each primitive's SPICE subcircuit, written by its generator, and the schematic of each block |
 | lef/ | each cell's LEF view, written by Magic from the built layout |
 | clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
