@@ -1,6 +1,6 @@
-========================
+==========================
 grainhold Distortion Model
-========================
+==========================
 
 The distortion model predicts the harmonics of the nMOS sampler from the
 sample-and-hold thesis (Chapter 4 and Section 5.1), with the device values
