@@ -445,26 +445,24 @@ proc card::Expect {symbol} {
     incr at
 }
 
-proc card::Sum {} {
+# A left-associative chain of OPERATORS between operands parsed by NEXT
+proc card::Chain {operators next} {
     variable at
-    set tree [Product]
-    while {[Peek] in {{symbol +} {symbol -}}} {
+    set tree [$next]
+    while {[lindex [Peek] 0] eq "symbol" && [lindex [Peek] 1] in $operators} {
         set operator [lindex [Peek] 1]
         incr at
-        set tree [list $operator $tree [Product]]
+        set tree [list $operator $tree [$next]]
     }
     return $tree
 }
 
+proc card::Sum {} {
+    return [Chain {+ -} Product]
+}
+
 proc card::Product {} {
-    variable at
-    set tree [Unary]
-    while {[Peek] in {{symbol *} {symbol /}}} {
-        set operator [lindex [Peek] 1]
-        incr at
-        set tree [list $operator $tree [Unary]]
-    }
-    return $tree
+    return [Chain {* /} Unary]
 }
 
 # Unary minus binds looser than the power, so -2**2 is -4

@@ -171,20 +171,6 @@ test benches-5.11 {a missing, garbled or negative device figure is refused} -bod
 
 # ---- the benches at tt_27 ------------------------------------------------------
 
-proc signoff_sim {bench} {
-    exec signoff sim [file join $::root signoff grainhold.toml] $bench --corner tt_27 2>@1
-}
-
-proc in_root {script} {
-    set was [pwd]
-    cd $::root
-    try {
-        uplevel 1 $script
-    } finally {
-        cd $was
-    }
-}
-
 # tau comes from a 5 mV nudge of outn at 0.8 V, and ron from a DC test current
 # through the same switch at the same level. t for the stated settling error
 # runs from the end of a 100 ns gate edge to the reading 2 us after phi rises.

@@ -106,17 +106,12 @@ test clkdrv-4.4 {outputs must name two different nets, and they become the ports
 # current is ibias times the stage's starve fingers over the sink diode's
 # fingers. The load is the switch pair's gate charge over the full swing, from
 # a second run of the extracted pair, plus the wiring of the extracted driver.
-proc signoff_sim {bench} {
-    exec signoff sim [file join $::root signoff grainhold.toml] $bench --corner tt_27 2>@1
-}
-
 test clkdrv-3.1 {fall edges at tt_27 agree with C V / I within 1.5} -body {
-    set root_was [pwd]
-    cd $::root
-    set edges [clkdrv::figures [signoff_sim clkdrv] clkdrv]
-    set loads [clkdrv::figures [signoff_sim gateload] gateload]
-    exec signoff extract signoff/grainhold.toml gh_clkdrv 2>@1
-    cd $root_was
+    in_root {
+        set edges [clkdrv::figures [signoff_sim clkdrv] clkdrv]
+        set loads [clkdrv::figures [signoff_sim gateload] gateload]
+        exec signoff extract signoff/grainhold.toml gh_clkdrv 2>@1
+    }
 
     set ratio [expr {double([clkdrv::parameter [file join $::root cells gh_inv.spice] bias_fingers]) \
         / [clkdrv::parameter [file join $::root cells gh_nmirror.spice] diode_fingers]}]
@@ -137,11 +132,10 @@ test clkdrv-3.1 {fall edges at tt_27 agree with C V / I within 1.5} -body {
 # 1.7 V to 1.2 V, within 1.5 times VDD over its 90 % to 10 % time, at the
 # product's 100 nA and at 9 nA, where the edge is about ten times longer.
 test clkdrv-3.2 {the gate net's slope where the switch opens is within 1.5 times VDD over its fall, at 100 nA and 9 nA} -body {
-    set root_was [pwd]
-    cd $::root
     # signoff sim exits non-zero because the edge rows miss at 9 nA, as they must
-    catch {exec signoff sim signoff/grainhold.toml clkdrv --corner tt_27 --at ibias=100n,9n 2>@1} output
-    cd $root_was
+    in_root {
+        catch {exec signoff sim signoff/grainhold.toml clkdrv --corner tt_27 --at ibias=100n,9n 2>@1} output
+    }
     set edges [clkdrv::figures $output clkdrv]
     if {[dict size $edges] != 2} {
         error "wanted runs at two currents: $output"

@@ -168,18 +168,31 @@ proc case_layout {case {settings {}}} {
     return [file join [build_case $case $settings] gh_case.mag]
 }
 
-# ---- benches run from a signoff run folder ---------------------------------------
+# ---- benches ---------------------------------------------------------------------
+
+# Run SCRIPT in the caller's scope from the project's root
+proc in_root {script} {
+    set was [pwd]
+    cd $::root
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $was
+    }
+}
+
+# Output of signoff sim of one bench at tt_27
+proc signoff_sim {bench} {
+    exec signoff sim [file join $::root signoff grainhold.toml] $bench --corner tt_27 2>@1
+}
+
 
 # A deck of benches/ with its parameters replaced, behind the models and the
 # extracted netlist that signoff sim writes for BENCH at CORNER, run by ngspice
 # with one thread in FOLDER. An ngspice error line fails it. Returns FOLDER.
 proc deck_run {bench corner deck folder parameters} {
-    set was [pwd]
-    cd $::root
-    try {
+    in_root {
         exec signoff sim signoff/grainhold.toml $bench --corner $corner 2>@1
-    } finally {
-        cd $was
     }
     set source [file join $::root build signoff grainhold.sim.$bench spec $bench $corner]
     set header {}
@@ -206,6 +219,7 @@ proc deck_run {bench corner deck folder parameters} {
     puts $channel [join $header \n]
     puts $channel $body
     close $channel
+    set was [pwd]
     cd $folder
     try {
         exec env OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1

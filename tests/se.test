@@ -46,16 +46,6 @@ source [file join $::root benches fft.tcl]
 set ::work [file join $::root build tests se]
 file mkdir $::work
 
-proc in_root {script} {
-    set was [pwd]
-    cd $::root
-    try {
-        uplevel 1 $script
-    } finally {
-        cd $was
-    }
-}
-
 # tau comes from a 5 mV nudge of out at 0.8 V and ron from a DC test current
 # at the same input; C is the MiM side at the nominal corner plus the extracted
 # wiring of out.

@@ -9,16 +9,6 @@ set ::boltzmann 1.380649e-23
 set ::work [file join $::root build tests spectrum]
 file mkdir $::work
 
-proc in_root {script} {
-    set was [pwd]
-    cd $::root
-    try {
-        uplevel 1 $script
-    } finally {
-        cd $was
-    }
-}
-
 # Figures of one bench at one corner, as signoff sim prints them
 proc bench_figures {bench corner args} {
     in_root {
