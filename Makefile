@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants crossings mc-full clean
+.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal plots crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -122,6 +122,23 @@ study-se-edge: views
 study-variants: views
 	$(TCLSH) studies/variants.tcl
 	$(TCLSH) studies/tg_conductance.tcl
+
+# The distortion model against ngspice on the extracted gh_th_se: nine points
+# of amplitude and edge, and the time constant at ss_cold, into doc/model.rst
+study-model: views study-model-tau
+	$(TCLSH) studies/model_agreement.tcl
+	gnuplot studies/model_hd.gp
+
+study-model-tau: views
+	$(TCLSH) studies/tau_point.tcl
+
+# Pedestal against input level of gh_th_diff and gh_th_se, into doc/model.rst
+study-pedestal: views
+	$(TCLSH) studies/pedestal.tcl
+
+# The plots of doc/ from the data files the studies wrote
+plots:
+	gnuplot studies/model_hd.gp
 
 # Shortest testbench of each block at the corners crossed with both passive
 # corners, and ff_hot and ss_cold at 1.62 V, run once outside CI

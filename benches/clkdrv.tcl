@@ -8,6 +8,22 @@ namespace eval clkdrv {
 
 # ---- figures of signoff sim --------------------------------------------------
 
+# Output of "signoff sim ARGS", run from the project's root ROOT with one
+# ngspice thread; a non-zero exit raises an error that holds the output
+proc clkdrv::sim {root args} {
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set was [pwd]
+    cd $root
+    try {
+        return [exec signoff sim {*}$args 2>@1]
+    } finally {
+        cd $was
+        unset ::env(OMP_NUM_THREADS)
+        array set ::env $saved
+    }
+}
+
 # Lines "BENCH WHERE: name=value, ..." of signoff sim; returns a dict from WHERE
 # to a dict of figures. Another line that names the bench is refused.
 proc clkdrv::figures {text bench} {

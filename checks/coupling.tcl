@@ -421,4 +421,6 @@ proc coupling::main {arguments} {
     exit $code
 }
 
-coupling::main $argv
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    coupling::main $::argv
+}

@@ -27,9 +27,10 @@ and has four parts.
      - the two commands: switch and capacitor sizing, and the prediction at
        one operating point
 
-The comparison of the model with ngspice at three amplitudes and three edge
-times comes with the single-ended sampler and has not been run; it stays
-listed in signoff/pending as brief:model:agreement.
+Section 6 holds the model against ngspice on the extracted single-ended
+sampler gh_th_se: nine points of amplitude and gate edge, the time-constant
+term at the point where it dominates, and the pedestal of gh_th_diff and
+gh_th_se against input level.
 
 
 1. Model Card
@@ -91,8 +92,8 @@ terms are expanded around the 0.6 V common mode.
        each sample solved implicitly
      - Eq. 4.23 to 4.30, corrected
    * - terms::tau
-     - tau(v) = C_Tot(v) / g_ds(v) fitted as tau0 + tau1 v + tau2 v^2, with
-       HD2 = A w tau1 / 2 and HD3 = A^2 w tau2 / 4
+     - tau(v) = C_Tot(v) / g_ds(v) and quasi-static tracking projected onto
+       its harmonics; tau0, tau1 and tau2 of a quadratic fit reported beside
      - Eq. 4.48 to 4.55, corrected
    * - terms::combine
      - the sum of the terms' harmonics with their phases, single-ended or
@@ -138,10 +139,15 @@ half the switch's channel capacitance and its body-effect share, the switch's
 overlap and its junction on the node, and the dummy's two overlaps and two
 junctions, since the dummy is off while the switch tracks. g_ds(v) is
 u0 Cox W / L (VDD - v - Vth(v)), with u0 fitted so that g_ds at the common
-mode equals the card's BSIM4 conductance of both fingers. tau(v) is fitted as
-tau0 + tau1 x + tau2 x^2 with x = v - 0.6 V, and quasi-static tracking,
-vout = vin - tau(vin) dvin/dt, gives HD2 = A w tau1 / 2 and
-HD3 = A^2 w tau2 / 4. Eq. 4.54 and 4.55 are printed beside them.
+mode equals the card's BSIM4 conductance of both fingers. Quasi-static
+tracking, vout = vin - tau(vin) dvin/dt with tau(v) = C_Tot(v) / g_ds(v), is
+projected onto its harmonics from tau(v) itself on the phase grid. For a
+quadratic tau0 + tau1 x + tau2 x^2, x = v - 0.6 V, it gives HD2 = A w tau1 / 2
+and HD3 = A^2 w tau2 / 4 (terms-5.2), and the term reports that fit with
+Eq. 4.54 and 4.55 beside it. The term first took its harmonics from the fit;
+at ss_cold, where tau rises about thirty times towards 0.8 V input, the fit
+missed tau(v) by a factor of 2 and more at the ends of the range and put
+HD3 8.4 dB above the track-only run of Section 6.2, beyond a factor of 2.
 
 2.4 Combination
 ---------------
@@ -280,10 +286,29 @@ The worst corner is fs_cold, where the switch is below its threshold at
 0.13 um there. Settling therefore does not set the width: the half-size
 dummy is one finger of W / 2 and can be no narrower than the kit's least
 width of 0.42 um, so the pick is two fingers of 0.42 um, W = 0.84 um,
-L = 0.15 um. The product draws two fingers of 0.5 um (W = 1 um), above the
-pick. The MiM pair's nominal 0.9999 pF is 0.8749 pF at the low corner, where
-the differential kT/C at 85 C is 106.3 uV, within the 120 uV of the noise
-row; the least capacitance that meets it is 0.6868 pF.
+L = 0.15 um. The MiM pair's nominal 0.9999 pF is 0.8749 pF at the low corner,
+where the differential kT/C at 85 C is 106.3 uV, within the 120 uV of the
+noise row; the least capacitance that meets it is 0.6868 pF.
+
+The generators do not draw the pick. gh_swpair and gh_swsingle draw two
+fingers of 0.5 um, W = 1 um, 0.16 um (19 %) wider than the pick, at the
+picked L of 0.15 um; gh_mimpair and gh_mimsingle draw four units of
+11.03 um a side, 0.9999 pF, 0.3131 pF (46 %) above the least capacitance.
+tests/model.test, model-2.11, reads both generators' defaults and holds them
+against the pick with these margins. Why not the pick:
+
+- The switch was drawn at the starting point of the plan (grainhold
+  architecture, Section 1.4) before the model existed. A 0.84 um switch
+  would leave settling, the row that grows with the switch's resistance,
+  with 16 % less conductance where it already misses: at ss, -40 C and
+  1.62 V the settle bench reads 2.167 mV against 0.2 mV
+  (crossing:settling:ss_cold_1v62). Every drawn and simulated row of three
+  cells would also have to be signed off again.
+- The capacitor stays at the plan's 1 pF because the least capacitance
+  meets the noise row at the low MiM corner with no margin left, while the
+  plan keeps the 11 % between 106.3 uV and 120 uV for the hold node's
+  parasitics and for the switch's own noise, and because the pedestal, the
+  feed-through and the droop all fall in proportion to the capacitance.
 
 The sizing is made at 1.8 V. At 1.62 V the crossings of the specification
 put the switch at ss, -40 C further below its threshold, and the settle bench
@@ -303,7 +328,8 @@ prints the error and exits with 1.
 
 The table gives the product's switch, W = 1 um in two fingers and
 L = 0.15 um, at A = 0.2 V single-ended peak, fin_bin = 61 (9.53 kHz) and
-tTr = 100 ns, from these commands, run on 2026-12-25::
+tTr = 100 ns, from these commands, run on 2026-12-25 after the time-constant
+term was changed to project tau(v) itself (Section 2.3)::
 
     tclsh model/predict.tcl -corner tt -temp 27 -amp 0.2 -edge 1e-7 -fin_bin 61 -w 1e-6 -l 0.15e-6 -passives nom
     tclsh model/predict.tcl -corner ss -temp -40 -amp 0.2 -edge 1e-7 -fin_bin 61 -w 1e-6 -l 0.15e-6 -passives high
@@ -318,17 +344,17 @@ tTr = 100 ns, from these commands, run on 2026-12-25::
      - ss_cold
      - ff_hot
    * - hd2_dbc, single-ended
-     - -67.24
-     - -64.09
-     - -67.87
+     - -67.34
+     - -65.23
+     - -67.90
    * - hd3_dbc, single-ended
-     - -91.83
-     - -74.63
-     - -102.00
+     - -92.45
+     - -77.91
+     - -102.60
    * - sfdr_diff_db, differential (dB)
-     - 91.83
-     - 74.63
-     - 102.00
+     - 92.45
+     - 77.91
+     - 102.60
    * - hd2_charge_dbc
      - -98.04
      - -81.88
@@ -338,9 +364,9 @@ tTr = 100 ns, from these commands, run on 2026-12-25::
      - -68.48
      - -68.59
    * - hd2_tau_dbc
-     - -84.60
-     - -72.30
-     - -89.87
+     - -85.35
+     - -75.64
+     - -90.29
    * - hd3_charge_dbc
      - -97.09
      - -84.29
@@ -350,9 +376,9 @@ tTr = 100 ns, from these commands, run on 2026-12-25::
      - -114.90
      - -115.29
    * - hd3_tau_dbc
-     - -92.74
-     - -75.03
-     - -100.32
+     - -93.60
+     - -78.90
+     - -100.81
    * - hd2_charge_thesis_dbc
      - -102.80
      - -104.13
@@ -404,19 +430,596 @@ grainhold Sampler Testbenches, Section 3.3) but is 2.6 times larger. The test
 benches-6.4, which adds the model's slow-edge channel share to hand shares
 built from the extracted overlaps, agrees with the bench within a factor of
 2 and in sign; with the earlier driver stage, whose fall began with a fast
-step, the bench read -0.070 mV and the test failed. The model's own pedestal
-is compared with ngspice by study-pedestal, a later part of the work.
+step, the bench read -0.070 mV and the test failed. The predictions above
+are of the schematic, with no wiring; Section 6.3 holds the model with the
+extraction's wiring against the pedestal at nine input levels.
 
 
-6. Tests
+6. Agreement with ngspice
+=========================
+
+The model is held against ngspice on the extracted netlists that signoff sim
+runs, each term at a point where it dominates: the sampling-time term at the
+nine points of Section 6.1, the time-constant term in Section 6.2 and charge
+injection through the pedestal in Section 6.3. A figure agrees when it lies
+within a factor of 2 of the model's, 6.02 dB for a harmonic; a ratio of the
+wrong sign never agrees. A harmonic that lies below its record's floor, the
+largest bin other than DC, the fundamental and harmonics 2 to 5, cannot be
+compared and is listed as undecided, never as a pass (studies/compare.tcl).
+Every comparison outside its bound stays in signoff/pending as a
+model:agreement row with both figures.
+
+The model of the circuit as drawn takes two figures from the run's own
+extraction: the gate edge (below) and the wiring capacitance from the
+switch's and the dummy's gate nets onto the hold node, which adds to the
+overlap shares of the pedestal (``sampler::wiring``, the keys cwg and cwd of
+``terms::pedestal``; terms-2.6). Without the wiring the model missed the
+pedestal at the common mode by 0.16 mV to 0.22 mV at every corner of both
+cells: in gh_th_diff the extraction couples gate_dummy 0.077 fF more onto
+outn than onto outp, which alone sets -0.18 mV of differential pedestal at
+0 V that a symmetric schematic cannot give.
+
+6.1 Nine Points on gh_th_se
+---------------------------
+
+``make study-model`` runs studies/model_se.sp on the extracted gh_th_se at
+tt_27 with fin_bin = 61 and noise off, at A = 0.05, 0.1 and 0.2 V peak and
+gate falls of 0.25, 1 and 4 us (90 % to 10 %, scaled to the full swing). Each
+fall is set by ibias, searched as make study-se-edge searches it: from
+9.9 fC / edge, rescaled by the measured fall until it lies within 15 % of the
+target. The gate does not fall as a clean ramp (design review TR1), so the
+model is given the edge that the gate's mean slope implies between the
+levels at which the highest and the lowest input open, vin + Vth(vin) from
+the model's threshold: VDD over that slope. Both edges are listed.
+
+dt' is read from ngspice per sample: the deck saves the threshold voltage
+vth of one switch finger (X13 of the extraction, which the study checks
+joins in, gate and out) and measures the instant at which
+v(gate) - v(in) - vth falls through zero in each period. Less the mean of
+those instants, that signed series is held against the model's per-sample
+series from ``terms::sampling_series`` at the same nominal phases: the
+least-squares gain of ngspice's series on the model's must lie between 0.5
+and 2, so a wrong sign fails, and the largest magnitude against the model's
+dt_peak_s. The held samples are read as their difference from the input at
+the opening instant and the instants from a trigger 20 us into the period,
+because ngspice's meas keeps seven digits of its result.
+
+.. image:: plots/model_hd.png
+   :alt: HD2 and HD3 of gh_th_se against the gate edge, model and ngspice
+
+The plot is drawn by ``gnuplot studies/model_hd.gp`` (run by make
+study-model and make plots) from doc/plots/model_points.dat, which make
+study-model writes.
+
+.. study-model begin: written by make study-model; do not edit by hand
+
+Each row is one run of studies/model_se.sp on the extracted gh_th_se at tt_27,
+fin_bin = 61, noise off, beside the model at the opening edge the run
+measured. Harmonics in dBc; diff is ngspice less the model, and a factor of 2
+is 6.02 dB. The floor is the record's largest bin outside DC, the fundamental
+and harmonics 2 to 5.
+
+.. list-table:: Harmonics, model against ngspice (make study-model)
+   :header-rows: 1
+
+   * - A (V)
+     - 90-10 fall (ns)
+     - opening edge (ns)
+     - HD2 model
+     - HD2 ngspice
+     - diff
+     - HD3 model
+     - HD3 ngspice
+     - diff
+     - floor
+   * - 0.05
+     - 251.8
+     - 251.9
+     - -72.15
+     - -72.46
+     - -0.31
+     - -124.24
+     - -117.44
+     - +6.80 (miss)
+     - -126.14
+   * - 0.05
+     - 1005.9
+     - 1018.4
+     - -60.30
+     - -60.51
+     - -0.21
+     - -117.08
+     - -116.22
+     - +0.86 (undecided)
+     - -111.01
+   * - 0.05
+     - 4029.0
+     - 4152.7
+     - -48.16
+     - -48.36
+     - -0.2
+     - -92.73
+     - -95.36
+     - -2.63
+     - -96.15
+   * - 0.1
+     - 251.2
+     - 252.9
+     - -66.08
+     - -66.41
+     - -0.33
+     - -111.39
+     - -105.09
+     - +6.30 (miss)
+     - -126.21
+   * - 0.1
+     - 1003.7
+     - 1018.8
+     - -54.27
+     - -54.47
+     - -0.2
+     - -105.08
+     - -102.34
+     - 2.74
+     - -110.85
+   * - 0.1
+     - 4020.5
+     - 4136.9
+     - -42.17
+     - -42.33
+     - -0.16
+     - -80.76
+     - -82.00
+     - -1.24
+     - -95.13
+   * - 0.2
+     - 250.3
+     - 268.0
+     - -59.49
+     - -60.24
+     - -0.75
+     - -95.72
+     - -91.10
+     - 4.62
+     - -125.56
+   * - 0.2
+     - 1000.2
+     - 1049.8
+     - -47.97
+     - -48.39
+     - -0.42
+     - -92.52
+     - -89.26
+     - 3.26
+     - -111.33
+   * - 0.2
+     - 4006.1
+     - 4158.9
+     - -36.10
+     - -36.28
+     - -0.18
+     - -68.65
+     - -70.12
+     - -1.47
+     - -98.74
+
+.. list-table:: dt', the opening instant less its mean (make study-model)
+   :header-rows: 1
+
+   * - A (V)
+     - 90-10 fall (ns)
+     - peak model (ns)
+     - peak ngspice (ns)
+     - ratio
+     - gain of ngspice on model
+   * - 0.05
+     - 251.8
+     - 7.904
+     - 8.098
+     - 1.025
+     - 1.017
+   * - 0.05
+     - 1005.9
+     - 31.960
+     - 32.701
+     - 1.023
+     - 1.016
+   * - 0.05
+     - 4029.0
+     - 130.320
+     - 133.237
+     - 1.022
+     - 1.014
+   * - 0.1
+     - 251.2
+     - 15.889
+     - 16.521
+     - 1.04
+     - 1.021
+   * - 0.1
+     - 1003.7
+     - 64.018
+     - 66.177
+     - 1.034
+     - 1.021
+   * - 0.1
+     - 4020.5
+     - 259.950
+     - 267.023
+     - 1.027
+     - 1.02
+   * - 0.2
+     - 250.3
+     - 33.752
+     - 36.517
+     - 1.082
+     - 1.007
+   * - 0.2
+     - 1000.2
+     - 132.230
+     - 139.815
+     - 1.057
+     - 1.015
+   * - 0.2
+     - 4006.1
+     - 523.850
+     - 541.809
+     - 1.034
+     - 1.021
+
+Outside a factor of 2 or undecided:
+
+- A = 0.05 V, edge 0.25 us: miss HD3, model -124.24 dBc, ngspice -117.44 dBc, floor -126.14 dBc
+- A = 0.05 V, edge 1 us: undecided HD3, model -117.08 dBc, ngspice -116.22 dBc, floor -111.01 dBc
+- A = 0.1 V, edge 0.25 us: miss HD3, model -111.39 dBc, ngspice -105.09 dBc, floor -126.21 dBc
+
+.. study-model end
+
+HD2 and dt' agree at every point, the gain of ngspice's series on the
+model's within 2.1 % and its peak within 8.2 %; HD3 agrees at every point
+where the sampling-time term or the edge is large. It misses at the fast
+edge and small amplitudes, where ngspice's HD3 lies 6.3 dB and 6.8 dB above
+the model's. There the input sampled at ngspice's own opening instants alone
+(the instants of the run, no held record) gives -102.28 dBc at A = 0.1 V and
+-114.86 dBc at A = 0.05 V, against -118.86 dBc and -130.94 dBc from the
+model's sampling term: the real opening instants hold more curvature against
+the input than the solve with a linear ramp and the threshold's fitted
+curvature gives, and the held record's own HD3 lies between the two. Both
+misses and the undecided point stay in signoff/pending as model:agreement
+rows.
+
+6.2 Time Constant
+-----------------
+
+.. study-model-tau begin: written by make study-model-tau; do not edit by hand
+
+The time-constant term is compared on the extracted gh_th_se at ss_cold, where the switch conducts least at the top of the input range. The switch is held on (phi at VDD, phid at 0 V), and the input is a 0.2 V peak sine about 0.6 V at 203.125 kHz, bin 13 of a 128-point record of the output taken every 0.5 us. HD2 and HD3 of the record must lie within a factor of 2 (6.02 dB) of terms::tau at the same amplitude and frequency. The floor is the largest bin of the record other than DC, the fundamental and harmonics 2 to 5, and a harmonic below it is undecided.
+
+The comparison is given in the table below.
+
+.. list-table:: Tracking distortion of gh_th_se at ss_cold, model and extracted netlist (make study-model-tau)
+   :header-rows: 1
+
+   * - Harmonic
+     - Model (dBc)
+     - ngspice (dBc)
+     - Difference (dB)
+     - Floor (dBc)
+     - Verdict
+   * - HD2
+     - -49.07
+     - -51.57
+     - +2.51
+     - -77.37
+     - agree
+   * - HD3
+     - -52.33
+     - -56.85
+     - +4.52
+     - -77.37
+     - agree
+
+The floor lies at bin 50, where harmonic 6 folds. Eq. 4.54 and 4.55 as printed give HD2 = +10.50 dBc and HD3 = +20.99 dBc, and from C2/C1 and C3/C1 they give -101.95 dBc and -97.47 dBc. These are listed for information and are not compared.
+
+The sample one record after the first repeats it within 5.4e-12 V, so the track has settled.
+
+The time constant of the hold node at three input levels is given in the table below. The model's C_Tot / g_ds is followed by the quadratic that terms::tau fits to it, and ngspice's is Im(1 / H) / w of the small-signal transfer H from in to out at the input frequency.
+
+.. list-table:: Time constant of gh_th_se at ss_cold, model and extracted netlist (make study-model-tau)
+   :header-rows: 1
+
+   * - Input (V)
+     - Model C_Tot / g_ds (ns)
+     - Model fit (ns)
+     - ngspice (ns)
+   * - 0.4
+     - 1.385
+     - 4.935
+     - 1.699
+   * - 0.6
+     - 2.703
+     - 1.210
+     - 2.947
+   * - 0.8
+     - 40.961
+     - 21.146
+     - 16.003
+
+.. study-model-tau end
+
+6.3 Pedestal against Input Level
+--------------------------------
+
+.. study-pedestal begin: written by make study-pedestal; do not edit by hand
+
+The pedestal is read 2 us after phi falls, once the dummy has turned on,
+on the extracted netlists at ibias = 100 nA, one input level a 50 us period
+so that every sample follows a whole track. The model is given the gate
+edge that the same run measures (VDD over the mean slope of the first fall
+from 1.7 V to 1.2 V), and the wiring from the gate nets gate and
+gate_dummy onto each hold node that the run's extraction holds
+(sampler::wiring); in gh_th_diff the wiring differs between the sides,
+which sets the differential value at 0 V. The value at the common mode
+must lie within 0.1 mV of the model's and the least-squares slope over
+the nine levels within a factor of 2 of it, with the same sign. The slope
+of gh_th_diff is taken against the differential input, and the model's
+differential pedestal is that of side p less that of side n.
+
+The comparison at each corner is given in the table below.
+
+.. list-table:: Pedestal against input, model and extracted netlist (make study-pedestal)
+   :header-rows: 1
+   :widths: 12 9 8 9 9 9 9 9 8 12
+
+   * - Cell
+     - Corner
+     - Edge (ns)
+     - At common mode, model (mV)
+     - ngspice (mV)
+     - Difference (mV)
+     - Slope, model (mV/V)
+     - ngspice (mV/V)
+     - Ratio
+     - Verdict
+   * - gh_th_diff
+     - tt_27
+     - 164.8
+     - -0.1817
+     - -0.1782
+     - 0.0034
+     - -1.445
+     - -1.163
+     - 0.805
+     - met
+   * - gh_th_diff
+     - ss_cold
+     - 155.9
+     - -0.1625
+     - -0.1601
+     - 0.0024
+     - -1.234
+     - -0.955
+     - 0.774
+     - met
+   * - gh_th_diff
+     - ff_hot
+     - 169.2
+     - -0.2053
+     - -0.2003
+     - 0.0050
+     - -1.648
+     - -1.358
+     - 0.824
+     - met
+   * - gh_th_se
+     - tt_27
+     - 138.8
+     - 0.4476
+     - 0.4022
+     - -0.0454
+     - -1.303
+     - -0.975
+     - 0.748
+     - met
+   * - gh_th_se
+     - ss_cold
+     - 131.3
+     - 0.3035
+     - 0.2763
+     - -0.0272
+     - -1.028
+     - -0.795
+     - 0.774
+     - met
+   * - gh_th_se
+     - ff_hot
+     - 142.1
+     - 0.6084
+     - 0.5399
+     - -0.0685
+     - -1.419
+     - -1.147
+     - 0.808
+     - met
+
+The nine levels of gh_th_diff are listed below.
+
+.. list-table:: Pedestal of gh_th_diff at each level (make study-pedestal)
+   :header-rows: 1
+   :widths: 14 10 10 10 10 10 10
+
+   * - Differential input (V)
+     - tt_27, model (mV)
+     - ngspice (mV)
+     - ss_cold, model (mV)
+     - ngspice (mV)
+     - ff_hot, model (mV)
+     - ngspice (mV)
+   * - -0.40
+     - 0.3966
+     - 0.2852
+     - 0.3033
+     - 0.2155
+     - 0.4543
+     - 0.3417
+   * - -0.30
+     - 0.2519
+     - 0.1717
+     - 0.2380
+     - 0.1308
+     - 0.2892
+     - 0.2083
+   * - -0.20
+     - 0.1073
+     - 0.0563
+     - 0.0913
+     - 0.0342
+     - 0.1243
+     - 0.0735
+   * - -0.10
+     - -0.0372
+     - -0.0605
+     - -0.0356
+     - -0.0634
+     - -0.0405
+     - -0.0630
+   * - 0.00
+     - -0.1817
+     - -0.1782
+     - -0.1625
+     - -0.1601
+     - -0.2053
+     - -0.2003
+   * - 0.10
+     - -0.3261
+     - -0.2959
+     - -0.2894
+     - -0.2568
+     - -0.3700
+     - -0.3376
+   * - 0.20
+     - -0.4706
+     - -0.4126
+     - -0.4163
+     - -0.3542
+     - -0.5348
+     - -0.4738
+   * - 0.30
+     - -0.6151
+     - -0.5279
+     - -0.5647
+     - -0.4506
+     - -0.6997
+     - -0.6085
+   * - 0.40
+     - -0.7598
+     - -0.6419
+     - -0.6286
+     - -0.5385
+     - -0.8647
+     - -0.7411
+
+The nine levels of gh_th_se are listed below.
+
+.. list-table:: Pedestal of gh_th_se at each level (make study-pedestal)
+   :header-rows: 1
+   :widths: 14 10 10 10 10 10 10
+
+   * - Input (V)
+     - tt_27, model (mV)
+     - ngspice (mV)
+     - ss_cold, model (mV)
+     - ngspice (mV)
+     - ff_hot, model (mV)
+     - ngspice (mV)
+   * - 0.40
+     - 0.6984
+     - 0.6137
+     - 0.5237
+     - 0.4579
+     - 0.8949
+     - 0.7821
+   * - 0.45
+     - 0.6352
+     - 0.5589
+     - 0.4682
+     - 0.4077
+     - 0.8227
+     - 0.7206
+   * - 0.50
+     - 0.5724
+     - 0.5051
+     - 0.4130
+     - 0.3622
+     - 0.7509
+     - 0.6593
+   * - 0.55
+     - 0.5098
+     - 0.4530
+     - 0.3581
+     - 0.3186
+     - 0.6795
+     - 0.5988
+   * - 0.60
+     - 0.4476
+     - 0.4022
+     - 0.3035
+     - 0.2763
+     - 0.6084
+     - 0.5399
+   * - 0.65
+     - 0.3856
+     - 0.3541
+     - 0.2491
+     - 0.2374
+     - 0.5377
+     - 0.4820
+   * - 0.70
+     - 0.3239
+     - 0.3087
+     - 0.1950
+     - 0.2003
+     - 0.4672
+     - 0.4270
+   * - 0.75
+     - 0.2625
+     - 0.2658
+     - 0.1373
+     - 0.1668
+     - 0.3971
+     - 0.3751
+   * - 0.80
+     - 0.1557
+     - 0.2250
+     - 0.1373
+     - 0.1433
+     - 0.3272
+     - 0.3263
+
+.. study-pedestal end
+
+
+7. Tests
 ========
 
-tests/card.test (41 cases), tests/terms.test (33) and tests/model.test (22)
-run in ``make test``. Among them: each term against a hand calculation at one
+tests/card.test (41 cases), tests/terms.test (34), tests/model.test (24),
+tests/model_agreement.test (16), tests/tau_point.test (8),
+tests/pedestal_study.test (25) and tests/plots.test (2) run in ``make test``.
+Three of them run ngspice on the extracted gh_th_se: one point of
+study-model (A = 0.2 V, 1 us edge, agreement-4.1), the time-constant point
+(tau-4.1 and tau-4.2) and one corner of study-pedestal (tt_27,
+pedestal_study-5.1 and 5.2). Among them: each term against a hand calculation at one
 point; the ratio form of Eq. 4.8 at A = 0.2 V equal to the amplitude divided
 by A (terms-1.2); the sampling-time HD2 at A = 0.2 V, fin_bin = 61 and
 tTr = 100 ns of -69.6 dBc (terms-4.1, model-3.2); a switch just wider and just
 narrower than the least width of Eq. 5.1 and a capacitor just above and just
 below the least noise capacitance (model-2.2, model-2.4); the worst corner
 picked in both orders (model-2.6); a garbled model card (card-4.1 to 4.3)
-and a finger below the kit's least width (model-1.5), which fail.
+and a finger below the kit's least width (model-1.5), which fail; a harmonic
+just inside and just past a factor of 2 either side, one below the floor,
+and the floor picked with the larger stray tone at either bin
+(agreement-1.1 to 1.5); a series of the wrong sign, which misses
+(agreement-2.1, 3.4); the dt' peak of the simulated point against the hand
+form tTr A (1 + s1) / VDD within 20 % (agreement-4.1); the extracted wiring
+by hand (terms-2.6, model-3.7, pedestal_study-4.9 and 4.10); and the
+generators' defaults against the sizing pick (model-2.11).

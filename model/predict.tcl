@@ -6,13 +6,13 @@ source [file join [file dirname [file normalize [info script]]] sampler.tcl]
 
 namespace eval predict {
     variable required {corner temp amp edge fin_bin w l}
-    variable optional {fingers 2 passives nom dummy "" cload ""}
+    variable optional {fingers 2 passives nom dummy "" cload "" wiring ""}
 }
 
 proc predict::usage {} {
     return "usage: tclsh model/predict.tcl -corner tt|ss|ff|sf|fs -temp CELSIUS -amp VOLTS\
         -edge SECONDS -fin_bin BIN -w METRES -l METRES ?-fingers N? ?-passives nom|high|low?\
-        ?-dummy METRES? ?-cload FARADS?"
+        ?-dummy METRES? ?-cload FARADS? ?-wiring {cwg FARADS cwd FARADS}?"
 }
 
 # ---- options -------------------------------------------------------------------
@@ -56,6 +56,11 @@ proc predict::options {arguments} {
     if {[dict get $settings passives] ni {nom high low}} {
         error "option '-passives' = '[dict get $settings passives]' is not one of nom, high, low"
     }
+    set wiring [dict get $settings wiring]
+    if {[catch {dict keys $wiring} keys] || [llength [lsort -unique $keys]] != [llength $keys]
+            || [llength [lsearch -all -inline -not -regexp $keys {^(cwg|cwd)$}]]} {
+        error "option '-wiring' = '$wiring' is not a list of cwg and cwd with their farads"
+    }
     sampler::omega [dict get $settings fin_bin]
     return $settings
 }
@@ -66,6 +71,7 @@ proc predict::figures {settings} {
     dict with settings {}
     lassign [sampler::parameters $corner $temp $passives $w $l $fingers $edge $dummy $cload] \
         parameters device
+    set parameters [dict merge $parameters $wiring]
     set omega [sampler::omega $fin_bin]
 
     set thesis   [terms::charge_thesis $amp $parameters]

@@ -36,6 +36,7 @@ namespace eval sampler {
 source [file join $sampler::root model card.tcl]
 source [file join $sampler::root model terms.tcl]
 source [file join $sampler::root benches th_diff.tcl]
+source [file join $sampler::root checks coupling.tcl]
 
 # ---- hold capacitor ------------------------------------------------------------
 
@@ -124,6 +125,20 @@ proc sampler::parameters {process temp passives w l fingers edge {dummy ""} {c_l
         das    [expr {$extension * $dummy}] \
         dps    [expr {2 * ($extension + $dummy)}]]
     return [list $parameters $device]
+}
+
+# Wiring capacitance from the switch's gate net and the dummy's onto the hold
+# node NODE of CELL in an extracted netlist, as the keys cwg and cwd of
+# terms::pedestal. The gate nets are gate and gate_dummy in every sampler.
+proc sampler::wiring {netlist cell node} {
+    set read [coupling::read_netlist $netlist $cell]
+    if {![dict exists [dict get $read nets] [string tolower $node]]} {
+        error "$netlist: subcircuit $cell has no net $node"
+    }
+    set sums [coupling::sums [dict get $read capacitors] {gate gate_dummy} [list [string tolower $node] ""]]
+    return [dict create \
+        cwg [expr {[lindex [dict get $sums gate] 0] * 1e-15}] \
+        cwd [expr {[lindex [dict get $sums gate_dummy] 0] * 1e-15}]]
 }
 
 # vth0, k1 and k2 of the thesis's Eq. 4.3 that follow BSIM4's threshold at the

@@ -20,6 +20,7 @@ namespace eval terms {
         cjsw   nonnegative   mjsw   grading       pbsw   positive
         cjswg  nonnegative   mjswg  grading       pbswg  positive
         as     nonnegative   ps     nonnegative   das    nonnegative   dps    nonnegative
+        cwg    nonnegative   cwd    nonnegative
     }
 
     variable threshold_keys {vth0 k1 k2 phi_f}
@@ -368,6 +369,15 @@ proc terms::pedestal {vin parameters} {
         error "terms::pedestal: parameter 'ld' = $ld must be > 0 when the dummy has width wd = $wd"
     }
     conducts terms::pedestal $vin $vin $vdd $vth0 $k1 $k2 $phi_f
+
+    # wiring from the switch's and the dummy's gate nets onto the hold node,
+    # where the extraction gives it; none in the schematic
+    set wiring {}
+    foreach key {cwg cwd} {
+        lappend wiring [expr {[dict exists $parameters $key] \
+            ? [lindex [values terms::pedestal $parameters $key] 0] : 0.0}]
+    }
+    lassign $wiring cwg cwd
     set vth [vth $vin $vth0 $k1 $k2 $phi_f]
     set overdrive [expr {$vdd - $vin - $vth}]
     set charge [expr {$w * $l * $cox * $overdrive}]
@@ -390,13 +400,15 @@ proc terms::pedestal {vin parameters} {
         set swing [expr {$vin + $vth}]
     }
 
-    # slow edge: only the gate's fall below vin + Vth couples through the overlap
+    # slow edge: only the gate's fall below vin + Vth couples through the
+    # overlap and the gate net's wiring
     set switch_channel [expr {-$share * $charge / $c_load}]
-    set switch_overlap [expr {-$cgso * $w * $swing / $c_load}]
+    set switch_overlap [expr {-($cgso * $w + $cwg) * $swing / $c_load}]
 
-    # the dummy turns on after the switch is off and takes its channel from the node
+    # the dummy turns on after the switch is off and takes its channel from
+    # the node; its gate net rises the full swing
     set dummy_channel [expr {$wd * $ld * $cox * $overdrive / $c_load}]
-    set dummy_overlap [expr {2 * $cgso * $wd * $vdd / $c_load}]
+    set dummy_overlap [expr {(2 * $cgso * $wd + $cwd) * $vdd / $c_load}]
 
     return [dict create \
         vin            $vin \
@@ -590,6 +602,10 @@ proc terms::sampling_series {amplitude omega parameters phases} {
 
 # ---- time constant -------------------------------------------------------------
 
+proc terms::time_constant {v parameters} {
+    return [expr {[capacitance $v $parameters] / [conductance $v $parameters]}]
+}
+
 # Quasi-static tracking, vout = vin - tau(vin) dvin/dt, with tau = C_Tot / g_ds
 proc terms::tau {amplitude omega parameters} {
     variable fit_points
@@ -599,11 +615,13 @@ proc terms::tau {amplitude omega parameters} {
     lassign [values terms::tau $parameters $tau_keys] vdd vcm w l cox u0 vth0 k1 k2 phi_f
     conducts terms::tau [expr {$vcm - $amplitude}] [expr {$vcm + $amplitude}] $vdd $vth0 $k1 $k2 $phi_f
 
+    # the quadratic fit gives the reported tau0, tau1 and tau2 and the thesis
+    # forms; the harmonics are projected from tau(v) itself, because near
+    # the switch's threshold tau rises far faster than a quadratic follows
     set points {}
     for {set n 0} {$n < $fit_points} {incr n} {
         set x [expr {$amplitude * (2.0 * $n / ($fit_points - 1) - 1)}]
-        set v [expr {$vcm + $x}]
-        lappend points $x [expr {[capacitance $v $parameters] / [conductance $v $parameters]}]
+        lappend points $x [time_constant [expr {$vcm + $x}] $parameters]
     }
     lassign [fit $points 2 $amplitude] tau0 tau1 tau2
 
@@ -612,8 +630,8 @@ proc terms::tau {amplitude omega parameters} {
     foreach theta [phases] {
         set x [expr {$amplitude * sin($theta)}]
         set slew [expr {$amplitude * $omega * cos($theta)}]
-        set positive [expr {$x - ($tau0 + $tau1 * $x + $tau2 * $x * $x) * $slew}]
-        set negative [expr {-$x + ($tau0 - $tau1 * $x + $tau2 * $x * $x) * $slew}]
+        set positive [expr {$x - [time_constant [expr {$vcm + $x}] $parameters] * $slew}]
+        set negative [expr {-$x + [time_constant [expr {$vcm - $x}] $parameters] * $slew}]
         lappend single $positive
         lappend differential [expr {$positive - $negative}]
     }

@@ -45,3 +45,20 @@ proc doc_section::write {path name text title} {
     puts -nonewline $channel $new
     close $channel
 }
+
+# An RST list-table of CAPTION with a header row and ROWS, each a list of cells
+proc doc_section::list_table {caption headers rows {widths ""}} {
+    set lines [list ".. list-table:: $caption" "   :header-rows: 1"]
+    if {$widths ne ""} {
+        lappend lines "   :widths: $widths"
+    }
+    lappend lines ""
+    foreach row [linsert $rows 0 $headers] {
+        set mark "   * - "
+        foreach cell $row {
+            lappend lines "$mark$cell"
+            set mark "     - "
+        }
+    }
+    return [join $lines \n]
+}

@@ -39,16 +39,9 @@ proc se_edge::t_no {edge} {
 proc se_edge::run {ibias edge folder} {
     global root
     set t_no [t_no $edge]
-    set command [list signoff sim [file join $root signoff grainhold.toml] fft_se --corner tt_27 \
+    set output [clkdrv::sim $root [file join $root signoff grainhold.toml] fft_se --corner tt_27 \
         --out $folder --at ibias=[format %.4g $ibias] --at t_no=[format %.4g $t_no] \
         --at amp=0.2 --at fin_bin=61]
-    set was [pwd]
-    cd $root
-    try {
-        set output [exec {*}$command 2>@1]
-    } finally {
-        cd $was
-    }
     set figures [clkdrv::figures $output fft_se]
     if {[dict size $figures] != 1 || ![string match "tt_27 *" [lindex [dict keys $figures] 0]]} {
         error "wanted one run at tt_27, signoff sim printed [join [dict keys $figures] {; }]"
@@ -56,8 +49,10 @@ proc se_edge::run {ibias edge folder} {
     return [lindex [dict values $figures] 0]
 }
 
-# One target edge: rescale ibias by the measured fall until it is near
-proc se_edge::point {edge index} {
+# One target edge: rescale ibias by the measured fall until it is near.
+# RUNNER is called with ibias, the edge and a run folder under build/STUDY,
+# and returns the run's figures, fall_gate_ns among them.
+proc se_edge::point {edge index {runner se_edge::run} {study study-se-edge}} {
     variable product
     variable tolerance
     variable tries
@@ -65,8 +60,8 @@ proc se_edge::point {edge index} {
     global root
     set ibias [expr {$product / $edge}]
     for {set try 1} {$try <= $tries} {incr try} {
-        set folder [file join $root build study-se-edge point$index]
-        set figures [run $ibias $edge $folder]
+        set folder [file join $root build $study point$index]
+        set figures [{*}$runner $ibias $edge $folder]
         set fall [expr {[dict get $figures fall_gate_ns] * 1e-9}]
         dict set figures ibias_na [expr {$ibias * 1e9}]
         dict set figures tries $try

@@ -37,15 +37,8 @@ namespace eval sidebyside {
 proc sidebyside::sim {folder benches args} {
     variable corners
     global root
-    set command [list signoff sim [file join $root signoff grainhold.toml] {*}$benches \
+    set output [clkdrv::sim $root [file join $root signoff grainhold.toml] {*}$benches \
         --corner [join $corners ,] --samples 0 --out $folder {*}$args]
-    set was [pwd]
-    cd $root
-    try {
-        set output [exec {*}$command 2>@1]
-    } finally {
-        cd $was
-    }
     set figures {}
     foreach bench $benches {
         dict for {where values} [clkdrv::figures $output $bench] {
@@ -121,18 +114,6 @@ proc sidebyside::row {figures cell corner} {
     return $row
 }
 
-proc sidebyside::list_table {caption headers rows} {
-    set lines [list ".. list-table:: $caption" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $headers] {
-        set mark "   * - "
-        foreach cell $row {
-            lappend lines "$mark$cell"
-            set mark "     - "
-        }
-    }
-    return [join $lines \n]
-}
-
 proc sidebyside::tables {rows} {
     set distortion {}
     set others {}
@@ -149,11 +130,11 @@ proc sidebyside::tables {rows} {
             [format %.0f [dict get $row area_um2]] [dict get $row misses]]
     }
     return [join [list \
-        [list_table "SFDR (dB), HD2 and HD3 (dBc) at full scale (make study-variants)" \
+        [doc_section::list_table "SFDR (dB), HD2 and HD3 (dBc) at full scale (make study-variants)" \
             {Sampler Corner "SFDR, bin 13" "HD2, bin 13" "HD3, bin 13" "SFDR, bin 61" "HD2, bin 61" "HD3, bin 61"} \
             $distortion] \
         "" \
-        [list_table "Pedestal, noise, supply, settling and area (make study-variants)" \
+        [doc_section::list_table "Pedestal, noise, supply, settling and area (make study-variants)" \
             {Sampler Corner "Pedestal at the three inputs (mV)" "noise_uv" "kT/C (uV)" "idd_ua" "settle_mv" \
                 "Area (um2)" "Product rows missed"} \
             $others]] \n]

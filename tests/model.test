@@ -124,6 +124,28 @@ test model-2.8 {the MiM pair meets the noise row on the low corner at 85 C} -bod
         [expr {abs([dict get $check noise] - [sizing::noise [dict get $check low] 85]) < 1e-12}]
 } -result {1 1 1}
 
+# The generators' defaults, read from layout/ with the registry stubbed out,
+# against the model's pick; doc/model.rst, Section 4, gives the same margins.
+test model-2.11 {the generators' defaults draw the model's pick or more, by the margins the document gives} -body {
+    set child [interp create]
+    $child eval {namespace eval gh {proc register {args} {}}}
+    foreach name {gh_swpair gh_mimpair} {
+        $child eval [list source [file join $::root layout $name.tcl]]
+    }
+    set switch [$child eval gh::swpair::defaults]
+    set mim [$child eval gh::mimpair::defaults]
+    interp delete $child
+    set pick [sizing::pick [dict keys $sampler::corners]]
+    set check [sizing::check_capacitor]
+    set netlist [file join $::root cells gh_mimpair.spice]
+    list finger [dict get $switch finger_w] [format %.2f [expr {[dict get $pick finger] * 1e6}]] \
+        l [dict get $switch finger_l] [format %.2f [expr {[dict get $pick l] * 1e6}]] \
+        fingers [dict get $switch fingers] $sizing::fingers \
+        cell [clkdrv::parameter $netlist unit_size] [clkdrv::parameter $netlist units_per_side] \
+        defaults [dict get $mim unit_size] [dict get $mim units_per_side] \
+        pf [format %.4f [expr {[dict get $check nominal] * 1e12}]] [format %.4f [expr {[dict get $check least] * 1e12}]]
+} -result {finger 0.5 0.42 l 0.15 0.15 fingers 2 2 cell 11.03 4 defaults 11.03 4 pf 0.9999 0.6868}
+
 test model-2.9 {sizing refuses no corner, a garbled width and a zero capacitance} -body {
     list [catch {sizing::pick {}}] [catch {sizing::settles ss_cold wide}] [catch {sizing::noise 0 85}] \
         [catch {sizing::least_width nokit_27}]
@@ -182,12 +204,23 @@ test model-3.5 {a missing, unknown or garbled argument gets the usage and a non-
             [lreplace $::command 7 7 fast] \
             [lreplace $::command 1 1 nokit] \
             [lreplace $::command 9 9 64] \
-            [lrange $::command 0 end-1]] {
+            [lrange $::command 0 end-1] \
+            [concat $::command -wiring {cwg 1e-16 cxx 2e-16}] \
+            [concat $::command -wiring {cwg}]] {
         lassign [model_run $::predict {*}$arguments] code figures output
         lappend results [expr {$code != 0 && [string match *usage:* $output] && ![dict size $figures]}]
     }
     set results
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
+
+# 0.3 fF from the dummy's gate net lifts the pedestal at 0.6 V by
+# 0.3 fF x 1.8 V over the MiM side's nominal 0.9999 pF, 0.5401 mV
+test model-3.7 {wiring given to predict moves its pedestal by hand} -body {
+    lassign [model_run $::predict {*}$::command] - bare
+    lassign [model_run $::predict {*}$::command -wiring {cwg 0 cwd 0.3e-15}] code wired
+    set shift [expr {([dict get $wired pedestal_mv] - [dict get $bare pedestal_mv]) * 1e-3}]
+    list $code [expr {abs($shift - 0.3e-15 * 1.8 / [sampler::hold_capacitance nom]) < 2e-7}]
+} -result {0 1}
 
 test model-3.6 {a switch that is off at the top of the input fails without figures} -body {
     lassign [model_run $::predict -corner ss -temp -40 -amp 0.6 -edge 1e-7 -fin_bin 61 -w 1e-6 -l 0.15e-6] \

@@ -130,6 +130,18 @@ test terms-2.5 {no dummy leaves only the switch's shares} -body {
         [near [dict get $step total] [expr {-7.81033e-5 - 2.85052e-4}] 1e-5]
 } -result {0.0 0.0 1}
 
+# Wiring of 0.2 fF from the gate net and 0.3 fF from the dummy's gate net:
+# -0.2 fF x 1.186746 V / 1.02 pF = -2.32695e-4 V on the switch's overlap
+# share, +0.3 fF x 1.8 V / 1.02 pF = +5.29412e-4 V on the dummy's
+test terms-2.6 {extracted wiring adds to the overlap shares by hand, and a negative one fails} -body {
+    set bare [terms::pedestal 0.6 [product]]
+    set wired [terms::pedestal 0.6 [product cwg 0.2e-15 cwd 0.3e-15]]
+    list [near [expr {[dict get $wired switch_overlap] - [dict get $bare switch_overlap]}] -2.32695e-4 1e-5] \
+        [near [expr {[dict get $wired dummy_overlap] - [dict get $bare dummy_overlap]}] 5.29412e-4 1e-5] \
+        [expr {[dict get $wired switch_channel] == [dict get $bare switch_channel]}] \
+        [catch {terms::pedestal 0.6 [product cwg -1e-16]} message] [string match "*'cwg' = -1e-16 must be >= 0*" $message]
+} -result {1 1 1 1 1}
+
 # ---- pedestal harmonics ----------------------------------------------------------
 
 # Fast edge, no dummy: p = -a (vdd - v - Vth) - cgso W vdd / C_L. With
@@ -226,16 +238,18 @@ test terms-5.1 {tau0 and HD2 from hand values at a small amplitude} -body {
         [near [dict get $term hd2] [expr {0.05 * [omega 61] * 1.80421e-9 / 2}] 0.02]
 } -result {1 1 1 1 1}
 
-# vout = vin - tau dvin/dt: -(A^2 w tau1 / 2) sin 2wt and +(A^3 w tau2 / 4) cos 3wt
+# vout = vin - tau dvin/dt with a quadratic tau: -(A^2 w tau1 / 2) sin 2wt and
+# +(A^3 w tau2 / 4) cos 3wt. The term projects tau(v) itself, which over
+# +-0.05 V follows its quadratic fit to within 0.2 % in these harmonics.
 test terms-5.2 {time-constant coefficients carry their signs} -body {
-    set term [terms::tau 0.2 [omega 61] [product]]
+    set term [terms::tau 0.05 [omega 61] [product]]
     set tau1 [dict get $term tau1]
     set tau2 [dict get $term tau2]
     lassign [dict get $term h2] s2 c2
     lassign [dict get $term h3] s3 c3
     list [expr {$tau1 > 0 && $tau2 > 0}] \
-        [near $s2 [expr {-0.2 * [omega 61] * $tau1 / 2}] 1e-3] [expr {abs($c2) < 1e-3 * abs($s2)}] \
-        [near $c3 [expr {0.04 * [omega 61] * $tau2 / 4}] 1e-3] [expr {abs($s3) < 1e-3 * abs($c3)}]
+        [near $s2 [expr {-0.05 * [omega 61] * $tau1 / 2}] 2e-3] [expr {abs($c2) < 1e-3 * abs($s2)}] \
+        [near $c3 [expr {0.0025 * [omega 61] * $tau2 / 4}] 2e-3] [expr {abs($s3) < 1e-3 * abs($c3)}]
 } -result {1 1 1 1 1}
 
 test terms-5.3 {thesis forms beside, and the differential drops HD2} -body {

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# plots.test                  the documents' plots from their committed data
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+# Runs a gnuplot script on DATA into a PNG under the test folder; returns
+# {exit-code output png}. A warning counts as a failure, because gnuplot only
+# warns about a block it cannot read and draws the rest.
+proc plot {script data name} {
+    set png [file join [makeDirectory plots] $name.png]
+    file delete $png
+    set code [catch {
+        exec gnuplot -e "data='$data'; out='$png'" [file join $::root studies $script] 2>@1
+    } output]
+    if {$code == 0 && [string match -nocase *warning* $output]} {
+        set code 1
+    }
+    return [list $code $output $png]
+}
+
+proc png {path} {
+    if {![file exists $path]} {
+        return 0
+    }
+    set channel [open $path rb]
+    set head [read $channel 8]
+    close $channel
+    return [expr {$head eq "\x89PNG\r\n\x1a\n" && [file size $path] > 1000}]
+}
+
+test plots-1.1 {the HD2 and HD3 plot draws from the table of make study-model} -body {
+    lassign [plot model_hd.gp [file join $::root doc plots model_points.dat] model_hd] code output png
+    list $code [png $png]
+} -result {0 1}
+
+test plots-1.2 {a missing or garbled data file fails the plot} -body {
+    set garbled [makeFile "# amp_v fall_us\nnot a number\n" garbled.dat]
+    lassign [plot model_hd.gp [file join [temporaryDirectory] missing.dat] missing] one
+    lassign [plot model_hd.gp $garbled garbled] two
+    list [expr {$one != 0}] [expr {$two != 0}]
+} -result {1 1}
+
+cleanupTests

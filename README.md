@@ -42,6 +42,14 @@ every corner and checks the hold capacitor against the noise row.
 gate edges of about 0.05, 0.25, 1 and 4 us and writes the table into
 doc/variants.rst; it runs outside CI.
 
+`make study-model` holds the distortion model against ngspice on the
+extracted gh_th_se at nine points of amplitude and gate edge and, through
+`make study-model-tau`, at the time-constant point; `make study-pedestal`
+holds its pedestal against nine input levels of gh_th_diff and gh_th_se at
+tt_27, ss_cold and ff_hot. Both write their tables into doc/model.rst and run
+outside CI, where one point of each runs as a test; `make plots` draws the
+plots of doc/ from the data the studies wrote, with gnuplot.
+
 `make crossings` runs the shorter testbenches at the corners crossed with both
 passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
 samples at every corner. Both run outside CI.
@@ -59,7 +67,7 @@ samples at every corner. Both run outside CI.
 | model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
-| studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`) and the corners of `make crossings` |
+| studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`), the model against ngspice (`make study-model`, `make study-pedestal`) and the corners of `make crossings` |
 | doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model and the sampler variants |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
