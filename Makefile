@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal plots crossings mc-full clean
+.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal study-edge plots crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -136,9 +136,16 @@ study-model-tau: views
 study-pedestal: views
 	$(TCLSH) studies/pedestal.tcl
 
+# SFDR of gh_th_se, gh_th_tg and gh_th_diff against the gate edge, beside the
+# model and the thesis's trend, into doc/studies.rst
+study-edge: views
+	$(TCLSH) studies/edge.tcl
+	gnuplot studies/edge_sfdr.gp
+
 # The plots of doc/ from the data files the studies wrote
 plots:
 	gnuplot studies/model_hd.gp
+	gnuplot studies/edge_sfdr.gp
 
 # Shortest testbench of each block at the corners crossed with both passive
 # corners, and ff_hot and ss_cold at 1.62 V, run once outside CI

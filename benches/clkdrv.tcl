@@ -26,6 +26,54 @@ proc clkdrv::sim {root args} {
 
 # Lines "BENCH WHERE: name=value, ..." of signoff sim; returns a dict from WHERE
 # to a dict of figures. Another line that names the bench is refused.
+# Runs of signoff sim side by side, at most PARALLEL at once, from the root
+# ROOT with one ngspice thread each. JOBS maps a key to the arguments of one
+# "signoff sim"; returns a dict from each key to {exit-code output}.
+proc clkdrv::sims {root jobs parallel} {
+    variable finished
+    set results [dict create]
+    set waiting [dict keys $jobs]
+    set running 0
+    set was [pwd]
+    cd $root
+    try {
+        while {[llength $waiting] || $running} {
+            while {$running < $parallel && [llength $waiting]} {
+                set waiting [lassign $waiting key]
+                set command [concat [list env OMP_NUM_THREADS=1 signoff sim] [dict get $jobs $key]]
+                set channel [open |[concat $command [list 2>@1]] r]
+                fconfigure $channel -blocking 0
+                fileevent $channel readable [list clkdrv::collect $channel $key]
+                incr running
+            }
+            vwait ::clkdrv::finished
+            lassign $finished key code output
+            dict set results $key [list $code $output]
+            incr running -1
+        }
+    } finally {
+        cd $was
+    }
+    return $results
+}
+
+proc clkdrv::collect {channel key} {
+    variable output
+    variable finished
+    append output($key) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    set text $output($key)
+    unset output($key)
+    if {$code} {
+        append text "\n$message"
+    }
+    set finished [list $key $code $text]
+}
+
 proc clkdrv::figures {text bench} {
     set found {}
     foreach line [split $text \n] {

@@ -516,32 +516,32 @@ and harmonics 2 to 5.
      - 251.8
      - 251.9
      - -72.15
-     - -72.46
-     - -0.31
+     - -72.47
+     - -0.32
      - -124.24
-     - -117.44
-     - +6.80 (miss)
-     - -126.14
+     - -117.63
+     - +6.61 (miss)
+     - -125.90
    * - 0.05
      - 1005.9
      - 1018.4
      - -60.30
-     - -60.51
-     - -0.21
+     - -60.50
+     - -0.2
      - -117.08
-     - -116.22
-     - +0.86 (undecided)
-     - -111.01
+     - -116.58
+     - +0.50 (undecided)
+     - -112.36
    * - 0.05
-     - 4029.0
+     - 4029.1
      - 4152.7
      - -48.16
      - -48.36
      - -0.2
      - -92.73
-     - -95.36
-     - -2.63
-     - -96.15
+     - -96.09
+     - -3.36 (undecided)
+     - -95.58
    * - 0.1
      - 251.2
      - 252.9
@@ -549,9 +549,9 @@ and harmonics 2 to 5.
      - -66.41
      - -0.33
      - -111.39
-     - -105.09
-     - +6.30 (miss)
-     - -126.21
+     - -105.08
+     - +6.31 (miss)
+     - -126.11
    * - 0.1
      - 1003.7
      - 1018.8
@@ -559,9 +559,9 @@ and harmonics 2 to 5.
      - -54.47
      - -0.2
      - -105.08
-     - -102.34
-     - 2.74
-     - -110.85
+     - -102.80
+     - 2.28
+     - -112.45
    * - 0.1
      - 4020.5
      - 4136.9
@@ -569,9 +569,9 @@ and harmonics 2 to 5.
      - -42.33
      - -0.16
      - -80.76
-     - -82.00
-     - -1.24
-     - -95.13
+     - -82.03
+     - -1.27
+     - -94.54
    * - 0.2
      - 250.3
      - 268.0
@@ -581,7 +581,7 @@ and harmonics 2 to 5.
      - -95.72
      - -91.10
      - 4.62
-     - -125.56
+     - -125.67
    * - 0.2
      - 1000.2
      - 1049.8
@@ -589,19 +589,19 @@ and harmonics 2 to 5.
      - -48.39
      - -0.42
      - -92.52
-     - -89.26
-     - 3.26
-     - -111.33
+     - -89.30
+     - 3.22
+     - -112.99
    * - 0.2
-     - 4006.1
+     - 4006.2
      - 4158.9
      - -36.10
      - -36.28
      - -0.18
      - -68.65
-     - -70.12
-     - -1.47
-     - -98.74
+     - -70.10
+     - -1.45
+     - -98.03
 
 .. list-table:: dt', the opening instant less its mean (make study-model)
    :header-rows: 1
@@ -615,77 +615,80 @@ and harmonics 2 to 5.
    * - 0.05
      - 251.8
      - 7.904
-     - 8.098
+     - 8.099
      - 1.025
      - 1.017
    * - 0.05
      - 1005.9
      - 31.960
-     - 32.701
-     - 1.023
+     - 32.718
+     - 1.024
      - 1.016
    * - 0.05
-     - 4029.0
+     - 4029.1
      - 130.320
-     - 133.237
-     - 1.022
+     - 133.260
+     - 1.023
      - 1.014
    * - 0.1
      - 251.2
      - 15.889
-     - 16.521
+     - 16.523
      - 1.04
      - 1.021
    * - 0.1
      - 1003.7
      - 64.018
-     - 66.177
+     - 66.195
      - 1.034
      - 1.021
    * - 0.1
      - 4020.5
      - 259.950
-     - 267.023
+     - 267.040
      - 1.027
      - 1.02
    * - 0.2
      - 250.3
      - 33.752
-     - 36.517
+     - 36.516
      - 1.082
      - 1.007
    * - 0.2
      - 1000.2
      - 132.230
-     - 139.815
-     - 1.057
+     - 139.863
+     - 1.058
      - 1.015
    * - 0.2
-     - 4006.1
+     - 4006.2
      - 523.850
-     - 541.809
+     - 541.822
      - 1.034
      - 1.021
 
 Outside a factor of 2 or undecided:
 
-- A = 0.05 V, edge 0.25 us: miss HD3, model -124.24 dBc, ngspice -117.44 dBc, floor -126.14 dBc
-- A = 0.05 V, edge 1 us: undecided HD3, model -117.08 dBc, ngspice -116.22 dBc, floor -111.01 dBc
-- A = 0.1 V, edge 0.25 us: miss HD3, model -111.39 dBc, ngspice -105.09 dBc, floor -126.21 dBc
+- A = 0.05 V, edge 0.25 us: miss HD3, model -124.24 dBc, ngspice -117.63 dBc, floor -125.90 dBc
+- A = 0.05 V, edge 1 us: undecided HD3, model -117.08 dBc, ngspice -116.58 dBc, floor -112.36 dBc
+- A = 0.05 V, edge 4 us: undecided HD3, model -92.73 dBc, ngspice -96.09 dBc, floor -95.58 dBc
+- A = 0.1 V, edge 0.25 us: miss HD3, model -111.39 dBc, ngspice -105.08 dBc, floor -126.11 dBc
 
 .. study-model end
 
 HD2 and dt' agree at every point, the gain of ngspice's series on the
 model's within 2.1 % and its peak within 8.2 %; HD3 agrees at every point
 where the sampling-time term or the edge is large. It misses at the fast
-edge and small amplitudes, where ngspice's HD3 lies 6.3 dB and 6.8 dB above
-the model's. There the input sampled at ngspice's own opening instants alone
-(the instants of the run, no held record) gives -102.28 dBc at A = 0.1 V and
--114.86 dBc at A = 0.05 V, against -118.86 dBc and -130.94 dBc from the
+edge and small amplitudes, where ngspice's HD3 lies 6.3 dB and 6.6 dB above
+the model's, and at A = 0.05 V it lies below the record's floor at 1 us and
+4 us, so those two points are undecided. At the fast edge the input sampled
+at ngspice's own opening instants alone (the instants of the run, no held
+record) gives -102.28 dBc at A = 0.1 V and -115.01 dBc at A = 0.05 V,
+against -118.86 dBc and -130.94 dBc from the
 model's sampling term: the real opening instants hold more curvature against
 the input than the solve with a linear ramp and the threshold's fitted
 curvature gives, and the held record's own HD3 lies between the two. Both
-misses and the undecided point stay in signoff/pending as model:agreement
+misses and both undecided points stay in signoff/pending as model:agreement
 rows.
 
 6.2 Time Constant

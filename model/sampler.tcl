@@ -56,6 +56,17 @@ proc sampler::hold_capacitance {passives {kit ""}} {
     return [th_diff::mim_capacitance [file join $root cells gh_mimpair.spice] $parameters]
 }
 
+# One side's MiM capacitance of the hold array HOLD (a cell of cells/, such as
+# gh_mimpair or gh_mimsingle) at the passive corner
+proc sampler::array_capacitance {hold passives} {
+    variable root
+    set parameters [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$passives.spice]
+    if {![file readable $parameters]} {
+        error "kit file $parameters is missing"
+    }
+    return [th_diff::mim_capacitance [file join $root cells $hold.spice] $parameters]
+}
+
 # ---- switch --------------------------------------------------------------------
 
 # Terms parameters of a switch of FINGERS fingers, total width W and length L,
@@ -139,6 +150,27 @@ proc sampler::wiring {netlist cell node} {
     return [dict create \
         cwg [expr {[lindex [dict get $sums gate] 0] * 1e-15}] \
         cwd [expr {[lindex [dict get $sums gate_dummy] 0] * 1e-15}]]
+}
+
+# Terms parameters of the switch that the samplers draw, W = 1 um in two
+# fingers and L = 0.15 um with a half-size dummy, at a named corner and gate
+# edge, on the hold array HOLD
+proc sampler::drawn {corner hold edge} {
+    lassign [corner $corner] process temp passives
+    return [lindex [parameters $process $temp $passives 1e-6 0.15e-6 2 $edge "" \
+        [array_capacitance $hold $passives]] 0]
+}
+
+# Gate voltages vin + Vth(vin) at which the highest input, the common mode
+# and the lowest input open, for an input of AMPLITUDE about vcm
+proc sampler::opening_levels {amplitude parameters} {
+    set vcm [dict get $parameters vcm]
+    set levels [dict create]
+    foreach {name v} [list gate_high [expr {$vcm + $amplitude}] gate_mid $vcm \
+        gate_low [expr {$vcm - $amplitude}]] {
+        dict set levels $name [expr {$v + [terms::threshold $v $parameters]}]
+    }
+    return $levels
 }
 
 # vth0, k1 and k2 of the thesis's Eq. 4.3 that follow BSIM4's threshold at the

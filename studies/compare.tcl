@@ -69,3 +69,27 @@ proc compare::ratio {ratio} {
     finite ratio $ratio
     return [expr {$ratio >= 1.0 / $factor && $ratio <= $factor ? "agree" : "miss"}]
 }
+
+# Least-squares slope of Y against X
+proc compare::slope {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "a slope needs two or more points with one value each, not [llength $xs] and [llength $ys]"
+    }
+    foreach x $xs y $ys {
+        finite abscissa $x
+        finite ordinate $y
+    }
+    set n [llength $xs]
+    set xmean [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ymean [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set product 0.0
+    set square 0.0
+    foreach x $xs y $ys {
+        set product [expr {$product + ($x - $xmean) * ($y - $ymean)}]
+        set square [expr {$square + ($x - $xmean) ** 2}]
+    }
+    if {$square == 0} {
+        error "a slope needs two or more distinct inputs"
+    }
+    return [expr {$product / $square}]
+}

@@ -1,17 +1,18 @@
-model agreement point of the single-ended track-and-hold
+clean record of the single-ended track-and-hold
 * ------------------------------------------------------------------------------
 * model_se.sp                 held samples and opening instants of gh_th_se
 * ------------------------------------------------------------------------------
 
-* The bench of make study-model (grainhold Distortion Model, Section 6.1).
-* It drives gh_th_se with a clean sine, noise off, and writes the held
-* output of 128 periods, as benches/fft_se.sp does, and beside each sample
-* the instant at which v(gate) - v(in) falls through the switch's own
-* threshold voltage, which ngspice gives as the vth of one switch finger.
+* The bench of make study-model (grainhold Distortion Model, Section 6.1)
+* and make study-edge (grainhold Studies, Section 1). It drives gh_th_se with
+* a clean sine, noise off, and writes the held output of 128 periods, as
+* benches/fft_se.sp does, and with instants = 1 beside each sample the
+* instant at which v(gate) - v(in) falls through the switch's own threshold
+* voltage, which ngspice gives as the vth of one switch finger.
 
 * ---- include -------------------------------------------------------------------
-* model_breakpoints.sp steps at most 5 ns from 24.99 us to 27.5 us of every
-* period, over the openings of every edge the study sets.
+* model_breakpoints.sp steps at most 5 ns from 24.99 us to 28.5 us of every
+* period, over the openings of every edge the studies set.
 .include $ROOT/clock/nonoverlap.sp
 .include $ROOT/studies/model_breakpoints.sp
 
@@ -31,6 +32,7 @@ model agreement point of the single-ended track-and-hold
 .param tmax      = 100n
 .param periods   = 128
 .param t_read    = {min(48u, 48.5u - t_no)}
+.param instants  = 0
 
 * values the control block reads
 .csparam tmax      = {tmax}
@@ -44,6 +46,7 @@ model agreement point of the single-ended track-and-hold
 .csparam gate_high = {gate_high}
 .csparam gate_mid  = {gate_mid}
 .csparam gate_low  = {gate_low}
+.csparam instants  = {instants}
 
 * ---- sources -------------------------------------------------------------------
 vdd   vdd    0      {vdd}
@@ -52,9 +55,10 @@ isink ibias  0      {ibias}
 xclk  phi phid gh_nonoverlap t_no={t_no} supply={vdd}
 
 * ---- device under test ---------------------------------------------------------
-* x13 is one of the switch's two fingers in the extracted gh_th_se, between
-* in and out with its gate on the gate net; studies/model_agreement.tcl reads
-* the run's extracted netlist and fails unless it is.
+* With instants = 1 the deck saves the vth of X13 of the extraction. Only
+* studies/model_agreement.tcl sets it, for the nMOS sampler, and it checks
+* that X13 is a switch finger between in and out with its gate on the gate
+* net.
 xdut  in out phi phid ibias vdd 0 gh_th_se
 
 * ---- control -------------------------------------------------------------------
@@ -65,7 +69,10 @@ set stop = "$&stop"
 * ngspice's default gmin of 1e-12 S drains the hold node (benches/droop.sp)
 option gmin=1e-15 reltol=1e-4
 
-save v(out) v(in) v(xdut.gate) @m.xdut.x13.msky130_fd_pr__nfet_01v8[vth]
+save v(out) v(in) v(xdut.gate)
+if instants > 0
+  save @m.xdut.x13.msky130_fd_pr__nfet_01v8[vth]
+end
 tran 1n $stop 0 $&tmax
 
 * A transient that stopped short writes nothing, so the study fails.
@@ -91,28 +98,35 @@ let fall_gate_ns = (t10 - t90) / 0.8 * 1e9
 let slope_v_per_us = (gate_high - gate_low) / (t_low - t_high) * 1e-6
 let edge_opening_ns = supply / slope_v_per_us * 1e3
 let t_mid_s = t_mid
-print fall_gate_ns slope_v_per_us edge_opening_ns t_mid_s
+let first_read = 200u + t_read
+meas tran gate_read_v find v(xdut.gate) at=$&first_read > /dev/null
+print fall_gate_ns slope_v_per_us edge_opening_ns t_mid_s gate_read_v
 
-* The instant at which the overdrive v(gate) - v(in) - vth falls through
-* zero in each period from the fifth on, counted from the period's start,
-* and the held output before the dummy turns off. meas keeps seven digits of
-* its result, so the instant is measured from a trigger 20 us into the
-* period, and the output as its difference from the input at that instant,
-* which is the output to within the pedestal and the tracking error.
-let overdrive = v(xdut.gate) - v(in) - @m.xdut.x13.msky130_fd_pr__nfet_01v8[vth]
+* The held output before the dummy turns off in each period from the fifth
+* on, and with instants = 1 the instant at which the overdrive
+* v(gate) - v(in) - vth falls through zero in the same period, counted from
+* the period's start. meas keeps seven digits of its result, so the output
+* is read as its difference from the input at the gate's crossing of
+* gate_mid, within a few mV of it, and the instant from a trigger 20 us into
+* the period rather than from t = 0.
+if instants > 0
+  let overdrive = v(xdut.gate) - v(in) - @m.xdut.x13.msky130_fd_pr__nfet_01v8[vth]
+end
 let samples = vector($periods)
-let instants = vector($periods)
+let openings = vector($periods)
 let k = 0
 while k < $periods
   let start = (k + 4) * 50u
-  let from = start + 20u
-  meas tran opened trig at=$&from targ overdrive val=0 fall=1 td=$&from > /dev/null
-  let instants[k] = opened + 20u
-  let reference = vcm + amp * sin(2 * pi * fin * (from + opened))
+  let reference = vcm + amp * sin(2 * pi * fin * (start + t_mid))
   let held = v(out) - reference
   let at = start + t_read
   meas tran sample find held at=$&at > /dev/null
   let samples[k] = sample + reference
+  if instants > 0
+    let from = start + 20u
+    meas tran opened trig at=$&from targ overdrive val=0 fall=1 td=$&from > /dev/null
+    let openings[k] = opened + 20u
+  end
   let k = k + 1
 end
 
@@ -120,10 +134,12 @@ set record = $curplot
 setplot new
 let index = vector($periods)
 let held_samples = {$record}.samples
-let open_instants = {$record}.instants
+let open_instants = {$record}.openings
 setscale index
 wrdata model_samples.txt held_samples
-wrdata model_instants.txt open_instants
+if instants > 0
+  wrdata model_instants.txt open_instants
+end
 .endc
 
 .end

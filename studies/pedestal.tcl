@@ -14,6 +14,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches clkdrv.tcl]
 source [file join $root model sampler.tcl]
 source [file join $root studies doc_section.tcl]
+source [file join $root studies compare.tcl]
 
 namespace eval pedestal {
     variable corners  {tt_27 ss_cold ff_hot}
@@ -66,30 +67,6 @@ proc pedestal::levels {cell} {
     return $result
 }
 
-# Least-squares slope of Y against X
-proc pedestal::slope {xs ys} {
-    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
-        error "a slope needs two or more points with one value each, not [llength $xs] and [llength $ys]"
-    }
-    set xmean 0.0
-    set ymean 0.0
-    foreach x $xs y $ys {
-        set xmean [expr {$xmean + [number $x abscissa]}]
-        set ymean [expr {$ymean + [number $y ordinate]}]
-    }
-    set xmean [expr {$xmean / [llength $xs]}]
-    set ymean [expr {$ymean / [llength $ys]}]
-    set product 0.0
-    set square 0.0
-    foreach x $xs y $ys {
-        set product [expr {$product + ($x - $xmean) * ($y - $ymean)}]
-        set square [expr {$square + ($x - $xmean) ** 2}]
-    }
-    if {$square == 0} {
-        error "a slope needs two or more distinct inputs"
-    }
-    return [expr {$product / $square}]
-}
 
 # Readings of one run from the output of signoff sim: edge in seconds, inputs
 # in volts and pedestals in volts. A missing or garbled figure, another corner
@@ -243,8 +220,8 @@ proc pedestal::judge {cell corner readings {wiring {}}} {
         wiring $wiring]
     dict set row value_model   [at_centre $cell $inputs $model]
     dict set row value_ngspice [at_centre $cell $inputs $ngspice]
-    dict set row slope_model   [slope $inputs $model]
-    dict set row slope_ngspice [slope $inputs $ngspice]
+    dict set row slope_model   [compare::slope $inputs $model]
+    dict set row slope_ngspice [compare::slope $inputs $ngspice]
     lassign [value_check [dict get $row value_model] [dict get $row value_ngspice]] difference value_verdict
     lassign [slope_check [dict get $row slope_model] [dict get $row slope_ngspice]] ratio slope_verdict
     dict set row difference $difference
@@ -266,53 +243,14 @@ proc pedestal::judge {cell corner readings {wiring {}}} {
 proc pedestal::simulate {jobs folder} {
     variable config
     variable parallel
-    variable finished
     global root
-    set results [dict create]
-    set waiting $jobs
-    set running 0
-    set was [pwd]
-    cd $root
-    try {
-        while {[llength $waiting] || $running} {
-            while {$running < $parallel && [llength $waiting]} {
-                set waiting [lassign $waiting job]
-                lassign $job cell corner
-                set command [list env OMP_NUM_THREADS=1 signoff sim $config \
-                    [dict get [setup $cell] bench] --corner $corner -j 1 \
-                    --out [file join $folder $cell-$corner]]
-                set channel [open |[concat $command [list 2>@1]] r]
-                fconfigure $channel -blocking 0
-                fileevent $channel readable [list pedestal::collect $channel $job]
-                dict set results $job [list running ""]
-                incr running
-            }
-            vwait ::pedestal::finished
-            lassign $finished job code output
-            dict set results $job [list $code $output]
-            incr running -1
-        }
-    } finally {
-        cd $was
+    set runs [dict create]
+    foreach job $jobs {
+        lassign $job cell corner
+        dict set runs $job [list $config [dict get [setup $cell] bench] --corner $corner -j 1 \
+            --out [file join $folder $cell-$corner]]
     }
-    return $results
-}
-
-proc pedestal::collect {channel job} {
-    variable output
-    variable finished
-    append output($job) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set code [catch {close $channel} message]
-    set text $output($job)
-    unset output($job)
-    if {$code} {
-        append text "\n$message"
-    }
-    set finished [list $job $code $text]
+    return [clkdrv::sims $root $runs $parallel]
 }
 
 # ---- printing ------------------------------------------------------------------

@@ -25,8 +25,7 @@ namespace eval tau_point {
     # input levels of the time constant and the bench's figure at each
     variable levels {0.4 tau_in04_ns 0.6 tau_in06_ns 0.8 tau_in08_ns}
 
-    # the switch as drawn in gh_th_se; the edge only has to be positive here
-    variable switch {w 1e-6 l 0.15e-6 fingers 2}
+    # the edge only has to be positive here
     variable edge   100e-9
 
     # the sample one record on must repeat the first within this
@@ -44,20 +43,8 @@ namespace eval tau_point {
 # Terms parameters of gh_th_se's switch and hold node at the study's corner
 proc tau_point::parameters {} {
     variable corner
-    variable switch
     variable edge
-    global root
-    lassign [sampler::corner $corner] process temp passives
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$passives.spice]
-    if {![file readable $kit]} {
-        error "kit file $kit is missing"
-    }
-    set c_load [th_diff::mim_capacitance [file join $root cells gh_mimsingle.spice] $kit]
-    dict with switch {}
-    return [lindex [sampler::parameters $process $temp $passives $w $l $fingers $edge "" $c_load] 0]
+    return [sampler::drawn $corner gh_mimsingle $edge]
 }
 
 proc tau_point::omega {} {

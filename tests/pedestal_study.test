@@ -38,18 +38,18 @@ test pedestal_study-1.1 {each cell has nine levels, 0.1 V apart differentially a
 
 # x = 0..3, y = 1 3 2 5: sum (x - 1.5)(y - 2.75) = 5.5 over sum (x - 1.5)^2 = 5
 test pedestal_study-1.2 {the least-squares slope agrees with the hand calculation} -body {
-    list [format %.6f [pedestal::slope {0 1 2 3} {1 3 2 5}]] \
-        [format %.6f [pedestal::slope {3 2 1 0} {5 2 3 1}]] \
-        [format %.4e [pedestal::slope [pedestal::levels gh_th_se] \
+    list [format %.6f [compare::slope {0 1 2 3} {1 3 2 5}]] \
+        [format %.6f [compare::slope {3 2 1 0} {5 2 3 1}]] \
+        [format %.4e [compare::slope [pedestal::levels gh_th_se] \
             [lmap x [pedestal::levels gh_th_se] {expr {2e-4 - 1e-3 * ($x - 0.6)}}]]]
 } -result {1.100000 1.100000 -1.0000e-03}
 
 test pedestal_study-1.3 {a slope of unequal lists, one point, equal inputs or a garbled value is refused} -body {
-    list [lindex [refused {pedestal::slope {0 1 2} {1 2}}] 0] \
-        [lindex [refused {pedestal::slope {0} {1}}] 0] \
-        [lindex [refused {pedestal::slope {0.6 0.6 0.6} {1 2 3}}] 0] \
-        [lindex [refused {pedestal::slope {0 1 2} {1 x 3}}] 0] \
-        [lindex [refused {pedestal::slope {0 1 2} {1 nan 3}}] 0]
+    list [lindex [refused {compare::slope {0 1 2} {1 2}}] 0] \
+        [lindex [refused {compare::slope {0} {1}}] 0] \
+        [lindex [refused {compare::slope {0.6 0.6 0.6} {1 2 3}}] 0] \
+        [lindex [refused {compare::slope {0 1 2} {1 x 3}}] 0] \
+        [lindex [refused {compare::slope {0 1 2} {1 nan 3}}] 0]
 } -result {1 1 1 1 1}
 
 # ---- comparisons ---------------------------------------------------------------

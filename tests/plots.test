@@ -34,11 +34,20 @@ test plots-1.1 {the HD2 and HD3 plot draws from the table of make study-model} -
     list $code [png $png]
 } -result {0 1}
 
+test plots-1.3 {the SFDR plot draws from the table of make study-edge} -body {
+    lassign [plot edge_sfdr.gp [file join $::root doc plots edge_points.dat] edge_sfdr] code output png
+    list $code [png $png]
+} -result {0 1}
+
 test plots-1.2 {a missing or garbled data file fails the plot} -body {
     set garbled [makeFile "# amp_v fall_us\nnot a number\n" garbled.dat]
-    lassign [plot model_hd.gp [file join [temporaryDirectory] missing.dat] missing] one
-    lassign [plot model_hd.gp $garbled garbled] two
-    list [expr {$one != 0}] [expr {$two != 0}]
-} -result {1 1}
+    set results {}
+    foreach script {model_hd.gp edge_sfdr.gp} {
+        lassign [plot $script [file join [temporaryDirectory] missing.dat] missing] one
+        lassign [plot $script $garbled garbled] two
+        lappend results [expr {$one != 0}] [expr {$two != 0}]
+    }
+    set results
+} -result {1 1 1 1}
 
 cleanupTests

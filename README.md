@@ -50,6 +50,12 @@ tt_27, ss_cold and ff_hot. Both write their tables into doc/model.rst and run
 outside CI, where one point of each runs as a test; `make plots` draws the
 plots of doc/ from the data the studies wrote, with gnuplot.
 
+`make study-edge` runs the clean records of gh_th_se, gh_th_tg and gh_th_diff
+against the gate edge at tt_27, with the end points at ss_cold and ff_hot,
+beside the model and the sample-and-hold thesis's trend, and writes its
+tables into doc/studies.rst; it runs outside CI, where one edge of gh_th_se
+runs as a test.
+
 `make crossings` runs the shorter testbenches at the corners crossed with both
 passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
 samples at every corner. Both run outside CI.
@@ -67,8 +73,8 @@ samples at every corner. Both run outside CI.
 | model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
-| studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`), the model against ngspice (`make study-model`, `make study-pedestal`) and the corners of `make crossings` |
-| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model and the sampler variants |
+| studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`), the model against ngspice (`make study-model`, `make study-pedestal`), SFDR against the gate edge (`make study-edge`) and the corners of `make crossings` |
+| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model, the sampler variants and the studies |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
