@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal study-edge plots crossings mc-full clean
+.PHONY: all views layouts lef netlists va update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal study-edge plots crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -93,6 +93,15 @@ coupling-check: build/extracted/gh_th_diff.spice
 	    status=$$?; cat build/log/coupling.check; \
 	    test $$status -eq 0 && tail -n 1 build/log/coupling.check | grep -q '^coupling: PASS'
 
+# ---- Verilog-A model -----------------------------------------------------------
+
+# The behavioural model of gh_th_diff, compiled by openvaf for ngspice's pre_osdi
+va: build/va/gh_th_diff.osdi
+
+build/va/gh_th_diff.osdi: va/gh_th_diff.va
+	@mkdir -p build/va build/log
+	openvaf $< -o $@ >build/log/openvaf.log 2>&1 || { tail -n 5 build/log/openvaf.log; exit 1; }
+
 # ---- tests and sign-off --------------------------------------------------------
 
 unit:
@@ -101,7 +110,9 @@ unit:
 signoff: views
 	signoff run $(CONFIG)
 
-test: views unit queries coupling-check signoff
+# tests/va.test runs the model against the extracted block, whose
+# feed-through it reads from the extraction of the coupling check
+test: views va build/extracted/gh_th_diff.spice unit queries coupling-check signoff
 
 # ---- studies -------------------------------------------------------------------
 

@@ -56,6 +56,11 @@ beside the model and the sample-and-hold thesis's trend, and writes its
 tables into doc/studies.rst; it runs outside CI, where one edge of gh_th_se
 runs as a test.
 
+`make va` compiles the Verilog-A model va/gh_th_diff.va with openvaf into
+build/va/gh_th_diff.osdi; va/gh_th_diff.spice wraps it as the subcircuit
+gh_th_diff for ngspice's pre_osdi, and tests/va.test holds it against the
+extracted block in `make test` (doc/veriloga.rst).
+
 `make crossings` runs the shorter testbenches at the corners crossed with both
 passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
 samples at every corner. Both run outside CI.
@@ -73,8 +78,9 @@ samples at every corner. Both run outside CI.
 | model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
+| va/ | the Verilog-A model of gh_th_diff, its subcircuit wrapper, the parameters of each corner (params.tcl) and the runner of the benches on the model or the block |
 | studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`), the model against ngspice (`make study-model`, `make study-pedestal`), SFDR against the gate edge (`make study-edge`) and the corners of `make crossings` |
-| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model, the sampler variants and the studies |
+| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model, the sampler variants, the studies and the Verilog-A model |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
