@@ -15,7 +15,7 @@ GENERATORS := $(wildcard layout/*.tcl)
 # ---- goals ---------------------------------------------------------------------
 
 .SECONDARY:
-.PHONY: all views layouts lef netlists va update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal study-edge plots crossings mc-full clean
+.PHONY: all views layouts lef netlists va update-views test unit queries coupling-check signoff study-sampling study-clkdrv study-se-edge study-variants study-model study-model-tau study-pedestal study-edge plots datasheet crossings mc-full clean
 all: views signoff
 
 views: layouts lef netlists
@@ -153,10 +153,22 @@ study-edge: views
 	$(TCLSH) studies/edge.tcl
 	gnuplot studies/edge_sfdr.gp
 
-# The plots of doc/ from the data files the studies wrote
+# The plots of doc/ from the data files the studies and the datasheet wrote
 plots:
 	gnuplot studies/model_hd.gp
 	gnuplot studies/edge_sfdr.gp
+	gnuplot doc/pedestal.gp
+	gnuplot doc/corners.gp
+	gnuplot doc/droop.gp
+
+# The datasheet's tables from the last sign-off, its droop waveform and its
+# layout picture; run after make signoff
+datasheet: layouts
+	$(TCLSH) doc/datasheet.tcl
+	$(TCLSH) doc/droop_waveform.tcl
+	$(PYTHON_EXE) doc/layout.py build/gds/gh_th_diff.gds doc/plots/gh_th_diff_layout.png
+	gnuplot doc/corners.gp
+	gnuplot doc/droop.gp
 
 # Shortest testbench of each block at the corners crossed with both passive
 # corners, and ff_hot and ss_cold at 1.62 V, run once outside CI

@@ -213,17 +213,17 @@ The model's noise is the differential kT/C of chold to within 1 %, 89.80 uV
 by hand (va-2.4); the block's .noise reads 7 % below its own kT/C.
 
 SFDR misses at both bins, and both cases stay in signoff/pending as
-test:va rows. Its HD3 is set by the time constant: with phi held high the
-model tracks with HD3 = -94.8 dBc at fin_bin 61 (``ngspice -b va/track.sp``,
-the fourier of the tracked difference, run outside the tests on
-2026-12-25), near the distortion model's
-time-constant term, but the held record reads -105.3 dBc, so the model's
-turn-off through its ramp takes out about 10 dB of it that the block keeps.
-Changing nvt moves SFDR only once the off switch leaks in hold (from about
-75 mV up), which no BSIM4 switch does, so nvt was not fitted to SFDR. The
-block's HD3 grows in proportion to the input frequency from fin_bin 13 to 61,
-as a time-constant term does; a ramp that follows the block's gate edge
-(design review TR1) rather than a linear one is the next change to try.
+test:va rows. With phi held high the model tracks with HD3 = -94.8 dBc at
+fin_bin 61 (``ngspice -b va/track.sp``, the fourier of the tracked
+difference, run outside the tests on 2026-12-25), near the distortion
+model's time-constant term, but its held record reads -105.3 dBc: its
+turn-off through the ramp takes about 10 dB of the tracking HD3 out. The
+block's held record keeps -90.1 dBc at fin_bin 61 and -102.1 dBc at
+fin_bin 13, growing with the input frequency as a time-constant term or a
+slew-dependent charge partition would; which of them the block keeps and the
+model loses was not found. Changing nvt moves the model's SFDR only once the
+off switch leaks in hold (from about 75 mV up), which no BSIM4 switch does,
+so nvt was not fitted to SFDR.
 
 
 4. Wall Time

@@ -9,8 +9,12 @@
 
 namespace eval doc_section {}
 
-proc doc_section::begin {name} {
-    return ".. study-$name begin: written by make study-$name; do not edit by hand"
+# COMMAND names what writes the section; make study-NAME unless given
+proc doc_section::begin {name {command ""}} {
+    if {$command eq ""} {
+        set command "make study-$name"
+    }
+    return ".. study-$name begin: written by $command; do not edit by hand"
 }
 
 proc doc_section::end {name} {
@@ -18,8 +22,8 @@ proc doc_section::end {name} {
 }
 
 # TEXT must start with the begin marker and end with the end marker of NAME
-proc doc_section::write {path name text title} {
-    set begin [begin $name]
+proc doc_section::write {path name text title {command ""}} {
+    set begin [begin $name $command]
     set end [end $name]
     if {![string match "$begin*" $text] || ![string match "*$end" [string trimright $text]]} {
         error "the study-$name text does not stand between its markers"

@@ -61,6 +61,12 @@ build/va/gh_th_diff.osdi; va/gh_th_diff.spice wraps it as the subcircuit
 gh_th_diff for ngspice's pre_osdi, and tests/va.test holds it against the
 extracted block in `make test` (doc/veriloga.rst).
 
+doc/datasheet.rst is the datasheet of gh_th_diff: what the block does, its
+pins and operating conditions, the specification's rows with their worst
+figure over the corners, the characterisation plots, the layout and the
+views. `make datasheet`, run after `make signoff`, writes its tables again
+from the sign-off's report and redraws its plots.
+
 `make crossings` runs the shorter testbenches at the corners crossed with both
 passive corners, and `make mc-full` runs the pedestal rows with 500 mismatch
 samples at every corner. Both run outside CI.
@@ -78,9 +84,10 @@ samples at every corner. Both run outside CI.
 | model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest cases, run by tests/all.tcl; cases/ holds the inputs they use, and faults/ the patches that the sign-off plants |
+| xschem/ | the xschem symbol of gh_th_diff |
 | va/ | the Verilog-A model of gh_th_diff, its subcircuit wrapper, the parameters of each corner (params.tcl) and the runner of the benches on the model or the block |
 | studies/ | the sampling-instant study of the design review (`make study-sampling`), the driver edge against ibias (`make study-clkdrv`), the single-ended sampler against the gate edge (`make study-se-edge`), the model against ngspice (`make study-model`, `make study-pedestal`), SFDR against the gate edge (`make study-edge`) and the corners of `make crossings` |
-| doc/ | the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model, the sampler variants, the studies and the Verilog-A model |
+| doc/ | the datasheet of gh_th_diff with its generator and plot scripts, the design review, the clock and driver datasheet, the sampler's pins, floorplan and coupling, the sampler testbenches, the distortion model, the sampler variants, the studies and the Verilog-A model |
 
 `make update-views` copies freshly built netlists and LEF into cells/ and
 lef/; the sign-off's rebuilt check fails while the two differ. A failing test
