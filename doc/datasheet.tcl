@@ -21,6 +21,7 @@ package require sha256
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root studies doc_section.tcl]
+source [file join $root studies options.tcl]
 
 namespace eval datasheet {
     # the specification's rows of gh_th_diff and of its driver gh_clkdrv
@@ -304,16 +305,11 @@ proc datasheet::data {values} {
 
 proc datasheet::main {arguments} {
     global root
-    set settings [dict create report [file join $root build signoff grainhold report.json] \
-        doc [file join $root doc datasheet.rst] data [file join $root doc plots corners.dat] project $root]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments name]
-        if {$name ni {-report -doc -data -project} || ![llength $arguments]} {
-            puts stderr "usage: tclsh doc/datasheet.tcl ?-report FILE? ?-doc FILE? ?-data FILE? ?-project FOLDER?"
-            return 2
-        }
-        set arguments [lassign $arguments value]
-        dict set settings [string range $name 1 end] $value
+    if {[catch {options::parse $arguments [dict create report [file join $root build signoff grainhold report.json] \
+            doc [file join $root doc datasheet.rst] data [file join $root doc plots corners.dat] project $root] \
+            "usage: tclsh doc/datasheet.tcl ?-report FILE? ?-doc FILE? ?-data FILE? ?-project FOLDER?"} settings]} {
+        puts stderr $settings
+        return 2
     }
     dict with settings {}
     if {[catch {

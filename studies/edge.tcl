@@ -26,6 +26,7 @@ source [file join $root benches fft.tcl]
 source [file join $root model predict.tcl]
 source [file join $root studies doc_section.tcl]
 source [file join $root studies compare.tcl]
+source [file join $root studies options.tcl]
 
 namespace eval edge {
     variable amplitude 0.2
@@ -440,16 +441,11 @@ proc edge::main {arguments} {
     variable sweeps
     variable ends
     global root
-    set settings [dict create doc [file join $root doc studies.rst] \
-        data [file join $root doc plots edge_points.dat] cells [dict keys $sweeps] results ""]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments name]
-        if {$name ni {-doc -data -cells -results} || ![llength $arguments]} {
-            puts stderr "usage: tclsh studies/edge.tcl ?-doc FILE? ?-data FILE? ?-cells LIST? ?-results FILE?"
-            return 2
-        }
-        set arguments [lassign $arguments value]
-        dict set settings [string range $name 1 end] $value
+    if {[catch {options::parse $arguments [dict create doc [file join $root doc studies.rst] \
+            data [file join $root doc plots edge_points.dat] cells [dict keys $sweeps] results ""] \
+            "usage: tclsh studies/edge.tcl ?-doc FILE? ?-data FILE? ?-cells LIST? ?-results FILE?"} settings]} {
+        puts stderr $settings
+        return 2
     }
     dict with settings {}
     foreach cell $cells {

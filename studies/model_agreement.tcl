@@ -34,6 +34,7 @@ source [file join $root model predict.tcl]
 source [file join $root studies se_edge.tcl]
 source [file join $root studies doc_section.tcl]
 source [file join $root studies compare.tcl]
+source [file join $root studies options.tcl]
 
 namespace eval agreement {
     variable amplitudes {0.05 0.1 0.2}
@@ -339,17 +340,12 @@ proc agreement::data {results} {
 
 proc agreement::main {arguments} {
     global root
-    set settings [dict create doc [file join $root doc model.rst] \
-        data [file join $root doc plots model_points.dat] \
-        amplitudes $agreement::amplitudes edges $agreement::edges]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments name]
-        if {$name ni {-doc -data -amplitudes -edges} || ![llength $arguments]} {
-            puts stderr "usage: tclsh studies/model_agreement.tcl ?-doc FILE? ?-data FILE? ?-amplitudes {VOLTS ...}? ?-edges {SECONDS ...}?"
-            return 2
-        }
-        set arguments [lassign $arguments value]
-        dict set settings [string range $name 1 end] $value
+    if {[catch {options::parse $arguments [dict create doc [file join $root doc model.rst] \
+            data [file join $root doc plots model_points.dat] \
+            amplitudes $agreement::amplitudes edges $agreement::edges] \
+            "usage: tclsh studies/model_agreement.tcl ?-doc FILE? ?-data FILE? ?-amplitudes {VOLTS ...}? ?-edges {SECONDS ...}?"} settings]} {
+        puts stderr $settings
+        return 2
     }
     dict with settings {}
     foreach value [concat $amplitudes $edges] {

@@ -16,6 +16,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches clkdrv.tcl]
 source [file join $root studies doc_section.tcl]
+source [file join $root studies options.tcl]
 
 namespace eval se_edge {
     variable targets   {50e-9 250e-9 1e-6 4e-6}
@@ -115,22 +116,14 @@ proc se_edge::write {path text} {
 }
 
 proc se_edge::main {arguments} {
-    variable targets
     global root
-    set doc [file join $root doc variants.rst]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments name]
-        if {$name ni {-doc -targets} || ![llength $arguments]} {
-            puts stderr "usage: tclsh studies/se_edge.tcl ?-doc FILE? ?-targets {SECONDS ...}?"
-            return 2
-        }
-        set arguments [lassign $arguments value]
-        if {$name eq "-doc"} {
-            set doc $value
-        } else {
-            set targets $value
-        }
+    if {[catch {options::parse $arguments [dict create doc [file join $root doc variants.rst] \
+            targets $se_edge::targets] \
+            "usage: tclsh studies/se_edge.tcl ?-doc FILE? ?-targets {SECONDS ...}?"} settings]} {
+        puts stderr $settings
+        return 2
     }
+    dict with settings {}
     foreach edge $targets {
         if {![string is double -strict $edge] || $edge <= 0} {
             puts stderr "error: target edge '$edge' is not a number above 0"

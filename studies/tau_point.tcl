@@ -15,6 +15,7 @@ source [file join $root benches fft.tcl]
 source [file join $root model sampler.tcl]
 source [file join $root studies doc_section.tcl]
 source [file join $root studies compare.tcl]
+source [file join $root studies options.tcl]
 
 namespace eval tau_point {
     variable corner    ss_cold
@@ -257,21 +258,12 @@ proc tau_point::write {path text} {
 
 proc tau_point::main {arguments} {
     global root
-    set doc [file join $root doc model.rst]
-    set samples ""
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments name]
-        if {$name ni {-doc -samples} || ![llength $arguments]} {
-            puts stderr "usage: tclsh studies/tau_point.tcl ?-doc FILE? ?-samples FILE?"
-            return 2
-        }
-        set arguments [lassign $arguments value]
-        if {$name eq "-doc"} {
-            set doc $value
-        } else {
-            set samples $value
-        }
+    if {[catch {options::parse $arguments [dict create doc [file join $root doc model.rst] samples ""] \
+            "usage: tclsh studies/tau_point.tcl ?-doc FILE? ?-samples FILE?"} settings]} {
+        puts stderr $settings
+        return 2
     }
+    dict with settings {}
 
     set started [clock milliseconds]
     if {$samples eq ""} {
