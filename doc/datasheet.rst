@@ -16,7 +16,7 @@ node, which the complementary phase drives and which takes back the
 switch's channel charge. The two switches are interdigitated in one row with
 dummies at both ends, inside a closed p+ guard ring. Current-starved
 drivers inside the cell turn the 1.8 V logic phases into gate edges of about
-115 ns at ibias = 100 nA; the edge time follows 1 / ibias.
+150 ns at ibias = 100 nA; the edge time follows 1 / ibias.
 
 At 20 kS/s it draws 0.2 uA from 1.8 V, holds a full-scale 0.8 V
 peak-to-peak differential input with 75 dB or more of SFDR at every corner,
@@ -332,8 +332,10 @@ whose verdict was OPEN, and from the figures of every corner beside it.
 The tt_27 column of the table above gives the typical figures. Beside them,
 from the studies (each names its run):
 
-- Edge of the switch gate at ibias = 100 nA: 114.5 ns from 90 % to 10 %
-  (grainhold Clock).
+- Edge of the switch gate at ibias = 100 nA: 152.7 ns from 90 % to 10 %,
+  scaled to the full swing, and 163.1 ns from its mean slope over the
+  opening range (signoff sim studies/model.toml model_diff, 2026-12-25); the
+  driver alone on its own bench falls in 114.5 ns (grainhold Clock).
 - Hold capacitance of each node in track: 1.027 pF (noise bench,
   c_outp_pf, signoff sim of 2026-12-25).
 - Pedestal at 0 V differential input: -0.178 mV, set by the wiring of the
@@ -367,7 +369,7 @@ study-pedestal writes).
 
 SFDR against the gate edge at tt_27, gh_th_diff beside the single-ended
 samplers (make study-edge; grainhold Studies, Section 1). The product runs at
-about 115 ns, at the short end of the curve.
+about 150 ns, at the short end of the curve.
 
 .. image:: plots/droop_waveform.png
    :alt: held difference of the droop bench over one hold
@@ -412,8 +414,8 @@ The area is that of the bounding box in the specification table above.
    * - Verilog-A model
      - va/gh_th_diff.va, va/gh_th_diff.spice
      - ``make va``, then ``pre_osdi build/va/gh_th_diff.osdi`` and the
-       subcircuit in place of the cell's netlist; 13 times faster than the
-       extracted block on an FFT-length run (grainhold Verilog-A Model)
+       subcircuit in place of the cell's netlist; 8 to 10 times faster than
+       the extracted block on an FFT-length run (grainhold Verilog-A Model)
    * - xschem symbol
      - xschem/gh_th_diff.sym
      - place it in a schematic; its pins follow the netlist's port order,
@@ -437,9 +439,6 @@ them.
 - The sign-off's layout-versus-schematic check refuses the guard rings,
   which hold no device; the project's own extraction checks each ring
   instead (grainhold:lvs:gh_ringp, gh_ringn).
-- The Verilog-A model's SFDR lies 5 dB and 15 dB above the block's at the
-  two input bins, so it understates the block's distortion (test:va:va-3.2,
-  va-3.3).
 - The distortion model misses the block's SFDR by more than a factor of 2
   at ss_cold with a 2 us edge and at ff_hot with a 0.5 us edge, both far
   slower than the product's edge (model:agreement:edge_diff rows).

@@ -687,9 +687,13 @@ record) gives -102.28 dBc at A = 0.1 V and -115.01 dBc at A = 0.05 V,
 against -118.86 dBc and -130.94 dBc from the
 model's sampling term: the real opening instants hold more curvature against
 the input than the solve with a linear ramp and the threshold's fitted
-curvature gives, and the held record's own HD3 lies between the two. Both
-misses and both undecided points stay in signoff/pending as model:agreement
-rows.
+curvature gives, and the held record's own HD3 lies between the two. The
+gate falls faster as it goes down the opening range (design review TR1);
+the Verilog-A model, whose ramp first had one slope too, came within 1.2 dB
+of the block's SFDR once its ramp bent by the slopes measured on the gate
+(grainhold Verilog-A Model, Section 3), while the solve here keeps one slope.
+Both misses and both undecided points stay in signoff/pending as
+model:agreement rows.
 
 6.2 Time Constant
 -----------------

@@ -25,10 +25,11 @@ cells/gh_th_diff.spice, so a bench of the block runs on the model unchanged.
        threshold of the thesis's Eq. 4.3 in the hold node's voltage v, so
        the time constant chold / g depends on the input
    * - Hold
-     - the switch's gate follows phi as a ramp of full-swing time tedge, so
-       the switch opens when the ramp crosses vin + Vth(vin), the sampling
-       instant of the distortion model; the hold node integrates the switch
-       current on chold with ddt
+     - the switch's gate follows phi as a ramp of full-swing time tedge at
+       the middle opening level vmid, whose slope grows by kbend a volt as
+       it falls, as the block's gate does (design review TR1); the switch
+       opens when the ramp crosses vin + Vth(vin), and the hold node
+       integrates the switch current on chold with ddt
    * - Pedestal
      - a charge of chold ped(d) / 2 on each side, with the sign of the side,
        taken in as the dummy's gate follows phid up: ped(d) is the cubic
@@ -79,11 +80,13 @@ the .va against its tt_27 card.
      - Unit
      - tt_27
      - Source
-   * - tedge, tdummy
-     - s
-     - 1.648e-07
-     - the gate's opening edge at ibias = 100 nA, VDD over its slope from
-       1.7 V to 1.2 V, from make study-pedestal
+   * - tedge, tdummy, vmid, kbend
+     - s, s, V, 1/V
+     - 1.609e-07, 1.609e-07, 1.469, 1.114
+     - the gate's slope at ibias = 100 nA over the upper and the lower half
+       of the opening range, 9.7926 V/us and 12.606 V/us, taken as linear in
+       the gate voltage: VDD over its value at the middle opening level
+       vmid, and its growth a volt as a share of that value (va::ramp)
    * - beta, vth0, k1, k2, phif
      - A/V^2, V, V^0.5, -, V
      - 1.5119e-3, 0.7679, 0.71695, -0.17005, 0.421
@@ -124,7 +127,9 @@ the .va against its tt_27 card.
 The figures of the block that va/params.tcl holds as typed (chold, the
 still-input droop and the supply current) come from ``signoff sim
 signoff/grainhold.toml supply noise droop --corner tt_27,ff_hot`` and ``droop
---at step=0``, run on 2026-12-25.
+--at step=0``, and the gate's slopes from ``signoff sim studies/model.toml
+model_diff`` at ibias = 100 nA with the opening levels of each half of the
+range, all run on 2026-12-25; va/params.tcl names the settings.
 
 
 3. Comparison with the Extracted Block
@@ -136,7 +141,9 @@ the extracted block and on the model, from the same header of the corner
 Three comparisons hold figures that the parameters were fitted to: the
 pedestal (ped0 to ped3), the still-input droop (gleak) and the supply current
 (idd). The others are not fitted: SFDR, the stepped droop, which the
-feed-through sets (design review TR5), and the noise.
+feed-through sets (design review TR5), and the noise. SFDR rests on the
+gate's slopes, which are measured on the block's gate net, not fitted to
+SFDR.
 
 .. list-table:: Model against the extracted gh_th_diff (tests/va.test)
    :header-rows: 1
@@ -163,15 +170,15 @@ feed-through sets (design review TR5), and the noise.
    * - SFDR without noise, fin_bin 13 (dB)
      - tt_27
      - 102.09
-     - 107.06
+     - 101.20
      - 3 dB
-     - miss, 4.97 dB
+     - within, 0.89 dB
    * - SFDR without noise, fin_bin 61 (dB)
      - tt_27
      - 90.12
-     - 105.33
+     - 88.96
      - 3 dB
-     - miss, 15.2 dB
+     - within, 1.16 dB
    * - droop, stepped bench (mV)
      - tt_27
      - 0.3468
@@ -212,18 +219,21 @@ feed-through sets (design review TR5), and the noise.
 The model's noise is the differential kT/C of chold to within 1 %, 89.80 uV
 by hand (va-2.4); the block's .noise reads 7 % below its own kT/C.
 
-SFDR misses at both bins, and both cases stay in signoff/pending as
-test:va rows. With phi held high the model tracks with HD3 = -94.8 dBc at
-fin_bin 61 (``ngspice -b va/track.sp``, the fourier of the tracked
-difference, run outside the tests on 2026-12-25), near the distortion
-model's time-constant term, but its held record reads -105.3 dBc: its
-turn-off through the ramp takes about 10 dB of the tracking HD3 out. The
-block's held record keeps -90.1 dBc at fin_bin 61 and -102.1 dBc at
-fin_bin 13, growing with the input frequency as a time-constant term or a
-slew-dependent charge partition would; which of them the block keeps and the
-model loses was not found. Changing nvt moves the model's SFDR only once the
-off switch leaks in hold (from about 75 mV up), which no BSIM4 switch does,
-so nvt was not fitted to SFDR.
+SFDR rests on the shape of the gate's fall. With phi held high the model
+and the block track alike, HD3 = -94.8 dBc and -94.7 dBc at fin_bin 61
+(``ngspice -b va/track.sp`` for the model, and the same deck with the
+extracted netlist in place of the model's for the block, run outside the
+tests on 2026-12-25). The first model drove the
+switch with a straight ramp of the mean slope over the opening range; its
+held record read 107.06 dB and 105.33 dB, 5.0 dB and 15.2 dB above the
+block, because its sampling instants had less curvature against the input
+than the block's, whose gate falls at 9.8 V/us over the upper half of the
+opening range and 12.6 V/us over the lower. Bending the ramp by the measured
+slopes brought both bins within 1.2 dB. The distortion model solves the
+opening instant on a straight ramp too, and its HD3 misses at the fast edge
+(grainhold Distortion Model, Section 6.1) have the same cause. Changing nvt
+moves the model's SFDR only once the off switch leaks in hold (from about
+75 mV up), which no BSIM4 switch does, so nvt was not fitted to SFDR.
 
 
 4. Wall Time
@@ -231,8 +241,10 @@ so nvt was not fitted to SFDR.
 
 ``tclsh va/speed.tcl`` runs one FFT-length record of benches/fft.sp (noise
 off, fin_bin 61, tt_27, 132 periods) on the extracted block and then on the
-model in one session. On 2026-12-25 it printed block 20.37 s, model 1.54 s,
-a ratio of 13.3.
+model in one session. Run three times on 2026-12-25 with the model as
+committed, it printed block 19.96 s, model 2.44 s (ratio 8.2); block
+20.73 s, model 2.32 s (8.9); and block 17.58 s, model 1.70 s (10.3). The
+model runs 8 to 10 times faster.
 
 
 5. Use

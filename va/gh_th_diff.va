@@ -7,8 +7,9 @@
 // gate_dummy, where the block has them, so that a bench can probe them as it
 // probes the block's. Each side tracks its input through the
 // conductance of an nMOS switch whose gate follows phi as a ramp of the given
-// edge time, so the sampling instant is that of the ramp crossing
-// vin + Vth(vin) and the time constant of the track depends on the input. The
+// edge time, bent as the block's gate is (design review TR1), so the
+// sampling instant is that of the ramp crossing vin + Vth(vin) and the time
+// constant of the track depends on the input. The
 // hold node integrates the switch current on chold (ddt), because the
 // installed openvaf leaves an event-controlled hold without effect. When the
 // dummy's gate follows phid up, each side takes half the differential
@@ -34,8 +35,12 @@ module gh_th_diff(inp, inn, outp, outn, phi, phid, ibias, vdd, vss, gate, dummy)
     electrical inp, inn, outp, outn, phi, phid, ibias, vdd, vss, gate, dummy;
 
     // gate edges: full-swing ramp time of the switch's and the dummy's gate
-    parameter real tedge  = 1.648e-07 from (0:1e-3);
-    parameter real tdummy = 1.648e-07 from (0:1e-3);
+    // at the switch's middle opening level vmid, and the bend of the switch's
+    // ramp: its slope grows by kbend a volt as the gate falls below vmid
+    parameter real tedge  = 1.609e-07 from (0:1e-3);
+    parameter real tdummy = 1.609e-07 from (0:1e-3);
+    parameter real vmid   = 1.469 from (0:1.8);
+    parameter real kbend  = 1.114 from (-5:5);
     // width of the rounding of the ramps' corners and of the clock's threshold (V)
     parameter real vround = 0.01 from (0:0.1];
 
@@ -110,7 +115,8 @@ module gh_th_diff(inp, inn, outp, outn, phi, phid, ibias, vdd, vss, gate, dummy)
         // gate ramps: each node follows its clock's level at the slope of a
         // full-swing ramp of its edge time
         aim = 0.5 * vsup * (1 + tanh((V(phi, vss) - 0.5 * vsup) / vround));
-        I(gate, vss) <+ cnode * ddt(V(gate, vss)) - cnode * vsup / tedge * tanh((aim - V(gate, vss)) / vround)
+        I(gate, vss) <+ cnode * ddt(V(gate, vss))
+            - cnode * vsup / tedge * max(0.1, 1 + kbend * (vmid - V(gate, vss))) * tanh((aim - V(gate, vss)) / vround)
             + gnode * (V(gate, vss) - aim);
         aim = 0.5 * vsup * (1 + tanh((V(phid, vss) - 0.5 * vsup) / vround));
         I(dummy, vss) <+ cnode * ddt(V(dummy, vss)) - cnode * vsup / tdummy * tanh((aim - V(dummy, vss)) / vround)

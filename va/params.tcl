@@ -7,12 +7,13 @@
 #     beta, vth0, k1, k2, phif, nvt = 1.5 k T / q, and vshift, which gives
 #     BSIM4's conductance at 0.8 V input;
 #   - make study-pedestal's points of gh_th_diff (doc/plots/pedestal_points.dat):
-#     the gate edge and the cubic fit of the differential pedestal;
+#     the cubic fit of the differential pedestal;
 #   - the extracted gh_th_diff (build/extracted/gh_th_diff.spice, make
 #     coupling-check): the four feed-through capacitances;
 #   - figures of the extracted block typed below from the runs named there:
-#     the hold node's capacitance, the still-input droop and the supply
-#     current.
+#     the hold node's capacitance, the still-input droop, the supply current
+#     and the gate's slopes over the opening range, which give tedge, vmid
+#     and kbend.
 #
 #   tclsh va/params.tcl ?-corner NAME?
 #
@@ -24,10 +25,16 @@ namespace eval va {
     # figures of the extracted gh_th_diff: c_outp_pf of the noise bench,
     # droop_mv of the droop bench with step = 0 and idd_ua of the supply
     # bench, from signoff sim signoff/grainhold.toml supply noise droop
-    # --corner tt_27,ff_hot and droop --at step=0, run on 2026-12-25
+    # --corner tt_27,ff_hot and droop --at step=0; and the slope of the
+    # switch's gate over the upper and the lower half of the opening range
+    # at ibias = 100 nA, slope_v_per_us of signoff sim studies/model.toml
+    # model_diff --at ibias=1e-7 --at t_no=5e-7 --at t_read=4.8e-5
+    # --at periods=1 with gate_high and gate_low set to the corner's opening
+    # levels (sampler::opening_levels) of the highest input and the common
+    # mode, then of the common mode and the lowest input; all run on 2026-12-25
     variable measured {
-        tt_27  {c_outp_pf 1.0271  still_droop_mv 3.9691e-05 idd_ua 0.20309}
-        ff_hot {c_outp_pf 0.90177 still_droop_mv 9.0761e-05 idd_ua 0.23143}
+        tt_27  {c_outp_pf 1.0271  still_droop_mv 3.9691e-05 idd_ua 0.20309 upper_v_per_us 9.7926 lower_v_per_us 12.606}
+        ff_hot {c_outp_pf 0.90177 still_droop_mv 9.0761e-05 idd_ua 0.23143 upper_v_per_us 10.955 lower_v_per_us 12.554}
     }
 
     # the bench's ibias, the still-input droop bench's held difference and
@@ -41,7 +48,8 @@ namespace eval va {
 
     # parameters in the order of the .va and the digits each is written with
     variable order {
-        tedge %.4g tdummy %.4g beta %.5g vth0 %.5g k1 %.5g k2 %.5g phif %.5g nvt %.4g vshift %.4g
+        tedge %.4g tdummy %.4g vmid %.4g kbend %.4g beta %.5g vth0 %.5g k1 %.5g k2 %.5g phif %.5g
+        nvt %.4g vshift %.4g
         chold %.5g
         ped0 %.5g ped1 %.5g ped2 %.5g ped3 %.5g cpp %.5g cpn %.5g cnp %.5g cnn %.5g
         gleak %.4g idd %.5g
@@ -143,6 +151,26 @@ proc va::slope {corner device beta} {
     return [list $nvt [expr {0.5 * ($low + $high)}]]
 }
 
+# The gate's ramp from its slopes over the two halves of the opening range:
+# a slope linear in the gate voltage through both halves' mean slopes at
+# their middles gives the slope at the middle opening level vmid, whose
+# full-swing time is tedge, and the bend kbend, the slope's growth a volt of
+# fall as a share of the slope at vmid. Returns {tedge vmid kbend}.
+proc va::ramp {levels figures vdd} {
+    set high [dict get $levels gate_high]
+    set middle [dict get $levels gate_mid]
+    set low [dict get $levels gate_low]
+    set upper [expr {[dict get $figures upper_v_per_us] * 1e6}]
+    set lower [expr {[dict get $figures lower_v_per_us] * 1e6}]
+    set at_upper [expr {0.5 * ($high + $middle)}]
+    set at_lower [expr {0.5 * ($middle + $low)}]
+    set slope [expr {$upper + ($lower - $upper) * ($at_upper - $middle) / ($at_upper - $at_lower)}]
+    if {$slope <= 0 || $upper <= 0 || $lower <= 0} {
+        error "the gate's slopes $upper and $lower V/s do not make a falling ramp"
+    }
+    return [list [expr {$vdd / $slope}] $middle [expr {($lower - $upper) / (($at_upper - $at_lower) * $slope)}]]
+}
+
 proc va::parameters {corner {points ""} {netlist ""}} {
     variable root
     variable ibias
@@ -158,9 +186,10 @@ proc va::parameters {corner {points ""} {netlist ""}} {
     lassign [pedestal_points $corner $points] edge levels
     set device [sampler::drawn $corner gh_mimpair $edge]
     set chold [expr {[dict get $figures c_outp_pf] * 1e-12}]
+    lassign [ramp [sampler::opening_levels 0.2 $device] $figures [dict get $device vdd]] tedge vmid kbend
 
     set beta [expr {[dict get $device u0] * [dict get $device cox] * [dict get $device w] / [dict get $device l]}]
-    set result [dict create tedge $edge tdummy $edge beta $beta \
+    set result [dict create tedge $tedge tdummy $tedge vmid $vmid kbend $kbend beta $beta \
         vth0 [dict get $device vth0] k1 [dict get $device k1] k2 [dict get $device k2] \
         phif [dict get $device phi_f] chold $chold]
     lassign [slope $corner $device $beta] nvt shift
