@@ -9,7 +9,9 @@ library of Magic Tcl generators in layout/.
 ## Tools
 
 The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, Netgen,
-KLayout, ngspice with its XSPICE code models and tclsh with tcllib. Sign-off is
+KLayout, ngspice with its XSPICE code models and tclsh with tcllib; the tests
+also need openvaf, xschem, gnuplot and a Python with KLayout's module named by
+`$PYTHON_EXE`, which .ci/run checks (and installs gnuplot-nox). Sign-off is
 the command `signoff`, which must be on the PATH. Its last line is the verdict,
 and only a last line of `SIGNOFF PASS` is signed off. Whatever is still open is
 listed in signoff/pending.
