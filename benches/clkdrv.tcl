@@ -74,6 +74,16 @@ proc clkdrv::collect {channel key} {
     set finished [list $key $code $text]
 }
 
+# The one run folder of BENCH under a signoff sim output FOLDER whose name
+# matches PATTERN
+proc clkdrv::run_folder {folder bench {pattern *}} {
+    set runs [glob -nocomplain -type d -directory [file join $folder spec $bench] $pattern]
+    if {[llength $runs] != 1} {
+        error "[file join $folder spec $bench] holds [llength $runs] runs of $pattern, not one"
+    }
+    return [lindex $runs 0]
+}
+
 proc clkdrv::figures {text bench} {
     set found {}
     foreach line [split $text \n] {

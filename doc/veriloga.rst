@@ -60,9 +60,10 @@ therefore a conductance driven by the ramp, and the noise is compared by
 .noise.
 
 A parameter outside its range stops ngspice with "Parameter NAME is out of
-bounds!" and an exit status of 0; va/run.tcl, which runs the benches on the
-model, turns that into an error that names the parameter (va-2.2), and a
-missing .osdi into one that names make va (va-2.1).
+bounds!" and an exit status of 0; the runner of the benches
+(benches/run.tcl, which va/run.tcl calls with the model in place of the
+block) turns that into an error that names the parameter (va-2.2), and
+va/run.tcl a missing .osdi into one that names make va (va-2.1).
 
 
 2. Parameters
@@ -137,7 +138,7 @@ range, all run on 2026-12-25; va/params.tcl names the settings.
 
 tests/va.test runs each bench deck of gh_th_diff twice in one session, on
 the extracted block and on the model, from the same header of the corner
-(va/run.tcl), in ``make test``. The table holds its run of 2026-12-25.
+(va/run.tcl and benches/run.tcl), in ``make test``. The table holds its run of 2026-12-25.
 Three comparisons hold figures that the parameters were fitted to: the
 pedestal (ped0 to ped3), the still-input droop (gleak) and the supply current
 (idd). The others are not fitted: SFDR, the stepped droop, which the

@@ -40,8 +40,10 @@ source [file join $sampler::root checks coupling.tcl]
 
 # ---- hold capacitor ------------------------------------------------------------
 
-# One side's MiM capacitance of gh_mimpair at the passive corner (nom, high, low)
-proc sampler::hold_capacitance {passives {kit ""}} {
+# One side's MiM capacitance of the hold array HOLD (a cell of cells/, such as
+# gh_mimpair or gh_mimsingle) at the passive corner (nom, high, low), from the
+# kit under PDK_ROOT or KIT
+proc sampler::array_capacitance {hold passives {kit ""}} {
     variable root
     if {$passives ni {nom high low}} {
         error "passive corner '$passives' is not one of nom, high, low"
@@ -53,18 +55,12 @@ proc sampler::hold_capacitance {passives {kit ""}} {
     if {![file readable $parameters]} {
         error "kit file $parameters is missing"
     }
-    return [th_diff::mim_capacitance [file join $root cells gh_mimpair.spice] $parameters]
+    return [th_diff::mim_capacitance [file join $root cells $hold.spice] $parameters]
 }
 
-# One side's MiM capacitance of the hold array HOLD (a cell of cells/, such as
-# gh_mimpair or gh_mimsingle) at the passive corner
-proc sampler::array_capacitance {hold passives} {
-    variable root
-    set parameters [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$passives.spice]
-    if {![file readable $parameters]} {
-        error "kit file $parameters is missing"
-    }
-    return [th_diff::mim_capacitance [file join $root cells $hold.spice] $parameters]
+# One side's MiM capacitance of the product's gh_mimpair
+proc sampler::hold_capacitance {passives {kit ""}} {
+    return [array_capacitance gh_mimpair $passives $kit]
 }
 
 # ---- switch --------------------------------------------------------------------

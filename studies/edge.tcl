@@ -27,6 +27,7 @@ source [file join $root model predict.tcl]
 source [file join $root studies doc_section.tcl]
 source [file join $root studies compare.tcl]
 source [file join $root studies options.tcl]
+source [file join $root studies se_edge.tcl]
 
 namespace eval edge {
     variable amplitude 0.2
@@ -83,7 +84,7 @@ proc edge::timing {cell edge} {
         set t_no [expr {max(0.5e-6, 1.1 * $edge + $margin)}]
         return [list $t_no [expr {50e-6 - $t_no - $margin}]]
     }
-    set t_no [expr {max(0.5e-6, 1.5 * $edge)}]
+    set t_no [se_edge::t_no $edge]
     return [list $t_no [expr {min(48e-6, 48.5e-6 - $t_no)}]]
 }
 
@@ -186,11 +187,7 @@ proc edge::point {cell corner edge folder code output} {
             error "$bench at $corner printed no number for $name"
         }
     }
-    set runs [glob -nocomplain -type d -directory [file join $folder spec $bench] *]
-    if {[llength $runs] != 1} {
-        error "[file join $folder spec $bench] holds [llength $runs] runs, not one"
-    }
-    set run [lindex $runs 0]
+    set run [clkdrv::run_folder $folder $bench]
     set samples [fft::read_samples [file join $run model_samples.txt]]
     set spectrum [fft::figures $samples $fin_bin]
     set floor [compare::spectrum $samples $fin_bin]

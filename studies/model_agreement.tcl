@@ -57,10 +57,6 @@ proc agreement::parameters {edge} {
     return [sampler::drawn $corner gh_mimsingle $edge]
 }
 
-proc agreement::levels {amplitude parameters} {
-    return [sampler::opening_levels $amplitude $parameters]
-}
-
 # The model at one point: predict's figures and the signed dt' series at
 # PHASES. WIRING holds the extracted wiring onto the hold node (sampler::wiring).
 proc agreement::model {amplitude edge phases {wiring {}}} {
@@ -138,15 +134,6 @@ proc agreement::peak {values} {
 
 # ---- runs ------------------------------------------------------------------------
 
-# Folder of the one run of BENCH under a signoff sim output folder
-proc agreement::run_folder {folder bench} {
-    set runs [glob -nocomplain -type d -directory [file join $folder spec $bench] *]
-    if {[llength $runs] != 1} {
-        error "[file join $folder spec $bench] holds [llength $runs] runs, not one"
-    }
-    return [lindex $runs 0]
-}
-
 # One run of model_se; returns its printed figures and its record
 proc agreement::simulate {amplitude levels ibias edge folder} {
     variable corner
@@ -170,7 +157,7 @@ proc agreement::simulate {amplitude levels ibias edge folder} {
             error "model_se printed no number for $name"
         }
     }
-    set run [run_folder $folder model_se]
+    set run [clkdrv::run_folder $folder model_se]
     check_finger [file join $run cells.spice]
     dict set figures wiring [sampler::wiring [file join $run cells.spice] gh_th_se out]
     dict set figures samples  [fft::read_samples [file join $run model_samples.txt]]
@@ -222,7 +209,7 @@ proc agreement::compare {amplitude figures} {
 
 # One point at a given ibias, without the search for the edge
 proc agreement::point {amplitude ibias edge folder} {
-    set levels [levels $amplitude [parameters $edge]]
+    set levels [sampler::opening_levels $amplitude [parameters $edge]]
     set figures [simulate $amplitude $levels $ibias $edge $folder]
     return [dict merge [compare $amplitude $figures] [dict create ibias $ibias target $edge run [dict get $figures run]]]
 }
@@ -363,7 +350,7 @@ proc agreement::main {arguments} {
         set ordered [lsort -real -decreasing $amplitudes]
         set first [lindex $ordered 0]
         set runner [list apply {{amplitude ibias edge folder} {
-            agreement::simulate $amplitude [agreement::levels $amplitude [agreement::parameters $edge]] \
+            agreement::simulate $amplitude [sampler::opening_levels $amplitude [agreement::parameters $edge]] \
                 $ibias $edge $folder
         }} $first]
         if {[catch {se_edge::point $edge $index $runner study-model} figures]} {

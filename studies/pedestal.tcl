@@ -111,21 +111,6 @@ proc pedestal::lsequence {first last} {
 
 # ---- model ---------------------------------------------------------------------
 
-# One side's MiM capacitance of the cell's hold array at a passive corner
-proc pedestal::hold_capacitance {cell passives} {
-    global root
-    set hold [dict get [setup $cell] hold]
-    if {$hold eq "gh_mimpair"} {
-        return [sampler::hold_capacitance $passives]
-    }
-    set kit [file join $::env(PDK_ROOT) sky130A]
-    set parameters [file join $kit libs.tech combined continuous parameters_cap_$passives.spice]
-    if {![file readable $parameters]} {
-        error "kit file $parameters is missing"
-    }
-    return [th_diff::mim_capacitance [file join $root cells $hold.spice] $parameters]
-}
-
 # Terms parameters of the cell's switch as drawn at a corner and gate edge
 proc pedestal::parameters {cell corner edge} {
     global root
@@ -136,7 +121,7 @@ proc pedestal::parameters {cell corner edge} {
     lassign [sampler::corner $corner] process temp passives
     set width [expr {$fingers * $finger * 1e-6}]
     lassign [sampler::parameters $process $temp $passives $width [expr {$length * 1e-6}] $fingers $edge \
-        "" [hold_capacitance $cell $passives]] parameters
+        "" [sampler::array_capacitance [dict get [setup $cell] hold] $passives]] parameters
     return $parameters
 }
 

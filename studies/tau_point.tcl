@@ -120,11 +120,7 @@ proc tau_point::run {folder} {
     }
 
     # one folder per run, named after the corner and the --at values
-    set runs [glob -nocomplain -type d -directory [file join $root $folder spec $bench] ${corner}*]
-    if {[llength $runs] != 1} {
-        error "wanted one run folder of $bench at $corner, found [llength $runs]"
-    }
-    dict set figures samples [file join [lindex $runs 0] $samples]
+    dict set figures samples [file join [clkdrv::run_folder [file join $root $folder] $bench ${corner}*] $samples]
     return $figures
 }
 

@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::root benches run.tcl]
 file mkdir [file join $::root build tests]
 configure -tmpdir [file join $::root build tests] {*}$::argv
 
@@ -189,46 +190,11 @@ proc signoff_sim {bench} {
 
 # A deck of benches/ with its parameters replaced, behind the models and the
 # extracted netlist that signoff sim writes for BENCH at CORNER, run by ngspice
-# with one thread in FOLDER. An ngspice error line fails it. Returns FOLDER.
+# with one thread in FOLDER (benches/run.tcl). An ngspice error line fails it.
+# Returns FOLDER.
 proc deck_run {bench corner deck folder parameters} {
-    in_root {
-        exec signoff sim signoff/grainhold.toml $bench --corner $corner 2>@1
-    }
-    set source [file join $::root build signoff grainhold.sim.$bench spec $bench $corner]
-    set header {}
-    foreach line [split [read_file [file join $source run.sp]] \n] {
-        lappend header $line
-        if {[string match ".include cells.spice*" $line]} {
-            break
-        }
-    }
-    if {![string match ".include cells.spice*" [lindex $header end]]} {
-        error "no netlist include in the $bench run at $corner"
-    }
-    set body [lrange [split [read_file [file join $::root benches $deck]] \n] 1 end]
-    set body [string map [list {$ROOT} $::root] [join $body \n]]
-    dict for {key value} $parameters {
-        if {![regsub -line "^\\.param $key\\s*=.*\$" $body ".param $key = $value" body]} {
-            error "the deck $deck has no parameter $key"
-        }
-    }
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $source cells.spice] $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $header \n]
-    puts $channel $body
-    close $channel
-    set was [pwd]
-    cd $folder
-    try {
-        exec env OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1
-    } finally {
-        cd $was
-    }
-    if {[regexp -line {^(Error|ERROR).*$} [read_file [file join $folder run.log]] line]} {
-        error "ngspice in $folder: $line"
-    }
-    return $folder
+    set header [bench::header $corner [makeDirectory header_${bench}_$corner] $bench]
+    return [lindex [bench::run $deck $folder [lindex $header 0] \
+        [list ".include [lindex $header 1]"] $parameters] 0]
 }
 

@@ -81,7 +81,7 @@ test agreement-2.4 {the peak is the largest magnitude, with it first or last} -b
 
 test agreement-3.1 {the opening levels are the input plus the model's threshold, highest first} -body {
     set parameters [agreement::parameters 1e-6]
-    set levels [agreement::levels 0.2 $parameters]
+    set levels [sampler::opening_levels 0.2 $parameters]
     list [expr {abs([dict get $levels gate_mid] - 0.6 - [terms::threshold 0.6 $parameters]) < 1e-12}] \
         [expr {[dict get $levels gate_high] > [dict get $levels gate_mid]}] \
         [expr {[dict get $levels gate_mid] > [dict get $levels gate_low]}] \
@@ -98,7 +98,7 @@ test agreement-3.2 {the saved finger must join in, the gate and out} -body {
 
 test agreement-3.3 {a folder with no run, or a run with no record, fails} -body {
     set folder [makeDirectory empty_sim]
-    list [catch {agreement::run_folder $folder model_se}] \
+    list [catch {clkdrv::run_folder $folder model_se}] \
         [catch {fft::read_samples [file join $folder model_samples.txt]}]
 } -result {1 1}
 

@@ -21,7 +21,7 @@ proc va_defaults {} {
 # One header a corner, and each deck run once on the block and once on the model
 proc header {corner} {
     if {![info exists ::headers($corner)]} {
-        set ::headers($corner) [va::header $corner [makeDirectory va_header_$corner]]
+        set ::headers($corner) [bench::header $corner [makeDirectory va_header_$corner]]
     }
     return $::headers($corner)
 }
@@ -36,7 +36,7 @@ proc figures {corner deck cell {parameters {}}} {
         }
         set folder [makeDirectory va_[string map {. _} $deck]_${cell}_${corner}_[llength [array names ::runs]]]
         set folder [lindex [va::run $deck $folder $header $target $parameters] 0]
-        set result [va::figures $folder]
+        set result [bench::figures $folder]
         if {[file exists [file join $folder fft_clean.txt]]} {
             dict set result sfdr_db [dict get [fft::figures [fft::read_samples [file join $folder fft_clean.txt]] \
                 [dict get $parameters fin_bin]] sfdr_db]
@@ -118,7 +118,7 @@ test va-2.2 {a parameter out of its range stops the run with a message that name
 } -result {1 1}
 
 test va-2.3 {a deck parameter the deck does not hold fails} -body {
-    list [catch {va::body noise.sp {colour red}} message] [string match "*no parameter colour*" $message]
+    list [catch {bench::body noise.sp {colour red}} message] [string match "*no parameter colour*" $message]
 } -result {1 1}
 
 # sqrt(2 k T / chold) at 27 C on 1.0271 pF is 89.80 uV, all of it from the

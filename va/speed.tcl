@@ -13,7 +13,7 @@ source [file join [file dirname [file normalize [info script]]] run.tcl]
 proc va::speed {} {
     variable root
     set folder [file join $root build va-speed]
-    set header [header tt_27 [file join $folder header]]
+    set header [bench::header tt_27 [file join $folder header]]
     set parameters {noise_on 0 fin_bin 61}
     lassign [run fft.sp [file join $folder block] $header [lindex $header 1] $parameters] - block
     lassign [run fft.sp [file join $folder model] $header model $parameters] - model

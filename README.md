@@ -81,7 +81,7 @@ samples at every corner. Both run outside CI.
 | cells/ | each primitive's SPICE subcircuit, written by its generator, and the schematic of each block |
 | lef/ | each cell's LEF view, written by Magic from the built layout |
 | clock/ | gh_nonoverlap, the XSPICE non-overlap clock of the testbenches, and its timing check |
-| benches/ | testbench decks of the sign-off and their post scripts |
+| benches/ | testbench decks of the sign-off and their post scripts, and the runner of a deck beside signoff sim with changed parameters or another netlist (run.tcl) |
 | checks/ | the layout queries, Magic Tcl scripts run by `make queries`, and the coupling check on the extracted netlist |
 | model/ | the distortion model: the kit's model-card reader (card.tcl), the thesis's terms and their corrections (terms.tcl), the product's switch parameters (sampler.tcl), and the sizing and prediction commands |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
