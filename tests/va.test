@@ -71,7 +71,7 @@ test va-1.1 {the defaults of the .va are the parameters of tt_27 in the digits o
     set off
 } -result {}
 
-test va-1.2 {the pedestal fit runs through the study's points by hand at 0 V and its slope at ff_hot} -body {
+test va-1.2 {at ff_hot the pedestal fit lies within 10 uV of the study's point at 0 V and falls with the input} -body {
     lassign [va::pedestal_points ff_hot [file join $::root doc plots pedestal_points.dat]] edge points
     set parameters [va::parameters ff_hot]
     list [format %.2f [expr {$edge * 1e9}]] [expr {abs([dict get $parameters ped0] - [dict get $points 0.00]) < 10e-6}] \
