@@ -314,11 +314,12 @@ little more slowly over the opening range than over its whole swing.
 
 The fall time is inversely proportional to ibias from 20 nA to 200 nA
 within 5 %, as the table shows, and the three corners agree within 1.2 %
-there. At 500 nA and 1 uA the falls are up to 12 % and 25 % longer than
-the 100 nA figure scaled by the current. The table was made by
-`make study-clkdrv` on 2026-12-25 with the reordered stage, which runs the
-clkdrv bench on the extracted netlists at three corners and six bias
-currents.
+there. At 500 nA the falls are up to 12 % longer than the 100 nA figure
+scaled by the current. The table was made by `make study-clkdrv` on
+2026-12-25 with the reordered stage, which runs the clkdrv bench on the
+extracted netlists at three corners and six bias currents. Its 1 uA row is
+not given, because the bench's maximum step of 5 ns is coarse on an edge
+of about 13 ns.
 
 At 20 nA and ff_hot the fall takes 598 ns, 1 % longer than at tt_27. The
 earlier stage took 885 ns there, because the leakage of the hot, fast
@@ -375,13 +376,6 @@ ff_hot, which includes that leakage, fell from 0.253 uA to 0.230 uA.
      - 23.8
      - 25.6
      - 23.9
-   * - 1 uA
-     - 14.3
-     - 13.6
-     - 12.8
-     - 12.8
-     - 13.1
-     - 13.4
 
 2.5 Hand Check
 --------------

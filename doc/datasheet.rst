@@ -19,10 +19,12 @@ drivers inside the cell turn the 1.8 V logic phases into gate edges of about
 150 ns at ibias = 100 nA; the edge time follows 1 / ibias.
 
 At 20 kS/s it draws 0.2 uA from 1.8 V, holds a full-scale 0.8 V
-peak-to-peak differential input with 75 dB or more of SFDR at every corner,
-and adds at most 98 uV rms of hold-mode noise, in the sign-off of Section 5
-(its SFDR carries the bench's noise, and two sign-offs of 2026-12-25 read
-76.43 dB and 75.58 dB at fs_cold).
+peak-to-peak differential input with 75 dB or more of SFDR at every corner
+with nominal devices, and adds at most 98 uV rms of hold-mode noise, in the
+sign-off of Section 5 (its SFDR carries the bench's noise, and two
+sign-offs of 2026-12-25 read 76.43 dB and 75.58 dB at fs_cold). With device
+mismatch the SFDR falls below 75 dB, and below the 70 dB stretch goal, at
+fs, -40 C and fin_bin 61.
 
 
 2. Block Diagram
@@ -114,20 +116,20 @@ labelled on metal in the top cell and appears in lef/gh_th_diff.lef.
        and resistor corner, hot ones with the low, tt_27 typical (eleven in
        all)
 
-At 1.62 V, 10 % below the supply, the settling row misses at ss, -40 C
-(Section 10).
+The rows are specified at 1.8 V. At 1.62 V, 10 % below, the settling and
+SFDR rows fail at ss and fs, -40 C (Section 10).
 
 
 5. Specification
 ================
 
-Every row holds on the extracted layout at every corner. The tables between
-the markers are written by ``tclsh doc/datasheet.tcl`` from the report of
-the last sign-off and the figures of every corner beside it; the pedestal
-rows pedestal_neg, pedestal_zero and pedestal_pos are the bounds
-mean -3 sigma and mean +3 sigma of 40 fixed-seed mismatch samples, and their
-tt_27 column gives both. sfdr_stretch and area are the specification's
-stretch goals.
+Every row holds on the extracted layout at every corner, the SFDR rows with
+nominal devices. The tables between the markers are written by
+``tclsh doc/datasheet.tcl`` from the report of the last sign-off and the
+figures of every corner beside it; the pedestal rows pedestal_neg,
+pedestal_zero and pedestal_pos are the bounds mean -3 sigma and
+mean +3 sigma of 40 fixed-seed mismatch samples, and their tt_27 column
+gives both. sfdr_stretch and area are the specification's stretch goals.
 
 .. study-datasheet begin: written by tclsh doc/datasheet.tcl; do not edit by hand
 
@@ -433,9 +435,11 @@ The area is that of the bounding box in the specification table above.
 These rows of signoff/pending concern gh_th_diff; the release waits for
 them.
 
-- At 1.62 V and ss, -40 C, the supply's low end crossed with the slowest
-  corner, the settling error after 2 us is 2.2 mV against 0.2 mV: the
-  switch is nearly off at 0.8 V input there (crossing:settling:ss_cold_1v62).
+- At 1.62 V and -40 C, the supply's low end crossed with the slowest
+  switches, the settling and SFDR rows fail on the ss and fs corners,
+  because the switch is nearly off at 0.8 V input there. At ss the settling
+  error after 2 us is 2.2 mV against 0.2 mV (crossing:settling and
+  crossing:sfdr rows for ss_cold_1v62 and fs_cold_1v62).
 - The sign-off's layout-versus-schematic check refuses the guard rings,
   which hold no device; the project's own extraction checks each ring
   instead (grainhold:lvs:gh_ringp, gh_ringn).
